@@ -1,0 +1,47 @@
+# Mosprism build and run targets
+
+SIGNOFF ?= signoff
+CONFIG := signoff/mosprism.toml
+PYTHON ?= python3
+CORNER ?= typ
+
+.PHONY: all rtl tables typ corners layout pex model test logic clean
+
+all: rtl
+
+# offset search for ngspice co-simulation
+# Verilator's model restarts cleanly on ngspice's reset, which Icarus does not, so benches that
+# sweep the LO in one deck use it. vlnggen names its output after a .v file, and finds none here.
+build/rtl/offset_search.so: rtl/offset_search.sv rtl/offset_search_cosim.sv
+	rm -rf build/rtl/_obj_dir build/rtl/.so
+	mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen ../../rtl/offset_search_cosim.sv ../../rtl/offset_search.sv
+	mv build/rtl/.so $@
+
+rtl: build/rtl/offset_search.so
+
+# gm/ID and fT against current from the kit
+tables:
+	$(PYTHON) scripts/tables.py
+
+# wake-up, calibration and conversion at one corner, with a plot
+typ: rtl
+	$(SIGNOFF) sim $(CONFIG) chain --corner $(CORNER)
+	$(PYTHON) scripts/plot_chain.py build/signoff/mosprism.sim.chain/spec/chain/$(CORNER) doc/plots/chain_$(CORNER).png
+
+# every bench at every corner, with mismatch, as sign-off runs it
+corners: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+layout pex model:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash scripts/logic_bench.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* Power-down current and active power
+
+.param t_en=40n f_lo=2.9e9 lo_amp=0.6
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrf rf_src 0 0
+.include $ROOT/benches/rx_harness.inc
+
+.control
+save v(vdda) v(vddd) i(vdda) i(vddd) v(cal_done)
+tran 5p 180n 0 5p
+
+* power-down: VDDA current with EN low and the LO running
+meas tran pd_current avg i(vdda) from=20n to=40n
+let pd_ua = -pd_current*1e6
+echo pd_current_ua = $&pd_ua
+
+* active: both rails after calibration, over 29 LO periods
+meas tran done_at when v(cal_done)=0.5 rise=1
+meas tran ia avg i(vdda) from=165n to=175n
+meas tran id avg i(vddd) from=165n to=175n
+let active = -(ia*v(vdda)[0] + id*v(vddd)[0])*1e3
+echo active_mw = $&active
+.endc
+.end

@@ -1,0 +1,47 @@
+* Mosprism macro with its offset search and bench sources
+
+* macro
+.include $ROOT/ip/mosprism_rx.spice
+xrx vdda vddd 0 rfin loip loin loqp loqn ibias clk outp outn
++ hdr_en cmp_en half trim0 trim1 trim2 trim3 trim4 trim5 dec mosprism_rx
+
+* IBIAS from a supply of its own, so its current is never VDDA current
+vibsup ibsup 0 5
+iibias ibsup ibias 100u
+ribias ibsup ibias 1meg
+
+* clock and enable through 50 ohm with 50 ps edges
+vclk clk_src 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vddd})
+ren en_src en 50
+
+* LO from 50 ohm, 0.6 V peak open circuit, Q in quadrature
+vloip loip_src 0 sin(0 {lo_amp} {f_lo} 0 0 0)
+vloin loin_src 0 sin(0 {lo_amp} {f_lo} 0 0 180)
+vloqp loqp_src 0 sin(0 {lo_amp} {f_lo} 0 0 90)
+vloqn loqn_src 0 sin(0 {lo_amp} {f_lo} 0 0 270)
+rloip loip_src loip 50
+rloin loin_src loin 50
+rloqp loqp_src loqp 50
+rloqn loqn_src loqn 50
+
+* RF from 50 ohm with 30 fF of wire at the pin
+rrfsrc rf_src rfin 50
+crfwire rfin 0 30f
+
+* output load
+rload outp outn 1k
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* offset search, co-simulated through Verilator
+* Bridges get 10 ps and 50 ps edges, because XSPICE defaults to 1 ns.
+* d_cosim maps each bracket list from the MSB down.
+ain [dec en clk] [dec_d en_d clk_d] to_digital
+.model to_digital adc_bridge (in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
+asearch [dec_d en_d clk_d] [hdr_en_d cmp_en_d cal_done_d half_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] search
+.model search d_cosim (simulation="$ROOT/build/rtl/offset_search.so" delay=10p)
+aout [hdr_en_d cmp_en_d cal_done_d half_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [hdr_en cmp_en cal_done half trim5 trim4 trim3 trim2 trim1 trim0] to_analog
+.model to_analog dac_bridge (out_low=0 out_high={vddd} out_undef={0.5*vddd} input_load=1f t_rise=50p t_fall=50p)

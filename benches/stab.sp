@@ -1,0 +1,104 @@
+* LNA shunt-feedback loop gain
+
+* switched rail and the bias block, fed as in the macro
+vsupply vdd 0 {vdd}
+vibsup ibsup 0 5
+iibias ibsup ibias 100u
+ribias ibsup ibias 1meg
+xbias ibias vdd 0 vcas vrf vlo vloq ib_lna ib_i ib_q ib_buf ib_dac bias
+
+* static LO: each pin terminated by its 50 ohm source at 0 V
+rloip loip 0 50
+rloin loin 0 50
+rloqp loqp 0 50
+rloqn loqn 0 50
+
+* source at RFIN, opened or 50 ohm by alter
+rsource rfin 0 1e9
+cwire rfin 0 30f
+
+* device under test, the LNA loop broken between the follower and its feedback network
+* The lna cell is not instantiated whole here, so its file is included for its two halves.
+.include $ROOT/ip/lna.spice
+xlna_amp rfin lna_base lnaout vcas ib_lna vdd 0 lna_amp
+xlna_feedback feedback_in lna_base 0 lna_feedback
+xmixer_i lnaout loip loin ifip ifin vrf vlo ib_i vdd 0 mixer
+xmixer_q lnaout loqp loqn ifqp ifqn vrf vloq ib_q vdd 0 mixer
+
+* double-injection probe, voltage then current
+vprobe feedback_in lnaout dc 0 ac 0
+iprobe 0 lnaout dc 0 ac 0
+
+* I mixer loaded by the trim DAC at mid code and the buffer, Q mixer by the buffer copy
+vddd vddd 0 {vddd}
+xdac ifip ifin 0 0 0 0 0 vddd vddd ib_dac vdd vddd 0 trim_dac
+xbuf ifip ifin outp outn ib_buf vdd 0 buffer
+rload outp outn 1k
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+xcqp ifqp 0 cap_cmim w=5u l=5u
+xcqn ifqn 0 cap_cmim w=5u l=5u
+
+.control
+save lnaout feedback_in vprobe#branch
+op
+
+* loop gain with RFIN open, then with the 50 ohm source
+set pm_min = 180
+set peak_open = -1000
+set peak_50 = -1000
+set band_50 = -1000
+foreach load 1e9 50
+  alter rsource = $load
+
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 1e6 300e9
+  let tv = -v(lnaout)/v(feedback_in)
+  set voltage_plot = $curplot
+
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1e6 300e9
+  let iv = i(vprobe)
+  let ti = (1 + iv)/iv
+
+* combine both injections into the return ratio
+* Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), keeps the loading on both sides of the break.
+  let tv = {$voltage_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let loop_peak = vecmax(loop_db)
+  let in_band = (frequency ge 3e9) and (frequency le 10e9)
+  let band_peak = vecmax(loop_db*in_band - 1000*(1 - in_band))
+
+* find every 0 dB crossing and its phase margin
+  let n = length(loop_db)
+  let k = 1
+  while k < n
+    if (loop_db[k-1] ge 0) ne (loop_db[k] ge 0)
+      let wrapped = loop_phase[k] - 360*floor((loop_phase[k] + 180)/360)
+      let margin = 180 - abs(wrapped)
+      let crossing = real(frequency[k])
+      echo crossing at $&crossing Hz, phase margin $&margin deg, source $load ohm
+      if margin lt $pm_min
+        set pm_min = $&margin
+      end
+    end
+    let k = k + 1
+  end
+  if $load eq 50
+    set peak_50 = $&loop_peak
+    set band_50 = $&band_peak
+  else
+    set peak_open = $&loop_peak
+  end
+end
+
+echo loop_gain_open_max_db = $peak_open
+echo loop_gain_50ohm_max_db = $peak_50
+echo loop_gain_50ohm_band_max_db = $band_50
+echo phase_margin_min_deg = $pm_min
+.endc
+.end

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand against the specification and the locked limits. Each fault below was shown with a failing case and fixed in the plan. No limit was eased. The last column names the run or test that would show the fault again. A run named there is a bench of ``signoff/mosprism.toml``, printed by ``signoff run`` at every corner unless a corner is given.
+
+A second review of the plan added cases 12 and 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The header gate shifter was powered from the rail that the header switches. With EN low at fast the gate sits at 0 V and the header conducts milliamps, and with VDDA up before VDDD a cross-coupled shifter powers up in a random state.
+     - serious
+     - The shifter, the gate pull-up and the rail pull-down run from the always-on VDDA. A weak pull-up makes a missing VDDD read as disabled.
+     - ``power`` pd_current_ua at fast; ``startup`` with VDDA ramped before VDDD
+   * - 2
+     - A fixed 1.75 V cascode base puts 1.50 to 1.61 V across the LNA cascode at 2.75 V and 85 C before any signal.
+     - serious
+     - The cascode base is 0.75 of the switched rail, so both LNA devices share a supply change.
+     - ``chain`` vce_max_v at fast, with tones
+   * - 3
+     - Mixer headroom was counted without the LO crest. At fast the RF pair passes 1.5 V with 55 mV of RF, and at slow the quad is driven into quasi-saturation at an end trim code.
+     - serious
+     - VLO is 0.6 V under the switched rail and the RF-pair bases follow the rail. Headroom is counted at the LO crest and at the end codes.
+     - ``chain`` vce_max_v at fast; ``conv`` gain_min_db at slow
+   * - 4
+     - The header opened in under 1 ns while the references settled in 5 ns, so the top devices saw nearly the whole rail with no current flowing.
+     - serious
+     - The header has a soft start, and every reference is a fixed share of the switched rail with a time constant of 2 ns or less, so references collapse with the rail too.
+     - ``chain`` vce_max_v through power-down, enable and calibration, every corner
+   * - 5
+     - RF-pair mismatch leaves a square wave at the LO on the IF nodes. Decisions every 10 ns are a whole number of LO periods, so the comparator samples it at one phase and the search nulls dc plus ripple.
+     - serious
+     - An rppd and cmim low-pass of 0.5 to 1 ns at each comparator input. The wake bench runs at 2.9 and 9.1 GHz and prints the worse.
+     - ``wake`` residual_offset_mv, 30 mismatch samples, both LOs
+   * - 6
+     - A plain binary search stops on one side of the trip point, which leaves a whole LSB of residual.
+     - serious
+     - One extra unit (HALF) on IFN during the search shifts each comparison by half an LSB, so the final code is within half an LSB. The comparator pair is at least 36 um² a device.
+     - ``wake`` residual_offset_mv; the logic testbench checks the final code against known offsets
+   * - 7
+     - With a 50 ohm source the LNA loop gain stays under 0 dB in band, so a phase margin run finds no crossing.
+     - minor
+     - The loop is broken with RFIN open, the harsher case. Out of band the 50 ohm loop gain is not below 0 dB, see the design notes.
+     - ``stab`` phase_margin_min_deg, which takes every crossing with RFIN open and at 50 ohm
+   * - 8
+     - A bench feeding IBIAS from VDDA reads its 100 uA as power-down current.
+     - minor
+     - IBIAS comes from a bench supply of its own and is sunk to VSS in every mode.
+     - ``power`` pd_current_ua
+   * - 9
+     - The buffer sinks were lv devices, with up to 1.45 V across them at fast.
+     - minor
+     - hv nmos sinks.
+     - ``chain`` at fast
+   * - 10
+     - An EN glitch under 5 ns cycled the rail without restarting the search, which left a stale trim with CAL_DONE high.
+     - minor
+     - EN low clears the search and opens the header at once. EN high is synchronised before the header closes, and any low restarts the search.
+     - logic testbench glitch case
+   * - 11
+     - The CPU estimate left out the planted faults and the settle bench.
+     - minor
+     - Faults aim at short AC benches and rows of one corner.
+     - CI wall time, in the README
+   * - 12
+     - Conversion gain and S11 are binding on the extracted layout, but ``conv`` and ``sparam`` simulate schematics. Extracted wiring at the LNA output and the IF nodes could cost more than the 1 dB of margin while both rows still read as met.
+     - serious
+     - Both rows stay in ``signoff/pending`` until ``conv`` and ``sparam`` run with the extracted LNA and I mixer in the chain.
+     - not built yet: the layout of the LNA and I mixer
+   * - 13
+     - In ngspice the 50 ohm source resistor takes the circuit temperature, 358 K at fast, so a noise figure taken from the source's own share reads 1 + Te/358 instead of 1 + Te/290.
+     - serious
+     - The source resistor of the ``noise`` bench is held at 290 K at every corner, and the noise figure is the input-referred noise over the noise of a 290 K, 50 ohm source.
+     - ``noise`` nf_max_db at fast

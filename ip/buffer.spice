@@ -1,0 +1,21 @@
+* IF output buffer
+.subckt buffer INP INN OUTP OUTN IB VDD VSS
+
+* shared collector drop
+* 75 ohm carries both followers, 0.3 V at 4 mA; the two signal currents cancel on the shared node
+xrd VDD col VSS rppd w=8u l=2u b=0
+xcd col VSS cap_cmim w=25u l=25u
+
+* followers
+* 0.5 mA an emitter, near peak fT (npn13G2 fT table)
+* Nx=4 rather than 1 because the emitter resistance alone cost 0.5 dB of gain
+xqp col INP OUTP VSS npn13G2 Nx=4
+xqn col INN OUTN VSS npn13G2 Nx=4
+
+* sinks, 2 mA a side from IB
+* hv nmos keeps the 1.3 V output at fast off a 1.2 V device
+* 5 um fingers in reference and sinks alike, so the ratio holds at 20
+xmr IB IB VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xmsp OUTP IB VSS VSS sg13_hv_nmos w=400u l=1u ng=80 as=69.7p ad=68p ps=437.9u pd=427.2u
+xmsn OUTN IB VSS VSS sg13_hv_nmos w=400u l=1u ng=80 as=69.7p ad=68p ps=437.9u pd=427.2u
+.ends buffer

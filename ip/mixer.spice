@@ -1,0 +1,38 @@
+* Double-balanced Gilbert mixer
+
+.subckt mixer RF LOP LON IFP IFN VRF VLO IB VDD VSS
+
+* tail mirror from IB
+xmt0 IB IB VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* wide for 0.15 V overdrive, the tail sits at 0.29 V at slow
+xmt1 tail IB VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+
+* RF coupling and pair bias
+xcrf RF rfbase cap_cmim w=26u l=26u
+xrbp VRF rfbase VSS rppd w=1u l=2.9u b=0
+xrbn VRF refbase VSS rppd w=1u l=2.9u b=0
+xcref refbase VSS cap_cmim w=37u l=37u
+
+* RF pair
+* 1 mA a side, near peak fT, npn13G2 fT table
+xqrp comp rfbase emp VSS npn13G2 Nx=1
+xqrn comn refbase emn VSS npn13G2 Nx=1
+xrep emp tail VSS rppd w=6u l=0.885u b=0
+xren emn tail VSS rppd w=6u l=0.885u b=0
+
+* LO coupling and 50 ohm termination
+xclp LOP lobp cap_cmim w=37u l=37u
+xcln LON lobn cap_cmim w=37u l=37u
+xrtp lobp VLO VSS rppd w=6u l=0.885u b=0
+xrtn lobn VLO VSS rppd w=6u l=0.885u b=0
+
+* switching quad
+xq1 IFP lobp comp VSS npn13G2 Nx=1
+xq2 IFN lobn comp VSS npn13G2 Nx=1
+xq3 IFN lobp comn VSS npn13G2 Nx=1
+xq4 IFP lobn comn VSS npn13G2 Nx=1
+
+* loads
+xrlp VDD IFP VSS rppd w=2u l=4.35u b=0
+xrln VDD IFN VSS rppd w=2u l=4.35u b=0
+.ends mixer
