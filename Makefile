@@ -5,9 +5,17 @@ CONFIG := signoff/mosprism.toml
 PYTHON ?= python3
 CORNER ?= typ
 
-.PHONY: all rtl tables typ corners layout pex model test logic clean
+.PHONY: all setup rtl tables typ corners layout pex model test logic clean
 
 all: rtl
+
+# Python packages of the scripts and tests
+build/setup.stamp:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet pytest numpy matplotlib
+	touch $@
+
+setup: build/setup.stamp
 
 # offset search for ngspice co-simulation
 # Verilator's model restarts cleanly on ngspice's reset, which Icarus does not, so benches that
@@ -21,11 +29,11 @@ build/rtl/offset_search.so: rtl/offset_search.sv rtl/offset_search_cosim.sv
 rtl: build/rtl/offset_search.so
 
 # gm/ID and fT against current from the kit
-tables:
+tables: setup
 	$(PYTHON) scripts/tables.py
 
 # wake-up, calibration and conversion at one corner, with a plot
-typ: rtl
+typ: setup rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner $(CORNER)
 	$(PYTHON) scripts/plot_chain.py build/signoff/mosprism.sim.chain/spec/chain/$(CORNER) doc/plots/chain_$(CORNER).png
 
@@ -37,7 +45,8 @@ layout pex model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
-test: rtl
+test: setup rtl
+	bash scripts/logic_bench.sh
 	$(PYTHON) -m pytest -q tests
 
 logic:

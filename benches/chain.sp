@@ -21,6 +21,7 @@ foreach lo 2.9e9 9.1e9
   + v(xrx.xlna.xamp.rep) v(xrx.xbuf.col) v(xrx.vrf)
   + v(xrx.xmixi.comp) v(xrx.xmixi.comn) v(xrx.xmixi.emp) v(xrx.xmixi.emn) v(xrx.ifp) v(xrx.ifn)
   + v(xrx.xmixq.comp) v(xrx.xmixq.comn) v(xrx.xmixq.emp) v(xrx.xmixq.emn) v(xrx.ifqp) v(xrx.ifqn)
+  + v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
   let tmax = 1/(20*($lo + 1e9))
   tran 20p 150n 0 $&tmax
 
@@ -126,8 +127,9 @@ foreach lo 2.9e9 9.1e9
     set worst_vce = $&vce
   end
 
-* output over the last 10 ns, for the post script
+* output for the post script, and the wake-up for the plot
   wrdata chain_lo{$lo}.txt v(outp,outn)
+  wrdata chain_wave{$lo}.txt v(xrx.vdda_sw) v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(outp,outn)
   destroy all
 end
 echo vce_max_v = $worst_vce

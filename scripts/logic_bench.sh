@@ -6,6 +6,9 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
+
+# Clear earlier logs, so a simulator that cannot run leaves no stale figure
+rm -f "$work"/lint.log "$work"/icarus*.log "$work"/verilator*.log "$work"/reset*.log
 cd "$root"
 
 rtl=rtl/offset_search.sv
@@ -29,41 +32,37 @@ else
     total=$((total + 1))
 fi
 
+# Add one simulator's failures to the total, or mark the bench as not run
+count_failures() {
+    local name=$1 log=$2 build_log=$3 failures
+    failures=$(figure failures "$log")
+    if [ -z "$failures" ]; then
+        cat "$build_log" "$log" 2>/dev/null | tail -n 20
+        echo "  $name did not run"
+        status=1
+        return 1
+    fi
+    grep -E "^FAIL" "$log" | head -n 20
+    echo "  $name failures = $failures"
+    total=$((total + failures))
+}
+
 # Run the testbench under Icarus
 echo "icarus: building and running tb_offset_search"
-icarus_failures=""
+ran=0
 if iverilog -g2012 -o "$work/tb_icarus.vvp" $rtl $bench > "$work/icarus_build.log" 2>&1; then
     vvp -n "$work/tb_icarus.vvp" > "$work/icarus.log" 2>&1
-    icarus_failures=$(figure failures "$work/icarus.log")
 fi
-if [ -z "$icarus_failures" ]; then
-    cat "$work/icarus_build.log" "$work/icarus.log" 2>/dev/null | tail -n 20
-    echo "  icarus did not run"
-    status=1
-else
-    grep -E "^FAIL" "$work/icarus.log" | head -n 20
-    echo "  icarus failures = $icarus_failures"
-    total=$((total + icarus_failures))
-fi
+count_failures icarus "$work/icarus.log" "$work/icarus_build.log" && ran=$((ran + 1))
 
 # Run the testbench under Verilator
 echo "verilator: building and running tb_offset_search"
-verilator_failures=""
 rm -rf "$work/verilator"
 if verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module tb_offset_search \
         -Mdir "$work/verilator" -o tb $rtl $bench > "$work/verilator_build.log" 2>&1; then
     "$work/verilator/tb" > "$work/verilator.log" 2>&1
-    verilator_failures=$(figure failures "$work/verilator.log")
 fi
-if [ -z "$verilator_failures" ]; then
-    cat "$work/verilator_build.log" "$work/verilator.log" 2>/dev/null | tail -n 20
-    echo "  verilator did not run"
-    status=1
-else
-    grep -E "^FAIL" "$work/verilator.log" | head -n 20
-    echo "  verilator failures = $verilator_failures"
-    total=$((total + verilator_failures))
-fi
+count_failures verilator "$work/verilator.log" "$work/verilator_build.log" && ran=$((ran + 1))
 
 # Run the reset test under Icarus
 echo "icarus: reset test"
@@ -81,7 +80,7 @@ else
 fi
 
 # Report only the figures whose checks ran
-if [ -n "$icarus_failures" ] && [ -n "$verilator_failures" ]; then
+if [ "$ran" -eq 2 ]; then
     echo "failures = $total"
 fi
 if [ -n "$unknowns" ]; then

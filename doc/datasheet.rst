@@ -1,0 +1,140 @@
+Mosprism datasheet
+==================
+
+Mosprism converts the 3 to 10 GHz response of a liquid sensor to a dc-free 100 to 900 MHz baseband. The LO sits 100 to 900 MHz below the excitation, so every wanted tone lands between 100 and 900 MHz and nothing of interest lies at dc. An LNA on npn13G2 feeds two Gilbert mixers (I and Q). The I path carries a 6-bit trim DAC at its mixer loads and an emitter-follower buffer that drives 1 kohm differential with 0.5 pF a side. On every rising edge of EN the macro powers up its switched rail and runs an offset search that nulls the output, and CAL_DONE is asserted when the trim code is final.
+
+Every figure on this page is from the schematic with estimated wire loads, simulated in ngspice with the kit's models. No block is drawn yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     - 2.25 to 2.75 V
+     - analog rail, always on, switched inside to VDDA_SW
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - offset search, DAC switch drivers, level shifters
+   * - VSS
+     - ground
+     -
+     - common ground
+   * - RFIN
+     - input
+     - RF
+     - single-ended 50 ohm, 3 to 10 GHz, ac-coupled inside
+   * - LOIP, LOIN
+     - input
+     - RF
+     - I LO, 2.9 to 9.1 GHz, 50 ohm a side, terminated and ac-coupled inside
+   * - LOQP, LOQN
+     - input
+     - RF
+     - Q LO, in quadrature with the I LO
+   * - IBIAS
+     - input
+     - analog
+     - 100 uA reference current, sunk to VSS in every mode
+   * - CLK
+     - input
+     - VDDD
+     - 200 MHz calibration clock
+   * - EN
+     - input
+     - VDDD
+     - high for active; low powers down and clears the search at once
+   * - OUTP, OUTN
+     - output
+     - analog
+     - I baseband, 100 to 900 MHz
+   * - CAL_DONE
+     - output
+     - VDDD
+     - high once the trim code is final
+   * - TRIM[5:0]
+     - output
+     - VDDD
+     - trim code, for readback
+
+In this release the analog macro (``ip/mosprism_rx.spice``) takes the search's outputs (HDR_EN, CMP_EN, HALF, T0 to T5) and gives its decision (DEC) on ports of its own, and the benches close the loop through the RTL in ngspice ``d_cosim``.
+
+Operation
+---------
+
+With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles, the header enable rises, and the switched rail ramps over about 18 ns (10 to 90%, 28 ns at slow). Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for ten cycles while the chain settles, then decides six bits from the MSB, two cycles a bit. The comparator evaluates in the low half of CLK behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 24th clock edge after EN, 117.5 ns after it at 200 MHz, and the comparator clock stops.
+
+Timeline from EN rising, as the RTL runs at 200 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clock edge after EN
+     - Time
+   * - header enable
+     - 2
+     - 7.5 to 10 ns
+   * - mid code with HALF, settle wait
+     - 3 to 12
+     - to 57.5 ns
+   * - six bits, 2 cycles each
+     - 12 to 24
+     - to 117.5 ns
+   * - HALF off, CAL_DONE, comparator clock stopped
+     - 24
+     - 117.5 ns
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Operating point at typ
+   * - ``lna``
+     - npn13G2 cascode (Nx 10), follower (Nx 2), replica mirror through 1 kohm, rppd feedback with cmim in series
+     - Q1 and Q2 at 3.9 mA, follower at 1 mA
+   * - ``mixer``
+     - npn13G2 RF pair with 38 ohm degeneration, npn13G2 quad, 600 ohm rppd loads, lv nmos tail, 50 ohm LO terminations to VLO
+     - 2 mA tail
+   * - ``trim_dac``
+     - lv nmos binary sinks of 1 um by 4 um fingers, lv nmos steering pairs, hv nmos cascodes, one spare unit for HALF
+     - 3.4 uA unit, 63 units steered between IFP and IFN
+   * - ``buffer``
+     - npn13G2 followers (Nx 4), hv nmos sinks, shared 75 ohm collector drop
+     - 2 mA a side
+   * - ``comparator``
+     - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a 96 um by 1.5 um pmos pair, NOR latch
+     - 0.2 mA while clocked
+   * - ``power_switch``
+     - 2 mm hv pmos header, soft start through rppd, rail pull-down, enable shifter on VDDA
+     - 60 mV drop at 17 mA
+   * - ``bias``
+     - hv mirrors from IBIAS, VCAS divider, VRF npn follower, VLO lv pmos diodes
+     - 100 uA to each block, 68 uA to the DAC
+   * - ``ls_up``, ``ls_down``
+     - lv inputs under hv cascodes with hv pmos cross-coupling; an hv inverter on VDDD
+     - under 300 ps at slow
+
+Results
+-------
+
+RESULTS_TABLE
+
+Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 130 ns.
+
+.. image:: plots/chain_typ.png
+
+The device tables behind the sizing, from ``make tables`` (``scripts/tables.py``, typical corner):
+
+.. image:: plots/tables_npn13g2.png
