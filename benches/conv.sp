@@ -6,14 +6,12 @@ vddd vddd 0 {vddd}
 
 * macro, enabled from the start, trim at mid code with HALF
 .include $ROOT/ip/mosprism_rx.spice
-xrx vdda vddd 0 rfin loip loin loqp loqn ibias clk outp outn
+xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + logic_hi logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx
 vlogic_hi logic_hi_src 0 {vddd}
 rlogic_hi logic_hi_src logic_hi 50
 vlogic_lo logic_lo_src 0 0
 rlogic_lo logic_lo_src logic_lo 50
-vclk clk_src 0 0
-rclk clk_src clk 50
 
 * IBIAS from a supply of its own
 vibsup ibsup 0 5

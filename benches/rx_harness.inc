@@ -2,7 +2,7 @@
 
 * macro
 .include $ROOT/ip/mosprism_rx.spice
-xrx vdda vddd 0 rfin loip loin loqp loqn ibias clk outp outn
+xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + hdr_en cmp_en half trim0 trim1 trim2 trim3 trim4 trim5 dec mosprism_rx
 
 * IBIAS from a supply of its own, so its current is never VDDA current

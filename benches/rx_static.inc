@@ -2,7 +2,7 @@
 
 * macro, header closed, trim at mid code with HALF, comparator clock stopped
 .include $ROOT/ip/mosprism_rx.spice
-xrx vdda vddd 0 rfin loip loin loqp loqn ibias clk outp outn
+xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + logic_hi logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -10,8 +10,6 @@ vlogic_hi logic_hi_src 0 {vddd}
 rlogic_hi logic_hi_src logic_hi 50
 vlogic_lo logic_lo_src 0 0
 rlogic_lo logic_lo_src logic_lo 50
-vclk clk_src 0 0
-rclk clk_src clk 50
 
 * IBIAS from a supply of its own
 vibsup ibsup 0 5

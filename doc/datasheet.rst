@@ -69,7 +69,7 @@ In this release the analog macro (``ip/mosprism_rx.spice``) takes the search's o
 Operation
 ---------
 
-With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles, the header enable rises, and the switched rail ramps over about 18 ns (10 to 90%, 28 ns at slow). Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for ten cycles while the chain settles, then decides six bits from the MSB, two cycles a bit. The comparator evaluates in the low half of CLK behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 24th clock edge after EN, 117.5 ns after it at 200 MHz, and the comparator clock stops.
+With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles, the header enable rises, and the switched rail ramps over about 18 ns (10 to 90%, 28 ns at slow). Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for ten cycles while the chain settles, then decides six bits from the MSB, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 24th clock edge after EN, 117.5 ns after it at 200 MHz, and the comparator clock stops.
 
 Timeline from EN rising, as the RTL runs at 200 MHz:
 
@@ -118,7 +118,7 @@ Blocks
      - 0.2 mA while clocked
    * - ``power_switch``
      - 2 mm hv pmos header, soft start through rppd, rail pull-down, enable shifter on VDDA
-     - 60 mV drop at 17 mA
+     - about 50 mV drop at 17 mA
    * - ``bias``
      - hv mirrors from IBIAS, VCAS divider, VRF npn follower, VLO lv pmos diodes
      - 100 uA to each block, 68 uA to the DAC

@@ -34,6 +34,8 @@ Offset loop
 
 **ls_up delay of 780 ps at slow.** Cascodes gated from VDDD had 0.3 V of drive at slow. A diode bias of about 1.4 V from the rail now sets the cascodes, and a third branch pulls the output down directly, for 292 ps at most.
 
+**Residual offset of 69 mV at slow.** The comparator was clocked in the low half of CLK, so its decision had 2.5 ns to reach the search. At slow, ls_up takes 0.26 ns, the StrongARM 2.2 ns and ls_down 0.23 ns, so every decision arrived after the sampling edge and the search used the one before it. The ``wake`` bench at slow ended 17 codes off. The comparator clock is now CMP_EN itself, through a kit buffer and ls_up, so the comparator evaluates through the whole 5 ns compare cycle. The same bench now ends at 2.1 mV at slow.
+
 **Co-simulation stopped after the first LO.** ngspice could not restart Icarus after ``reset``, so a bench that sweeps the LO in one deck lost the search on its second run. The benches now use the Verilator model, built by ``make rtl`` through ``ngspice vlnggen``, which restarts cleanly. The logic testbench still runs under both simulators.
 
 Open

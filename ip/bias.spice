@@ -6,7 +6,8 @@
 xmn0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * pmos master on the switched rail
-* L of 2 um on the mirrors for matching; 0.5 ns gate time constant at 100 uA
+* L of 2 um on the nmos mirrors for matching; the pmos run near 5 uA/um, moderate inversion in
+* the hv pmos gm/ID table, with a 0.5 ns gate time constant at 100 uA
 xmn1 pdiode IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmp0 pdiode pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
@@ -32,9 +33,10 @@ xmn4 VRF IBIAS VSS VSS sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd
 xcr VRF VSS cap_cmim w=10u l=10u
 
 * LO bases, 0.5 to 0.6 V under the rail
-* A diode-connected lv pmos at 600 uA sets the drop and pulls up hard when the rail ramps, so the
-* LO coupling behind the terminations follows within 2 ns; 2 kohm had taken 16 ns. The wide pmos
-* keeps the drop small, because an unbiased quad sees the drop plus one VBE while the rail ramps.
+* A diode-connected lv pmos at 600 uA (6 uA/um, lv pmos gm/ID table) sets the drop and pulls
+* up hard when the rail ramps, so the LO coupling behind the terminations follows within 2 ns;
+* 2 kohm had taken 16 ns. The wide pmos keeps the drop small, because an unbiased quad sees the
+* drop plus one VBE while the rail ramps.
 xmplo VLOI VLOI VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xmplq VLOQ VLOQ VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xmn2 VLOI IBIAS VSS VSS sg13_hv_nmos w=60u l=2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u

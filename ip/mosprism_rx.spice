@@ -1,5 +1,5 @@
 * Mosprism receive front end
-.subckt mosprism_rx VDDA VDDD VSS RFIN LOIP LOIN LOQP LOQN IBIAS CLK OUTP OUTN
+.subckt mosprism_rx VDDA VDDD VSS RFIN LOIP LOIN LOQP LOQN IBIAS OUTP OUTN
 + HDR_EN CMP_EN HALF T0 T1 T2 T3 T4 T5 DEC
 
 * switched analog rail
@@ -24,9 +24,9 @@ xcqn ifqn VSS cap_cmim w=5u l=5u
 
 * offset comparator and its clock
 xcmp OUTP OUTN cmpclk_hv dec_hv vdda_sw VSS comparator
-xcken cmp_en_n CMP_EN VDDD VSS sg13g2_inv_1
-* evaluates in the low half of CLK, so DEC is settled at each rising edge
-xckg cmpclk CLK cmp_en_n VDDD VSS sg13g2_nor2_1
+* evaluates through the whole compare cycle, because at slow the decision and both level
+* shifters take 2.7 ns, more than the low half of CLK
+xbck cmpclk CMP_EN VDDD VSS sg13g2_buf_2
 xlsu cmpclk cmpclk_hv VDDD vdda_sw VSS ls_up
 xlsd dec_hv dec_n VDDD VSS ls_down
 xdeci DEC dec_n VDDD VSS sg13g2_inv_1

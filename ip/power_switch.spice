@@ -19,7 +19,7 @@ xmn3 hpull enhi VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68
 xrss hgate hpull VSS rppd w=0.5u l=34u b=0
 
 * header
-* 2 mm of hv pmos, about 3 ohm on, keeps the drop near 60 mV at 20 mA with 2.25 V of gate drive
+* 2 mm of hv pmos, about 3 ohm on, keeps the drop near 50 mV at 17 mA with 2.25 V of gate drive
 xmph VDDA_SW hgate VDDA VDDA sg13_hv_pmos w=2000u l=0.4u ng=200 as=383p ad=380p ps=2097u pd=2076u
 
 * rail pull-down while disabled

@@ -45,7 +45,7 @@ module offset_search (
 
     // Sequence the search
     // Each bit takes two cycles. In SETTLE the trial bit drives the DAC for a whole cycle,
-    // in COMPARE the comparator fires on the low half of clk and dec is taken at the next rising edge.
+    // in COMPARE cmp_en clocks the comparator for the whole cycle and dec is taken at its last edge.
     always_ff @(posedge clk or negedge en_sync) begin
         if (!en_sync) begin
             state    <= WAIT;

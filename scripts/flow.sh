@@ -11,7 +11,7 @@ mkdir -p "$work"
 
 # Write the constraints
 # en only clears the synchroniser, so it has no timing of its own. dec arrives from the comparator,
-# which fires on the falling edge, and cmp_en must settle before that edge gates the comparator clock.
+# which evaluates while cmp_en is high and decides within 3 ns of the rising edge.
 cat > "$work/offset_search.sdc" <<'EOF'
 current_design offset_search
 
@@ -22,9 +22,8 @@ set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs]
 set_load 0.01 [all_outputs]
 
 set_false_path -from [get_ports en]
-set_input_delay 1.5 -clock clk -clock_fall [get_ports dec]
-set_output_delay 1.0 -clock clk [get_ports {trim[*] half cal_done hdr_en}]
-set_output_delay 1.0 -clock clk -clock_fall [get_ports cmp_en]
+set_input_delay 3.0 -clock clk [get_ports dec]
+set_output_delay 1.0 -clock clk [get_ports {trim[*] half cal_done hdr_en cmp_en}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
