@@ -129,7 +129,128 @@ Blocks
 Results
 -------
 
-RESULTS_TABLE
+The figures are from the schematic with estimated wire loads, printed by ``signoff run signoff/mosprism.toml`` in the CI run of this release. The worst corner of typ, slow and fast is given, or the worst of 30 fixed-seed mismatch samples at typ where the row has samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+     - Bench
+   * - Conversion gain (binding on the extracted layout, pending)
+     - at least 15 dB
+     - 20.9 dB
+     - slow
+     - ``conv``
+   * - S11 from 50 ohm, 3 to 10 GHz (binding on the extracted layout, pending)
+     - at most -7 dB
+     - -12.1 dB
+     - fast
+     - ``sparam``
+   * - LNA noise figure, 3 to 10 GHz, 290 K source
+     - at most 5 dB
+     - 3.97 dB
+     - fast
+     - ``noise``
+   * - Residual output offset after calibration, 30 mismatch samples
+     - at most 15 mV
+     - 5.5 mV
+     - typ sample 18
+     - ``wake``
+   * - Residual output offset after calibration, each corner
+     - at most 15 mV
+     - 2.1 mV
+     - slow
+     - ``wake``
+   * - Enable to calibration done
+     - at most 150 ns
+     - 117.6 ns
+     - slow
+     - ``wake``
+   * - Enable to gain within 1 dB of final
+     - at most 150 ns
+     - 89.5 ns
+     - typ
+     - ``settle``
+   * - Active power, both rails
+     - at most 50 mW
+     - 42.1 mW
+     - typ
+     - ``power``
+   * - Analog-rail power-down current
+     - at most 2 uA
+     - 0.035 uA
+     - fast
+     - ``power``
+   * - Highest npn collector-emitter voltage
+     - at most 1.5 V
+     - 1.45 V
+     - slow
+     - ``chain``
+   * - Closed-loop conversion gain after wake-up and calibration, typ
+     - at least 15 dB
+     - 22.5 dB
+     - typ
+     - ``chain``
+   * - Closed-loop conversion gain after wake-up and calibration, every corner
+     - at least 15 dB
+     - 20.7 dB
+     - slow
+     - ``chain``
+   * - Least phase margin (LNA loop, RFIN open and 50 ohm)
+     - at least 45 deg
+     - 93.9 deg
+     - slow
+     - ``stab``
+   * - Least bias after either supply order
+     - at least 0.9
+     - 1.00
+     - fast
+     - ``startup``
+   * - Model against transistors
+     - at most 1 dB
+     - not built
+     - 
+     - ``model``
+   * - Offset search testbench failures, Icarus and Verilator
+     - 0
+     - 0
+     - RTL
+     - ``logic``
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - RTL
+     - ``logic``
+   * - Routed logic setup and hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 1.50 ns and 0.10 ns
+     - 
+     - ``flow``
+   * - Routed logic violations
+     - 0
+     - 0
+     - 
+     - ``flow``
+   * - Offset before trim (printed only)
+     - at most 100 mV
+     - 19.0 mV
+     - typ sample 13
+     - ``wake``
+   * - Conversion gain ripple (stretch)
+     - at most 2 dB
+     - 0.72 dB
+     - slow
+     - ``conv``
+   * - Group delay variation (stretch)
+     - at most 50 ps
+     - 20.8 ps
+     - slow
+     - ``conv``
+
+Conversion gain and S11 are binding on the extracted layout, so they stay open until the LNA and I mixer are drawn and extracted.
 
 Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 130 ns.
 

@@ -44,3 +44,5 @@ Open
 **LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 90 degrees of phase margin, so the loop is stable.
 
 **Wake-up gain settling.** The ``settle`` bench reads the output tone within 1 dB of its final value only once the larger trim steps of the search are over, because each step of the DAC puts a dc step into the 2 ns window. The tone itself is within 1 dB about 55 ns after EN.
+
+**Operating point of the conv bench.** signoff notes that the operating point of ``conv`` converged only through ngspice's transient fallback, so a node may start unsettled. The bench runs 20 ns before its 10 ns window and the gain agrees with the closed-loop ``chain`` bench within 0.2 dB, but the node that fails the operating point has not been found yet.
