@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand against the specification and the locked limits. Each fault below was shown with a failing case and fixed in the plan. No limit was eased. The last column names the run or test that would show the fault again. A run named there is a bench of ``signoff/mosprism.toml``, printed by ``signoff run`` at every corner unless a corner is given.
+The plan was reviewed before any circuit existed, by working concrete cases through it against the specification and the locked limits. Each fault below was shown with a failing case and fixed in the plan. No limit was eased. The last column names the run or test that would show the fault again. A run named there is a bench of ``signoff/mosprism.toml``, printed by ``signoff run`` at every corner unless a corner is given.
 
 A second review of the plan added cases 12 and 13.
 
