@@ -45,8 +45,7 @@ layout pex model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
-test: setup rtl
-	bash scripts/logic_bench.sh
+test: setup rtl logic
 	$(PYTHON) -m pytest -q tests
 
 logic:

@@ -28,7 +28,7 @@ Devices and netlists
 Offset loop
 -----------
 
-**Comparator offset sigma of 4.9 mV.** The kit draws gate length with a fixed sigma, which dominated at an input pair of 0.75 um length. The pair is now 96 um by 1.5 um, with 2.2 mV sigma in 30 samples, and its decision time at slow rose to 2.2 ns of the 2.5 ns evaluate phase.
+**Comparator offset sigma of 4.9 mV.** The kit draws gate length with a fixed sigma, which dominated at an input pair of 0.75 um length. The pair is now 96 um by 1.5 um, with 2.2 mV sigma in 30 samples, and its decision time at slow rose to 2.2 ns, which the clocking fix below makes room for.
 
 **Comparator decisions hung on the previous one.** Kickback into a 2 kohm, 390 fF input filter had not decayed by the next decision, which left a 1.8 mV band of history. The filter is now 480 ohm and 1.27 pF, still 0.6 ns.
 
@@ -37,6 +37,11 @@ Offset loop
 **Residual offset of 69 mV at slow.** The comparator was clocked in the low half of CLK, so its decision had 2.5 ns to reach the search. At slow, ls_up takes 0.26 ns, the StrongARM 2.2 ns and ls_down 0.23 ns, so every decision arrived after the sampling edge and the search used the one before it. The ``wake`` bench at slow ended 17 codes off. The comparator clock is now CMP_EN itself, through a kit buffer and ls_up, so the comparator evaluates through the whole 5 ns compare cycle. The same bench now ends at 2.1 mV at slow.
 
 **Co-simulation stopped after the first LO.** ngspice could not restart Icarus after ``reset``, so a bench that sweeps the LO in one deck lost the search on its second run. The benches now use the Verilator model, built by ``make rtl`` through ``ngspice vlnggen``, which restarts cleanly. The logic testbench still runs under both simulators.
+
+Scripts
+-------
+
+**Stale and lost logs in the logic testbench script.** With Verilator missing, the script read the failure count from an earlier run's log and printed a figure for a testbench that had not run. Clearing every log in its folder then removed the command log that signoff keeps there, and the whole spec check ended in an error. The script now removes only the logs it writes, before any simulator starts.
 
 Open
 ----
