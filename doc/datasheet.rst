@@ -95,6 +95,8 @@ Timeline from EN rising, as the RTL runs at 200 MHz:
 Blocks
 ------
 
+The operating points in this table come from the block test decks run with ``signoff sim`` at typ while the blocks were sized, on the schematic. Those decks are not part of the project, so the sign-off run does not repeat them.
+
 .. list-table::
    :header-rows: 1
 
