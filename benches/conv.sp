@@ -5,6 +5,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * macro, enabled from the start, trim at mid code with HALF
+.include $ROOT/ip/lna.spice
 .include $ROOT/ip/mosprism_rx.spice
 xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + logic_hi logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx
@@ -12,6 +13,11 @@ vlogic_hi logic_hi_src 0 {vddd}
 rlogic_hi logic_hi_src logic_hi 50
 vlogic_lo logic_lo_src 0 0
 rlogic_lo logic_lo_src logic_lo 50
+
+* hold the comparator latch low for the operating point
+* With its clock stopped the latch is bistable. Left free, the operating point landed on its
+* metastable point or fell back to a transient start, and a nodeset alone was not enough.
+.ic v(xrx.xcmp.q)=0
 
 * IBIAS from a supply of its own
 vibsup ibsup 0 5
