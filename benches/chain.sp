@@ -14,6 +14,10 @@ vt5 rf_src rf4 sin(0 {emf} {f_lo+900e6} {t_rf} 0 576)
 
 .control
 set worst_vce = 0
+set worst_device = none
+set npn_devices = ( lna_q1 lna_q2 lna_q3 lna_replica bias_rf_follower buffer_p buffer_n
++ mixer_i_rf_p mixer_i_rf_n mixer_i_quad_1 mixer_i_quad_2 mixer_i_quad_3 mixer_i_quad_4
++ mixer_q_rf_p mixer_q_rf_n mixer_q_quad_1 mixer_q_quad_2 mixer_q_quad_3 mixer_q_quad_4 )
 foreach lo 2.9e9 9.1e9
   alterparam f_lo = $lo
   reset
@@ -26,105 +30,43 @@ foreach lo 2.9e9 9.1e9
   tran 20p 150n 0 $&tmax
 
 * collector-emitter voltage of every npn through the whole run
+  let lna_q1 = v(xrx.xlna.xamp.emit2)
+  let lna_q2 = v(xrx.xlna.xamp.coll) - v(xrx.xlna.xamp.emit2)
+  let lna_q3 = v(xrx.vdda_sw) - v(xrx.lnaout)
+  let lna_replica = v(xrx.xlna.xamp.rep)
+  let bias_rf_follower = v(xrx.vdda_sw) - v(xrx.vrf)
+  let buffer_p = v(xrx.xbuf.col) - v(outp)
+  let buffer_n = v(xrx.xbuf.col) - v(outn)
+  let mixer_i_rf_p = v(xrx.xmixi.comp) - v(xrx.xmixi.emp)
+  let mixer_i_rf_n = v(xrx.xmixi.comn) - v(xrx.xmixi.emn)
+  let mixer_i_quad_1 = v(xrx.ifp) - v(xrx.xmixi.comp)
+  let mixer_i_quad_2 = v(xrx.ifn) - v(xrx.xmixi.comp)
+  let mixer_i_quad_3 = v(xrx.ifn) - v(xrx.xmixi.comn)
+  let mixer_i_quad_4 = v(xrx.ifp) - v(xrx.xmixi.comn)
+  let mixer_q_rf_p = v(xrx.xmixq.comp) - v(xrx.xmixq.emp)
+  let mixer_q_rf_n = v(xrx.xmixq.comn) - v(xrx.xmixq.emn)
+  let mixer_q_quad_1 = v(xrx.ifqp) - v(xrx.xmixq.comp)
+  let mixer_q_quad_2 = v(xrx.ifqn) - v(xrx.xmixq.comp)
+  let mixer_q_quad_3 = v(xrx.ifqn) - v(xrx.xmixq.comn)
+  let mixer_q_quad_4 = v(xrx.ifqp) - v(xrx.xmixq.comn)
   let vce = 0
-  let x = vecmax(v(xrx.xlna.xamp.emit2))
-  echo npn lna q1: $&x V
-  if x > vce
-    let vce = x
+  set vce_device = none
+  set vce_ns = 0
+  foreach device $npn_devices
+    meas tran npn_vce max {$device}
+    meas tran npn_vce_at max_at {$device}
+    let peak_ns = npn_vce_at*1e9
+    echo npn $device: $&npn_vce V at $&peak_ns ns
+    if npn_vce > vce
+      let vce = npn_vce
+      set vce_device = $device
+      set vce_ns = $&peak_ns
+    end
   end
-  let x = vecmax(v(xrx.xlna.xamp.coll) - v(xrx.xlna.xamp.emit2))
-  echo npn lna q2: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.vdda_sw) - v(xrx.lnaout))
-  echo npn lna q3: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.xlna.xamp.rep))
-  echo npn lna replica: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.vdda_sw) - v(xrx.vrf))
-  echo npn bias rf follower: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.xbuf.col) - v(outp))
-  echo npn buffer p: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.xbuf.col) - v(outn))
-  echo npn buffer n: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.xmixi.comp) - v(xrx.xmixi.emp))
-  echo npn mixer i rf p: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.xmixi.comn) - v(xrx.xmixi.emn))
-  echo npn mixer i rf n: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifp) - v(xrx.xmixi.comp))
-  echo npn mixer i quad 1: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifn) - v(xrx.xmixi.comp))
-  echo npn mixer i quad 2: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifn) - v(xrx.xmixi.comn))
-  echo npn mixer i quad 3: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifp) - v(xrx.xmixi.comn))
-  echo npn mixer i quad 4: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.xmixq.comp) - v(xrx.xmixq.emp))
-  echo npn mixer q rf p: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.xmixq.comn) - v(xrx.xmixq.emn))
-  echo npn mixer q rf n: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifqp) - v(xrx.xmixq.comp))
-  echo npn mixer q quad 1: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifqn) - v(xrx.xmixq.comp))
-  echo npn mixer q quad 2: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifqn) - v(xrx.xmixq.comn))
-  echo npn mixer q quad 3: $&x V
-  if x > vce
-    let vce = x
-  end
-  let x = vecmax(v(xrx.ifqp) - v(xrx.xmixq.comn))
-  echo npn mixer q quad 4: $&x V
-  if x > vce
-    let vce = x
-  end
-  echo LO $lo Hz: highest npn VCE $&vce V
+  echo LO $lo Hz: highest npn VCE $&vce V, $vce_device at $vce_ns ns
   if vce > $worst_vce
     set worst_vce = $&vce
+    set worst_device = "$vce_device at $vce_ns ns, f_lo $lo"
   end
 
 * output for the post script, and the wake-up for the plot
@@ -132,6 +74,7 @@ foreach lo 2.9e9 9.1e9
   wrdata chain_wave{$lo}.txt v(xrx.vdda_sw) v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(outp,outn)
   destroy all
 end
+echo highest npn VCE: $worst_device
 echo vce_max_v = $worst_vce
 .endc
 .end
