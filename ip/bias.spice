@@ -11,17 +11,19 @@ xmn0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xmn1 pdiode IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmp0 pdiode pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* block currents, 100 uA each and 68 uA (20 DAC units) for the DAC, sourced from the switched rail
+* block currents, 100 uA each, 300 uA for the buffer and 68 uA (20 DAC units) for the DAC, sourced from the switched rail
 xmp1 IBLNA pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmp2 IBMIXI pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmp3 IBMIXQ pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmp4 IBBUF pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* the buffer takes 300 uA, so its wide sink gates charge within a few ns of the rail
+xmp4 IBBUF pdiode VDD VDD sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xmp5 IBDAC pdiode VDD VDD sg13_hv_pmos w=13.6u l=1u ng=2 as=4.624p ad=2.584p ps=28.56u pd=14.36u
 
-* cascode base, 0.75 of the rail
-* 1.5 kohm source into one npn base settles in well under 1 ns
-xrc1 VDD VCAS VSS rppd w=1u l=7.5u b=0
-xrc2 VCAS VSS VSS rppd w=1u l=22.5u b=0
+* cascode base, 0.78 of the rail
+* 1.5 kohm source into one npn base settles in well under 1 ns. The share sits above 0.75 because
+* Q2 otherwise read 1.42 V while its collector current built up on wake-up.
+xrc1 VDD VCAS VSS rppd w=1u l=6.6u b=0
+xrc2 VCAS VSS VSS rppd w=1u l=23.4u b=0
 xcc VCAS VSS cap_cmim w=10u l=10u
 
 * RF-pair bases, half the rail
@@ -32,13 +34,16 @@ xqrf VDD rftap VRF VSS npn13G2 Nx=1
 xmn4 VRF IBIAS VSS VSS sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xcr VRF VSS cap_cmim w=10u l=10u
 
-* LO bases, 0.5 to 0.6 V under the rail
-* A diode-connected lv pmos at 600 uA (6 uA/um, lv pmos gm/ID table) sets the drop and pulls
-* up hard when the rail ramps, so the LO coupling behind the terminations follows within 2 ns;
-* 2 kohm had taken 16 ns. The wide pmos keeps the drop small, because an unbiased quad sees the
-* drop plus one VBE while the rail ramps.
-xmplo VLOI VLOI VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xmplq VLOQ VLOQ VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xmn2 VLOI IBIAS VSS VSS sg13_hv_nmos w=60u l=2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xmn3 VLOQ IBIAS VSS VSS sg13_hv_nmos w=60u l=2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* LO bases, about 0.45 V under the rail
+* An unbiased quad sees this drop plus one VBE while the RF pair turns on during wake-up, which
+* read 1.54 V at ss, 2.75 V and 0 C with a lone pmos diode, whose drop never fell under 0.6 V.
+* A 300 ohm resistor sets the drop instead, and a wide lv pmos diode beside it clamps the drop
+* while the rail ramps and the LO couplings charge, so the bases still follow within 2 ns.
+xrlo VDD VLOI VSS rppd w=4u l=4.6u b=0
+xrlq VDD VLOQ VSS rppd w=4u l=4.6u b=0
+xmplo VLOI VLOI VDD VDD sg13_lv_pmos w=384u l=0.13u ng=64 as=74.76p ad=72.96p ps=420.92u pd=408.32u
+xmplq VLOQ VLOQ VDD VDD sg13_lv_pmos w=384u l=0.13u ng=64 as=74.76p ad=72.96p ps=420.92u pd=408.32u
+* 1.2 mA each
+xmn2 VLOI IBIAS VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+xmn3 VLOQ IBIAS VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
 .ends bias

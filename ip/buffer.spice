@@ -12,10 +12,10 @@ xcd col VSS cap_cmim w=25u l=25u
 xqp col INP OUTP VSS npn13G2 Nx=4
 xqn col INN OUTN VSS npn13G2 Nx=4
 
-* sinks, 2 mA a side from IB
+* sinks, 2 mA a side from 300 uA of IB
 * hv nmos keeps the 1.3 V output at fast off a 1.2 V device
-* 5 um fingers in reference and sinks alike, so the ratio holds at 20
-xmr IB IB VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+* 5 um fingers in reference and sinks alike, so the ratio holds at 6.7
+xmr IB IB VSS VSS sg13_hv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 xmsp OUTP IB VSS VSS sg13_hv_nmos w=400u l=1u ng=80 as=69.7p ad=68p ps=437.9u pd=427.2u
 xmsn OUTN IB VSS VSS sg13_hv_nmos w=400u l=1u ng=80 as=69.7p ad=68p ps=437.9u pd=427.2u
 .ends buffer
