@@ -18,10 +18,15 @@ rsource rfin 0 1e9
 cwire rfin 0 30f
 
 * device under test, the LNA loop broken between the follower and its feedback network
-* The lna cell is not instantiated whole here, so its file is included for its two halves.
-.include $ROOT/ip/lna.spice
 xlna_amp rfin lna_base lnaout vcas ib_lna vdd 0 lna_amp
 xlna_feedback feedback_in lna_base 0 lna_feedback
+
+* loop wires of the lna cell, the OUT wire split at the break
+cwout_amp lnaout 0 0.5f
+cwout_feedback feedback_in 0 0.5f
+cwbase lna_base 0 1f
+
+* both mixers as the load
 xmixer_i lnaout loip loin ifip ifin vrf vlo ib_i vdd 0 mixer
 xmixer_q lnaout loqp loqn ifqp ifqn vrf vloq ib_q vdd 0 mixer
 
