@@ -32,7 +32,9 @@ xq2 IFN lobn comp VSS npn13G2 Nx=1
 xq3 IFN lobp comn VSS npn13G2 Nx=1
 xq4 IFP lobn comn VSS npn13G2 Nx=1
 
-* loads
-xrlp VDD IFP VSS rppd w=2u l=4.35u b=0
-xrln VDD IFN VSS rppd w=2u l=4.35u b=0
+* loads, each two 1 um fingers interleaved with the other side's as drawn
+xrlp1 VDD IFP VSS rppd w=1u l=4.35u b=0
+xrln1 VDD IFN VSS rppd w=1u l=4.35u b=0
+xrlp2 VDD IFP VSS rppd w=1u l=4.35u b=0
+xrln2 VDD IFN VSS rppd w=1u l=4.35u b=0
 .ends mixer
