@@ -3,9 +3,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/mosprism.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= typ
+DRAWN := lna_amp lna_feedback mixer
 
-.PHONY: all setup rtl tables typ corners layout pex model test logic clean
+.PHONY: all setup rtl tables typ corners crossed layout pex model test logic clean
 
 all: rtl
 
@@ -33,15 +35,31 @@ tables: setup
 	$(PYTHON) scripts/tables.py
 
 # wake-up, calibration and conversion at one corner, with a plot
-typ: setup rtl
+typ: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner $(CORNER)
 	$(PYTHON) scripts/plot_chain.py build/signoff/mosprism.sim.chain/spec/chain/$(CORNER) doc/plots/chain_$(CORNER).png
 
 # every bench at every corner, with mismatch, as sign-off runs it
-corners: rtl
+corners: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
-layout pex model:
+# crossed corners, outside CI
+crossed: rtl layout
+	bash scripts/crossed.sh
+
+# drawn leaves of the LNA and the mixer, with a picture of each
+# Each script runs on the Python that carries the klayout module.
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON_EXE) layout/$*.py
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# DRC, LVS and the extracted blocks' own rows
+pex: layout
+	$(SIGNOFF) run signoff/lna.toml
+	$(SIGNOFF) run signoff/mixer.toml
+
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
