@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was brought up, with its cause and the fix now in the design. Figures are from ``signoff sim`` runs of the named bench on the schematic.
+Each entry is a failure met while the design was brought up, with its cause and the fix now in the design. Figures are from ``signoff sim`` runs of the named bench, on the schematic unless the entry says that the LNA and mixer were extracted.
 
 Wake-up and references
 ----------------------
@@ -38,6 +38,52 @@ Offset loop
 
 **Co-simulation stopped after the first LO.** ngspice could not restart Icarus after ``reset``, so a bench that sweeps the LO in one deck lost the search on its second run. The benches now use the Verilator model, built by ``make rtl`` through ``ngspice vlnggen``, which restarts cleanly. The logic testbench still runs under both simulators.
 
+Headroom on wake-up
+-------------------
+
+**Quads at 1.54 V at ss, 2.75 V and 0 C.** A crossed corner of the ``chain`` bench (``signoff sim signoff/mosprism.toml chain --corner slow --at vdd=2.75``) read 1.54 V across the comp-side quad devices of both mixers at 42.6 ns, against the 1.5 V limit. The new device and time print of the bench placed it at the moment the RF pair starts to conduct on the rail ramp. The IF nodes still sit at the rail then, and each quad emitter falls to VLO minus the VBE of a small current, so a quad sees the VLO drop plus one VBE. The diode-connected pmos that set VLO dropped 0.69 V during the ramp. Four attempts were run on a 90 ns wake-up deck at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Highest quad VCE
+     - Kept
+   * - RF-pair reference base resistor 150 ohm instead of 750 ohm, so both pair bases ramp alike
+     - 1.50 V
+     - no, the pair became symmetric but the peak stayed
+   * - 4 pF from the rail to VLO, to feed the LO coupling charge
+     - 1.55 V
+     - no, the drop was the pmos's own VSG, not a lag
+   * - VLO pmos two, three and four times wider, and three times wider at 400 uA
+     - 1.48, 1.46, 1.44 and 1.44 V
+     - no, the drop never fell under the pmos threshold
+   * - a 300 ohm rppd at 1.2 mA sets the drop, with the four times wider pmos beside it as a clamp on the ramp
+     - 1.39 V
+     - yes
+
+With the last one the ``chain`` bench reads 1.37 V at that crossing, 1.25 V at slow and 1.32 V at fast, all in steady conversion rather than on wake-up. The two VLO references draw 1.2 mA more than before.
+
+**LNA Q2 at 1.42 V on wake-up.** With no collector current yet, Q2 sees the rail minus VCAS plus one VBE. VCAS is now 0.78 of the rail instead of 0.75, which brought Q2 to 1.35 V at the crossing. Lowering the share to 0.72 had raised it to 1.49 V.
+
+**Buffer followers at 1.41 V on wake-up.** The 100 uA reference charged the 3.6 pF of sink gates in about 25 ns, so the followers came up after the mixer had pulled the IF nodes down. The buffer reference is now 300 uA with a mirror ratio of 6.7.
+
+Operating points
+----------------
+
+**Conversion bench started from a transient.** The operating point of ``conv`` failed every stepping method and fell back to a transient start, and a plain ``op`` of the same deck converged only to the metastable point of the comparator's NOR hold latch, with both outputs at 1.2 V. With the comparator clock stopped, that latch is bistable. A ``.nodeset`` on its outputs was not enough, so the bench now holds the latch output low with ``.ic`` for the operating point, which then converges by gmin stepping. The other benches start with EN low and the rail at 0 V, or converge by gmin stepping, and no other log showed the transient fallback.
+
+Layout
+------
+
+**Shorted degeneration resistors in the mixer.** LVS found both ends of each degeneration resistor on ``tail``, because the npn13G2 cell's Activ reaches 3.13 um below its centre and lay under the resistor heads. The resistors were moved below the npn outline.
+
+**pSD spacing and small landing pads.** npn cells at a 7.0 um pitch broke pSD.b, and via landing pads under 0.4 um square broke the minimum metal area rules. The mixer's npn pitch is 7.1 um and every pad is at least 0.4 um square.
+
+**Via arrays and diode gates in the LNA.** Via arrays larger than 3 by 3 need 0.29 um of space (V1.b1), so every array is spaced that way. The gate bar of a single-finger diode-connected MOS must reach over its last strip, or the diode contact misses and LVS leaves the drain open.
+
+**Feedback resistor fault.** The planted fault first drew the feedback resistor 0.2 um long, but the kit's rppd PCell draws no less than 0.5 um, so LVS failed instead of the noise figure. The fault now plants 0.5 um in the schematic and the layout alike, which takes Rf from about 290 ohm to about 100 ohm.
+
 Scripts
 -------
 
@@ -49,5 +95,3 @@ Open
 **LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 90 degrees of phase margin, so the loop is stable.
 
 **Wake-up gain settling.** The ``settle`` bench reads the output tone within 1 dB of its final value only once the larger trim steps of the search are over, because each step of the DAC puts a dc step into the 2 ns window. The tone itself is within 1 dB about 55 ns after EN.
-
-**Operating point of the conv bench.** signoff notes that the operating point of ``conv`` converged only through ngspice's transient fallback, so a node may start unsettled. The bench runs 20 ns before its 10 ns window and the gain agrees with the closed-loop ``chain`` bench within 0.2 dB, but the node that fails the operating point has not been found yet.

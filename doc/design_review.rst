@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it against the specification and the locked limits. Each fault below was shown with a failing case and fixed in the plan. No limit was eased. The last column names the run or test that would show the fault again. A run named there is a bench of ``signoff/mosprism.toml``, printed by ``signoff run`` at every corner unless a corner is given.
 
-A second review of the plan added cases 12 and 13.
+A second review of the plan added cases 12 and 13. A third, of the plan's Layout and Model sections after the first transistor cut, added cases 14 to 18.
 
 .. list-table::
    :header-rows: 1
@@ -72,10 +72,35 @@ A second review of the plan added cases 12 and 13.
    * - 12
      - Conversion gain and S11 are binding on the extracted layout, but ``conv`` and ``sparam`` simulate schematics. Extracted wiring at the LNA output and the IF nodes could cost more than the 1 dB of margin while both rows still read as met.
      - serious
-     - Both rows stay in ``signoff/pending`` until ``conv`` and ``sparam`` run with the extracted LNA and I mixer in the chain.
-     - not built yet: the layout of the LNA and I mixer
+     - The LNA and the mixer are drawn, and every bench of ``signoff/mosprism.toml`` simulates their extracted netlists.
+     - ``conv`` gain_min_db and ``sparam`` s11_max_db on the extracted LNA and mixer, every corner
    * - 13
      - In ngspice the 50 ohm source resistor takes the circuit temperature, 358 K at fast, so a noise figure taken from the source's own share reads 1 + Te/358 instead of 1 + Te/290.
      - serious
      - The source resistor of the ``noise`` bench is held at 290 K at every corner, and the noise figure is the input-referred noise over the noise of a 290 K, 50 ohm source.
      - ``noise`` nf_max_db at fast
+   * - 14
+     - A layout fault listed in the configuration of kind models, where no LVS runs, flips nothing. In the mixer's own configuration the fault's copy keeps the clean GDS unless it redraws it, and a swap of two quad collectors on the same IF net leaves the netlist as it was.
+     - serious
+     - The fault sits in ``signoff/mixer.toml`` with ``fails = "lvs"``, redraws the GDS from the patched script by a relative path, and moves two quad devices so that their collectors change IF nets.
+     - ``signoff run signoff/mixer.toml``, faults
+   * - 15
+     - The model's offset part took the comparator offset from the spread of the ``wake`` samples, which no model bench can read without a cache, and which does not exist at slow and fast.
+     - serious
+     - The DAC's LSB, span and DNL come from a DAC sweep inside the model bench, and the comparator offset sigma from the pair's area and the kit's mismatch coefficients, as an estimate.
+     - not built yet: the model
+   * - 16
+     - The residual offset binds at the worst corner with mismatch, but mismatch ran at typ alone, while slow has the largest LSB and the slowest comparator.
+     - serious
+     - The locked row ``residual_offset_slow`` runs 10 fixed-seed samples of ``wake`` at slow, and the ``wake`` bench was made cheaper so that CI keeps its time.
+     - ``wake`` residual_offset_mv, 10 samples at slow
+   * - 17
+     - The cascade noise figure dropped the factor of two on the mixer's double-sideband noise, and with the LO at rest ``.noise`` sees no RF-to-IF gain in the quad.
+     - minor
+     - F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with F_DSB from ``.noise`` at several held LO states, labelled an estimate.
+     - not built yet: the model's hand case (F_LNA 2, G 10, F_DSB 10 gives 5.8)
+   * - 18
+     - Removing the whole LNA-output wire estimate would leave the wire between the drawn cells and to both mixers in no netlist, about 0.16 dB at 10 GHz for every 100 fF.
+     - minor
+     - Only the share of a wire inside a drawn cell leaves the estimates. The loop wires between the two LNA leaves stay in ``lna``, and the LNA output, IF, RF and LO wires in ``mosprism_rx``.
+     - ``conv`` gain_min_db on the extracted core, every corner

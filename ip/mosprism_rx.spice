@@ -41,7 +41,10 @@ xb3 d3 T3 VDDD VSS sg13g2_buf_2
 xb4 d4 T4 VDDD VSS sg13g2_buf_2
 xb5 d5 T5 VDDD VSS sg13g2_buf_2
 
-* estimated wire loads
+* estimated wire loads between cells, about 0.1 fF/um
+* The floorplan puts the LNA at the RF pin, the I mixer 100 um from the LNA output and the Q mixer
+* 300 um from it, with the DAC, buffer and comparator beside the I mixer's IF edge. Wires inside
+* the drawn LNA and mixer come from their extracted layouts.
 cwlna lnaout VSS 40f
 cwifp ifp VSS 25f
 cwifn ifn VSS 25f
@@ -50,6 +53,10 @@ cwifqn ifqn VSS 15f
 cwoutp OUTP VSS 30f
 cwoutn OUTN VSS 30f
 cwrf RFIN VSS 10f
+cwloip LOIP VSS 15f
+cwloin LOIN VSS 15f
+cwloqp LOQP VSS 25f
+cwloqn LOQN VSS 25f
 cwclk cmpclk_hv VSS 15f
 cwdec dec_hv VSS 10f
 cwcas vcas VSS 20f
