@@ -163,6 +163,10 @@ def _snapshot(gds, png, width):
     view.load_layout(gds, False)
     view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
     view.max_hier()
+    # hide the device names and the MIM via field, which bury the wiring at this size
+    for layer_view in view.each_layer():
+        if layer_view.source_layer in (63, 129):
+            layer_view.visible = False
     view.zoom_fit()
     box = view.box()
     height = max(100, int(width * box.height() / max(box.width(), 1e-9)))

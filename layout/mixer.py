@@ -1,17 +1,8 @@
 # Gilbert mixer layout
 
-import os
-import sys
-
 import klayout.db as pya
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-KLAYOUT_TECH = os.path.join(KIT, "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_TECH)
-sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
-sys.path.append(os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+import kit
 
 # device sizes, kept equal to ip/mixer.spice
 TAIL_REF = {"w": "10u", "l": "0.5u", "ng": 2}
@@ -55,10 +46,7 @@ MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal
 # smallest square landing pad that meets the minimum metal area
 MIN_PAD = {"Metal1": 0.31, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.4, "TopMetal1": 1.64}
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("mixer")
+layout, top = kit.new_layout("mixer")
 
 
 def layer(name, datatype=None):
@@ -132,15 +120,8 @@ def cell_boxes(cell, name):
     return shapes
 
 
-# copy the kit's fixed single-emitter npn13G2 cell
-kit_cells = pya.Layout()
-kit_cells.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(kit_cells.cell("npn13G2"))
-
-
 def place_npn(x, y):
-    top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    kit.npn(layout, top, x, y)
 
 
 # terminals of the npn cell, relative to its origin
@@ -370,25 +351,5 @@ label("Metal1", "refbase", BIAS_X + 1.0, pair_base_y, 0.2)
 label("Metal4", "lobp", -CAP_GAP_X + 4.0, LOBP_Y)
 label("Metal4", "lobn", CAP_GAP_X - 4.0, LOBN_Y)
 
-# write the GDS
-gds = os.path.join(ROOT, "build", "gds", "mixer.gds")
-os.makedirs(os.path.dirname(gds), exist_ok=True)
-layout.write(gds)
-print(f"wrote {os.path.relpath(gds, ROOT)}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
-
-# draw the picture with the kit's layer colours
-import klayout.lay as lay  # noqa: E402
-
-png = os.path.join(ROOT, "doc", "plots", "layout_mixer.png")
-os.makedirs(os.path.dirname(png), exist_ok=True)
-view = lay.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
-view.max_hier()
-# hide the device names and the MIM via field, which bury the wiring at this size
-for layer_view in view.each_layer():
-    if layer_view.source_layer in (63, 129):
-        layer_view.visible = False
-view.zoom_fit()
-view.save_image(png, 640, 420)
-print(f"wrote {os.path.relpath(png, ROOT)}")
+# write the GDS and its picture
+kit.write(layout, top, 640)
