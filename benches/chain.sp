@@ -13,6 +13,8 @@ vt5 rf_src rf4 sin(0 {emf} {f_lo+900e6} {t_rf} 0 576)
 .include $ROOT/benches/rx_harness.inc
 
 .control
+* Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
+set xtrtol=7
 set worst_vce = 0
 set worst_device = none
 set npn_devices = ( lna_q1 lna_q2 lna_q3 lna_replica bias_rf_follower buffer_p buffer_n
@@ -26,7 +28,10 @@ foreach lo 2.9e9 9.1e9
   + v(xrx.xmixi.comp) v(xrx.xmixi.comn) v(xrx.xmixi.emp) v(xrx.xmixi.emn) v(xrx.ifp) v(xrx.ifn)
   + v(xrx.xmixq.comp) v(xrx.xmixq.comn) v(xrx.xmixq.emp) v(xrx.xmixq.emn) v(xrx.ifqp) v(xrx.ifqn)
   + v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-  let tmax = 1/(20*($lo + 1e9))
+
+* Keep the step limit off a whole fraction of the highest tone's period, because a grid
+* locked to the LO aliases the quad's switching harmonics into its self-heating.
+  let tmax = 1/(16.37*($lo + 1e9))
   tran 20p 150n 0 $&tmax
 
 * collector-emitter voltage of every npn through the whole run

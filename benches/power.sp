@@ -7,8 +7,14 @@ vrf rf_src 0 0
 .include $ROOT/benches/rx_harness.inc
 
 .control
+* Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
+set xtrtol=7
 save v(vdda) v(vddd) i(vdda) i(vddd) v(cal_done)
-tran 5p 180n 0 5p
+
+* Keep the step limit off a whole fraction of the LO period, because a grid
+* locked to the LO aliases the quad's switching harmonics into its self-heating.
+let tmax = 1/(12.37*2.9e9)
+tran 5p 180n 0 $&tmax
 
 * power-down: VDDA current with EN low and the LO running
 meas tran pd_current avg i(vdda) from=20n to=40n

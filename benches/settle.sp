@@ -10,8 +10,14 @@ vtone rf_src 0 sin(0 {emf} {f_lo+500e6} 0 0 0)
 .include $ROOT/benches/rx_harness.inc
 
 .control
+* Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
+set xtrtol=7
 save v(outp) v(outn)
-tran 5p 200n 0 5p
+let tmax = 1/(16*(6.0e9 + 500e6))
+tran 5p 200n 0 $&tmax
+
+* resample on the 5 ps grid that the post script reads
+linearize v(outp) v(outn)
 wrdata settle_out.txt v(outp,outn)
 .endc
 .end

@@ -9,14 +9,20 @@ vrf rf_src 0 0
 .include $ROOT/benches/rx_harness.inc
 
 .control
+* Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
+set xtrtol=7
 set ratio_min = 10
+
+* Keep the step limit off a whole fraction of the LO period, because a grid
+* locked to the LO aliases the quad's switching harmonics into its self-heating.
+let tmax = 1/(12.37*2.9e9)
 
 * reference, both rails up together
 alterparam t_a = 0
 alterparam t_d = 0
 reset
 save v(xrx.vdda_sw) v(xrx.xlna.xamp.coll) v(xrx.ifp) v(xrx.ifn) v(xrx.ifqp) v(xrx.ifqn) v(xrx.xbuf.col)
-tran 5p 100n 0 5p
+tran 5p 100n 0 $&tmax
 let drop_lna = v(xrx.vdda_sw) - v(xrx.xlna.xamp.coll)
 let drop_mixi = v(xrx.vdda_sw) - 0.5*(v(xrx.ifp) + v(xrx.ifn))
 let drop_mixq = v(xrx.vdda_sw) - 0.5*(v(xrx.ifqp) + v(xrx.ifqn))
@@ -44,7 +50,7 @@ foreach order a_first d_first
   end
   reset
   save v(xrx.vdda_sw) v(xrx.xlna.xamp.coll) v(xrx.ifp) v(xrx.ifn) v(xrx.ifqp) v(xrx.ifqn) v(xrx.xbuf.col)
-  tran 5p 100n 0 5p
+  tran 5p 100n 0 $&tmax
   meas tran rail_before max v(xrx.vdda_sw) from=0 to=40n
   echo $order: VDDA_SW before enable peaks at $&rail_before V
   let drop_lna = v(xrx.vdda_sw) - v(xrx.xlna.xamp.coll)

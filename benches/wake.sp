@@ -5,8 +5,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrf rf_src 0 0
 .include $ROOT/benches/rx_harness.inc
+.options klu
 
 .control
+* Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
+set xtrtol=7
 set worst_done = 0
 set worst_residual = 0
 set worst_before = 0
@@ -14,8 +17,12 @@ foreach lo 2.9e9 9.1e9
   alterparam f_lo = $lo
   reset
   save v(outp) v(outn) v(cal_done) v(vddd)
-  let tmax = 1/(16*$lo)
-  tran 20p 140n 0 $&tmax
+
+* Keep the step limit off a whole fraction of the LO period, because a grid
+* locked to the LO aliases the quad's switching harmonics into its
+* self-heating, which moved the offsets by more than 1 mV.
+  let tmax = 1/(12.37*$lo)
+  tran 20p 136n 0 $&tmax
 
 * offset before trim, mid code with HALF during the settle wait
   let vout = v(outp) - v(outn)
