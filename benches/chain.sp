@@ -31,7 +31,7 @@ foreach lo 2.9e9 9.1e9
 
 * Keep the step limit off a whole fraction of the highest tone's period, because a grid
 * locked to the LO aliases the quad's switching harmonics into its self-heating.
-  let tmax = 1/(16.37*($lo + 1e9))
+  let tmax = 1/(12.37*($lo + 1e9))
   tran 20p 150n 0 $&tmax
 
 * collector-emitter voltage of every npn through the whole run

@@ -14,7 +14,8 @@ vtone rf_src 0 sin(0 {emf} {f_lo+500e6} 0 0 0)
 set xtrtol=7
 save v(outp) v(outn)
 let tmax = 1/(16*(6.0e9 + 500e6))
-tran 5p 200n 0 $&tmax
+* end 22 ns after CAL_DONE, which leaves the post script a settled final span
+tran 5p 145n 0 $&tmax
 
 * resample on the 5 ps grid that the post script reads
 linearize v(outp) v(outn)

@@ -68,6 +68,52 @@ With the last one the ``chain`` bench reads 1.37 V at that crossing, 1.25 V at s
 
 **Buffer followers at 1.41 V on wake-up.** The 100 uA reference charged the 3.6 pF of sink gates in about 25 ns, so the followers came up after the mixer had pulled the IF nodes down. The buffer reference is now 300 uA with a mirror ratio of 6.7.
 
+Crossed corners
+---------------
+
+The locked corners tie process, rail and temperature together. The specification's ranges also allow them crossed, so every bench that is the shortest to show a block at work (``sparam``, ``noise`` and ``stab`` for the LNA, ``conv`` for the mixer and buffer, ``power`` for the header, ``startup`` for the bias, ``wake`` for the DAC, comparator, level shifters and search, and ``chain`` for the whole) was run once at four crossings by ``make crossed`` (``scripts/crossed.sh``), with the LNA and mixer extracted and no mismatch. The first crossing below is the one that found the quads at 1.54 V. It was run before the transient benches moved to their LO-limited step, and the other three after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst conversion gain
+     - Worst S11
+     - Worst NF
+     - Highest npn VCE
+     - Residual offset
+     - Active power
+   * - ss, 2.75 V, 0 C, passives and HBT wcs
+     - 23.0 dB
+     - -13.9 dB
+     - 3.77 dB
+     - 1.379 V, buffer follower
+     - 1.47 mV
+     - 50.4 mW
+   * - ff, 2.25 V, 85 C, passives and HBT bcs
+     - 20.4 dB
+     - -11.9 dB
+     - 4.23 dB
+     - 1.174 V, Q mixer RF pair
+     - 0.90 mV
+     - 40.6 mW
+   * - tt, 2.5 V, 27 C, passives and HBT wcs
+     - 22.1 dB
+     - -12.4 dB
+     - 4.13 dB
+     - 1.317 V, buffer follower
+     - 1.56 mV
+     - 44.4 mW
+   * - tt, 2.5 V, 27 C, passives and HBT bcs
+     - 22.3 dB
+     - -11.3 dB
+     - 3.48 dB
+     - 1.259 V, RF bias follower
+     - 1.03 mV
+     - 46.7 mW
+
+No block stopped working and no binding row was missed at a crossing. Calibration ended at 117.6 ns, the least phase margin was 85.8 degrees (ss, 2.75 V) and every bias ratio after either supply order was 1.00. The active power of 50.4 mW at ss and 2.75 V is above 50 mW, but the specification binds active power at typical alone, where it is met. The power-down current read a few hundred picoamperes at the cold and typical crossings, which signoff does not take as a figure in microamperes, so it is judged at the fast corner alone, as the specification states. The case that failed in the first cut stays as the row ``npn_collector_emitter_high_rail`` of ``signoff/mosprism.toml`` (``chain`` at slow with the rail at 2.75 V).
+
 Operating points
 ----------------
 
@@ -82,7 +128,44 @@ Layout
 
 **Via arrays and diode gates in the LNA.** Via arrays larger than 3 by 3 need 0.29 um of space (V1.b1), so every array is spaced that way. The gate bar of a single-finger diode-connected MOS must reach over its last strip, or the diode contact misses and LVS leaves the drain open.
 
+**Mixer tail current 30% high.** To cut the extracted device count, the tail mirror was first drawn as eight 25 um fingers against its reference of two 5 um fingers. The narrow-width effect then raised the tail current by about 30%, which put 1.54 V across a buffer follower at typ in ``chain`` and 49.6 mW into ``power``. Reference and tail now share a finger width of 10 um, with the reference at two fingers and 200 uA from the bias block, so the ratio is 10.
+
 **Feedback resistor fault.** The planted fault first drew the feedback resistor 0.2 um long, but the kit's rppd PCell draws no less than 0.5 um, so LVS failed instead of the noise figure. The fault now plants 0.5 um in the schematic and the layout alike, which takes Rf from about 290 ohm to about 100 ohm.
+
+Simulation time
+---------------
+
+**CI over its CPU time.** A clean-clone CI run of the first cut took 255 CPU minutes, most of it in the ``wake`` bench (about 5 minutes a run, 33 runs), and ``chain``, ``settle`` and ``startup`` took about 6 minutes a corner each at a fixed 5 ps step. Profiling the old ``wake`` deck at slow with ``.options acct`` showed 86% of the time in device evaluation and 4.2 Newton iterations a time point, with the step held near 3.6 ps through power-down. ngspice lowers trtol to 1 whenever XSPICE devices are present, and every transient deck now sets ``xtrtol=7`` to restore the default. The step limit is a non-integer fraction of the LO period (``1/(12.37 f_LO)``), because a grid locked to the LO aliased the quad's switching harmonics into its self-heating and moved the offsets by 1.2 to 2.4 mV. Coarser limits (``1/(8.37 f_LO)`` to ``1/(4.37 f_LO)``), ``xtrtol=14``, ``reltol=2e-3`` and ``bypass=1`` saved nothing on the 9.1 GHz half, whose step is then set by the truncation error.
+
+The ``wake`` figures before and after, on the schematic of the first cut (``signoff sim signoff/mosprism.toml wake``, each cell before trim, residual and calibration done):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - LO
+     - Old deck
+     - New deck
+   * - slow
+     - 2.9 GHz
+     - 0.133 mV, 2.110 mV, 117.580 ns
+     - 0.266 mV, 2.109 mV, 117.590 ns
+   * - slow
+     - 9.1 GHz
+     - 0.030 mV, 2.108 mV, 117.577 ns
+     - 0.027 mV, 2.107 mV, 117.579 ns
+   * - typ, sample 1
+     - 2.9 GHz
+     - 2.840 mV, 0.832 mV, 117.573 ns
+     - 3.300 mV, 1.283 mV, 117.587 ns
+   * - typ, sample 3
+     - 9.1 GHz
+     - 7.999 mV, 2.469 mV, 117.571 ns
+     - 8.000 mV, 2.437 mV, 117.576 ns
+
+Where a residual moved by more than 0.3 mV, the search ended on the same code and the offset before trim moved by the same amount. A finer reference run of sample 1 (``1/(32.37 f_LO)``) put the old deck about 0.25 mV off at 2.9 GHz, from the locked grid, and the new one 0.2 mV off the other way. The run at slow took 428 CPU seconds before and 173 after. ``settle``, ``startup`` and ``power`` kept their figures (89.5 ns, a ratio of 1.00, 42.1 mW) and took 1.8 to 3.8 times less time. ``chain`` at typ read 22.45 dB and 1.405 V with its old limit of ``1/(20 (f_LO + 1 GHz))`` in 314 s, and 22.36 dB and 1.404 V with ``1/(12.37 (f_LO + 1 GHz))`` in 191 s. ``settle`` now ends 22 ns after CAL_DONE instead of 77 ns.
+
+The drawn core costs time of its own. Every gate finger and every single-emitter npn extracts as a device, so a ``wake`` run at typ took 209 s on the schematic and 256 s with the LNA and mixer extracted, when the mixer's tail mirror still had 40 fingers. The tail is now drawn as twenty 10 um fingers. Simulations also run about 20% slower when four or more share the machine, so CI runs four at a time.
 
 Scripts
 -------

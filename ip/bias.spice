@@ -11,10 +11,10 @@ xmn0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xmn1 pdiode IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmp0 pdiode pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* block currents, 100 uA each, 300 uA for the buffer and 68 uA (20 DAC units) for the DAC, sourced from the switched rail
+* block currents, 100 uA to the LNA, 200 uA to each mixer, 300 uA to the buffer and 68 uA (20 DAC units) for the DAC, sourced from the switched rail
 xmp1 IBLNA pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmp2 IBMIXI pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmp3 IBMIXQ pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmp2 IBMIXI pdiode VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmp3 IBMIXQ pdiode VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * the buffer takes 300 uA, so its wide sink gates charge within a few ns of the rail
 xmp4 IBBUF pdiode VDD VDD sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xmp5 IBDAC pdiode VDD VDD sg13_hv_pmos w=13.6u l=1u ng=2 as=4.624p ad=2.584p ps=28.56u pd=14.36u

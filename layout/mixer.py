@@ -5,8 +5,11 @@ import klayout.db as pya
 import kit
 
 # device sizes, kept equal to ip/mixer.spice
-TAIL_REF = {"w": "10u", "l": "0.5u", "ng": 2}
-TAIL = {"w": "200u", "l": "0.5u", "ng": 40}
+# 10 um fingers in reference and tail alike, so the ratio holds at 10
+# Every finger extracts as a device of its own, and 40 fingers of 5 um cost simulation time.
+TAIL_REF = {"w": "20u", "l": "0.5u", "ng": 2}
+TAIL = {"w": "200u", "l": "0.5u", "ng": 20}
+TAIL_FINGER = 10.0
 C_RF = (26.0, 26.0)
 C_REF = (37.0, 37.0)
 C_LO = (37.0, 37.0)
@@ -26,6 +29,7 @@ LOAD_Y = 6.5
 CAP_GAP_X = 23.0
 LO_CAP_Y = -18.5
 BOTTOM_CAP_TOP = -21.5
+VSS_STACK_X = 21.0
 
 # kit layers and via rules
 LAYERS = {
@@ -251,7 +255,7 @@ for side, y in ((-1, IFP_Y), (1, IFN_Y)):
 
 # place the tail mirror, both gates on one poly bar under the devices
 # The drains climb 0.8 um to the tail bar, so the gate tops stay clear of the resistor heads.
-TAIL_Y = DEGEN_Y - 0.93 - 5.0
+TAIL_Y = DEGEN_Y - 0.93 - TAIL_FINGER
 tail_x = -17.8
 tail = pcell("nmos", TAIL, tail_x, TAIL_Y)
 tail_ref_x = tail_x + tail.dbbox().right + 1.0
@@ -291,7 +295,7 @@ tap_right = tail_ref_x + tail_ref.dbbox().right + 0.8
 for x in (tap_left, tap_right):
     pcell("ptap1", {}, x, VSS_Y - 0.39)
     via(x + 0.39, VSS_Y, "Metal1", "Metal2")
-hwire("Metal2", tap_left, tap_right + 0.78, VSS_Y, 0.5)
+hwire("Metal2", tap_left, max(tap_right + 0.78, VSS_STACK_X + 0.3), VSS_Y, 0.5)
 
 # place the MIM capacitors around the core, top plate first as in the schematic
 lo_left = (-CAP_GAP_X - C_LO[0], LO_CAP_Y)
@@ -323,10 +327,9 @@ vwire("TopMetal1", refbase_x, BOTTOM_CAP_TOP - 3.2, pair_base_y + 0.82, 1.64)
 box("TopMetal1", refbase_x - 0.82, BOTTOM_CAP_TOP - 3.2, CAP_GAP_X + 1.0, BOTTOM_CAP_TOP - 1.56)
 
 # tie the reference capacitor's bottom plate to VSS
-vss_stack_x = 21.0
-via(vss_stack_x, VSS_Y, "Metal2", "Metal5")
-vwire("Metal5", vss_stack_x, BOTTOM_CAP_TOP + 0.1, VSS_Y, 0.6)
-box("Metal5", vss_stack_x - 0.3, BOTTOM_CAP_TOP - 0.5, CAP_GAP_X + 0.5, BOTTOM_CAP_TOP + 0.1)
+via(VSS_STACK_X, VSS_Y, "Metal2", "Metal5")
+vwire("Metal5", VSS_STACK_X, VSS_Y, BOTTOM_CAP_TOP + 0.1, 0.6)
+box("Metal5", VSS_STACK_X - 0.3, BOTTOM_CAP_TOP - 0.5, CAP_GAP_X + 0.5, BOTTOM_CAP_TOP + 0.1)
 
 # label the ports
 label("TopMetal1", "RF", rf_origin[0] + 2.0, rf_origin[1] + C_RF[1] / 2, 1.0)
