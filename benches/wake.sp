@@ -5,7 +5,6 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrf rf_src 0 0
 .include $ROOT/benches/rx_harness.inc
-.options klu
 
 .control
 * Restore the default trtol, which XSPICE lowers to 1 because of the bridges.

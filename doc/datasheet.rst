@@ -3,7 +3,7 @@ Mosprism datasheet
 
 Mosprism converts the 3 to 10 GHz response of a liquid sensor to a dc-free 100 to 900 MHz baseband. The LO sits 100 to 900 MHz below the excitation, so every wanted tone lands between 100 and 900 MHz and nothing of interest lies at dc. An LNA on npn13G2 feeds two Gilbert mixers (I and Q). The I path carries a 6-bit trim DAC at its mixer loads and an emitter-follower buffer that drives 1 kohm differential with 0.5 pF a side. On every rising edge of EN the macro powers up its switched rail and runs an offset search that nulls the output, and CAL_DONE is asserted when the trim code is final.
 
-Every figure on this page is from the schematic with estimated wire loads, simulated in ngspice with the kit's models. No block is drawn yet.
+The LNA and the mixer are drawn. Every sign-off bench simulates their extracted layouts, and the other blocks as schematics with estimated wire loads between cells, in ngspice with the kit's models. Each figure on this page names the run that made it.
 
 Ports
 -----
@@ -103,18 +103,21 @@ The operating points in this table come from the block test decks run with ``sig
    * - Block
      - Devices
      - Operating point at typ
-   * - ``lna``
-     - npn13G2 cascode (Nx 10), follower (Nx 2), replica mirror through 1 kohm, rppd feedback with cmim in series
+   * - ``lna_amp``
+     - npn13G2 cascode of ten single-emitter devices a side, follower of two, replica mirror through 1 kohm, cmim input capacitor (drawn)
      - Q1 and Q2 at 3.9 mA, follower at 1 mA
+   * - ``lna_feedback``
+     - rppd feedback resistor with cmim in series (drawn)
+     - about 290 ohm
    * - ``mixer``
-     - npn13G2 RF pair with 38 ohm degeneration, npn13G2 quad, 600 ohm rppd loads, lv nmos tail, 50 ohm LO terminations to VLO
-     - 2 mA tail
+     - npn13G2 RF pair with 38 ohm degeneration, npn13G2 quad, 600 ohm rppd loads, lv nmos tail of 10 um fingers, 50 ohm LO terminations to VLO (drawn)
+     - 2 mA tail from 200 uA, 0.60 V across each load in the ``startup`` bench at typ
    * - ``trim_dac``
      - lv nmos binary sinks of 1 um by 4 um fingers, lv nmos steering pairs, hv nmos cascodes, one spare unit for HALF
      - 3.4 uA unit, 63 units steered between IFP and IFN
    * - ``buffer``
      - npn13G2 followers (Nx 4), hv nmos sinks, shared 75 ohm collector drop
-     - 2 mA a side
+     - 2 mA a side from 300 uA
    * - ``comparator``
      - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a 96 um by 1.5 um pmos pair, NOR latch
      - 0.2 mA while clocked
@@ -122,11 +125,52 @@ The operating points in this table come from the block test decks run with ``sig
      - 2 mm hv pmos header, soft start through rppd, rail pull-down, enable shifter on VDDA
      - about 50 mV drop at 17 mA
    * - ``bias``
-     - hv mirrors from IBIAS, VCAS divider, VRF npn follower, VLO lv pmos diodes
-     - 100 uA to each block, 68 uA to the DAC
+     - hv mirrors from IBIAS, VCAS divider at 0.78 of the rail, VRF npn follower, VLO from 300 ohm at 1.2 mA with a wide lv pmos diode as a clamp
+     - 100 uA to the LNA, 200 uA to each mixer, 300 uA to the buffer, 68 uA to the DAC
    * - ``ls_up``, ``ls_down``
      - lv inputs under hv cascodes with hv pmos cross-coupling; an hv inverter on VDDD
      - under 300 ps at slow
+
+Layout
+------
+
+The LNA and the mixer are drawn as three leaves by the KLayout scripts in ``layout/`` (``make layout``), from the kit's PCells and its fixed single-emitter npn13G2 cell. In ``lna_amp`` the ten Q1 and ten Q2 devices stand in two rows, each Q1 under its Q2, so that the cascode node is a short vertical run, and the replica sits at the end of Q1's row. ``lna_feedback`` holds Rf and Cf and abuts the amplifier's input and output. In the mixer the quad and the RF pair share the cell's axis, the loads are interdigitated between two dummies, and the IF and LO lines are mirrored about the axis. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
+
+Each drawn block has a configuration of its own with one row on the block alone. The figures below are from ``signoff run`` of ``signoff/lna.toml`` and ``signoff/mixer.toml`` in the CI run of this release, on the extracted layouts, with zero DRC errors and an LVS match for every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Extracted wiring
+     - Block row
+     - Worst
+     - At
+   * - ``lna_amp``
+     - 7972 um²
+     - 157 fF
+     - LNA gain, 3 to 10 GHz, both mixers as load, at least 10 dB
+     - 12.3 dB
+     - fast
+   * - ``lna_feedback``
+     - 1585 um²
+     - 26 fF
+     - (with ``lna_amp``)
+     -
+     -
+   * - ``mixer``
+     - 9478 um²
+     - 152 fF
+     - conversion gain, IF of 100 to 900 MHz, DAC and buffer as load, at least 7.5 dB
+     - 9.05 dB
+     - slow
+
+.. image:: plots/layout_lna_amp.png
+
+.. image:: plots/layout_lna_feedback.png
+
+.. image:: plots/layout_mixer.png
 
 Results
 -------

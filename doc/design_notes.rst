@@ -165,6 +165,8 @@ The ``wake`` figures before and after, on the schematic of the first cut (``sign
 
 Where a residual moved by more than 0.3 mV, the search ended on the same code and the offset before trim moved by the same amount. A finer reference run of sample 1 (``1/(32.37 f_LO)``) put the old deck about 0.25 mV off at 2.9 GHz, from the locked grid, and the new one 0.2 mV off the other way. The run at slow took 428 CPU seconds before and 173 after. ``settle``, ``startup`` and ``power`` kept their figures (89.5 ns, a ratio of 1.00, 42.1 mW) and took 1.8 to 3.8 times less time. ``chain`` at typ read 22.45 dB and 1.405 V with its old limit of ``1/(20 (f_LO + 1 GHz))`` in 314 s, and 22.36 dB and 1.404 V with ``1/(12.37 (f_LO + 1 GHz))`` in 191 s. ``settle`` now ends 22 ns after CAL_DONE instead of 77 ns.
 
+**Wake-up operating point lost with KLU.** The ``wake`` deck first took ``.options klu``, which saved about 3%. In the clean-clone CI run its operating point then failed at fast and in one mismatch sample at typ, with the chain powered down and the LNA nodes held only through off devices and gmin ("singular matrix" at the feedback node, then "timestep too small" at the VRF follower). With the default sparse solver the same two decks converge by gmin stepping, so the deck no longer sets KLU.
+
 The drawn core costs time of its own. Every gate finger and every single-emitter npn extracts as a device, so a ``wake`` run at typ took 209 s on the schematic and 256 s with the LNA and mixer extracted, when the mixer's tail mirror still had 40 fingers. The tail is now drawn as twenty 10 um fingers. Simulations also run about 20% slower when four or more share the machine, so CI runs four at a time.
 
 Scripts

@@ -53,23 +53,24 @@ make typ     # builds the offset search, runs the wake-up and conversion transie
 make test    # the offset-search testbench under Icarus and Verilator, and the pytest cases
 ```
 
-`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make corners` runs the whole sign-off, which takes about 25 minutes on 8 cores. `make layout`, `make pex` and `make model` stop with an error, because those parts are not built yet.
+`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the LNA's two leaves and the mixer into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of `signoff/lna.toml` and `signoff/mixer.toml`. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make model` stops with an error, because the model is not built yet.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine. `signoff run signoff/mosprism.toml` judges every row of the specification over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN.
 
-It also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Verilator, OpenROAD-flow-scripts at `$FLOW_HOME`, and the IHP SG13G2 PDK at `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest is installed by `make setup`.
+It also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Verilator, KLayout with a Python that imports its `klayout` module at `$PYTHON_EXE`, OpenROAD-flow-scripts at `$FLOW_HOME`, and the IHP SG13G2 PDK at `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest is installed by `make setup`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block; `mosprism_rx.spice` holds them with estimated wire loads |
+| `ip/` | one SPICE subcircuit a block; `lna.spice` and `mosprism_rx.spice` hold them with estimated wire loads between cells |
+| `layout/` | the KLayout scripts that draw the LNA's two leaves and the mixer, and their shared helpers |
 | `rtl/` | the offset search and its co-simulation wrapper |
 | `benches/` | ngspice decks, one a figure group, and their measurement scripts |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `scripts/` | device tables, the logic testbench, the OpenROAD flow and the wake-up plot |
+| `signoff/` | the locked limits, the chain's configuration, the drawn blocks' configurations and the pending list |
+| `scripts/` | device tables, the logic testbench, the OpenROAD flow, the wake-up plot and the crossed corners |
 | `tests/` | pytest cases, the logic testbenches and the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
 
