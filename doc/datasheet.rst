@@ -175,7 +175,7 @@ Each drawn block has a configuration of its own with one row on the block alone.
 Results
 -------
 
-The figures are from the schematic with estimated wire loads, printed by ``signoff run signoff/mosprism.toml`` in the CI run of this release. The worst corner of typ, slow and fast is given, or the worst of 30 fixed-seed mismatch samples at typ where the row has samples.
+The figures are from the extracted LNA and mixer, with the other blocks as schematics and estimated wire loads between cells, printed by ``signoff run -j 8 signoff/mosprism.toml`` on a clean clone of this release for the ``wake`` rows, after the fix of that deck's solver, and by the clean-clone ``.ci/run`` just before that fix for every other row. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -185,29 +185,34 @@ The figures are from the schematic with estimated wire loads, printed by ``signo
      - Worst
      - At
      - Bench
-   * - Conversion gain (binding on the extracted layout, pending)
+   * - Conversion gain, LNA and mixer extracted
      - at least 15 dB
-     - 20.9 dB
+     - 20.6 dB
      - slow
      - ``conv``
-   * - S11 from 50 ohm, 3 to 10 GHz (binding on the extracted layout, pending)
+   * - S11 from 50 ohm, 3 to 10 GHz, LNA and mixer extracted
      - at most -7 dB
-     - -12.1 dB
+     - -11.7 dB
      - fast
      - ``sparam``
-   * - LNA noise figure, 3 to 10 GHz, 290 K source
+   * - LNA noise figure, 3 to 10 GHz, 290 K source, LNA and mixer extracted
      - at most 5 dB
-     - 3.97 dB
+     - 4.11 dB
      - fast
      - ``noise``
-   * - Residual output offset after calibration, 30 mismatch samples
+   * - Residual output offset after calibration, 30 mismatch samples at typ
      - at most 15 mV
-     - 5.5 mV
-     - typ sample 18
+     - 4.97 mV
+     - typ sample 5
+     - ``wake``
+   * - Residual output offset after calibration, 10 mismatch samples at slow
+     - at most 15 mV
+     - 14.4 mV
+     - slow sample 4
      - ``wake``
    * - Residual output offset after calibration, each corner
      - at most 15 mV
-     - 2.1 mV
+     - 3.14 mV
      - slow
      - ``wake``
    * - Enable to calibration done
@@ -222,32 +227,37 @@ The figures are from the schematic with estimated wire loads, printed by ``signo
      - ``settle``
    * - Active power, both rails
      - at most 50 mW
-     - 42.1 mW
+     - 46.2 mW
      - typ
      - ``power``
    * - Analog-rail power-down current
      - at most 2 uA
-     - 0.035 uA
+     - 0.0353 uA
      - fast
      - ``power``
    * - Highest npn collector-emitter voltage
      - at most 1.5 V
-     - 1.45 V
-     - slow
+     - 1.32 V
+     - fast
+     - ``chain``
+   * - Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row)
+     - at most 1.5 V
+     - 1.40 V
+     - slow vdd=2.75
      - ``chain``
    * - Closed-loop conversion gain after wake-up and calibration, typ
      - at least 15 dB
-     - 22.5 dB
+     - 22.1 dB
      - typ
      - ``chain``
    * - Closed-loop conversion gain after wake-up and calibration, every corner
      - at least 15 dB
-     - 20.7 dB
+     - 20.1 dB
      - slow
      - ``chain``
    * - Least phase margin (LNA loop, RFIN open and 50 ohm)
      - at least 45 deg
-     - 93.9 deg
+     - 87.6 deg
      - slow
      - ``stab``
    * - Least bias after either supply order
@@ -270,9 +280,14 @@ The figures are from the schematic with estimated wire loads, printed by ``signo
      - 0
      - RTL
      - ``logic``
-   * - Routed logic setup and hold slack, slow and fast, 5% derate
+   * - Routed logic setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - 1.50 ns and 0.10 ns
+     - 1.50 ns
+     - 
+     - ``flow``
+   * - Routed logic hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.0998 ns
      - 
      - ``flow``
    * - Routed logic violations
@@ -280,23 +295,42 @@ The figures are from the schematic with estimated wire loads, printed by ``signo
      - 0
      - 
      - ``flow``
-   * - Offset before trim (printed only)
+   * - Offset before trim (printed only), 30 samples at typ
      - at most 100 mV
-     - 19.0 mV
-     - typ sample 13
+     - 23.1 mV
+     - typ sample 29
      - ``wake``
    * - Conversion gain ripple (stretch)
      - at most 2 dB
-     - 0.72 dB
+     - 0.796 dB
      - slow
      - ``conv``
    * - Group delay variation (stretch)
      - at most 50 ps
-     - 20.8 ps
+     - 38.2 ps
      - slow
      - ``conv``
+The model's row stays open until the model is built. The crossed corners are in the design notes.
 
-Conversion gain and S11 are binding on the extracted layout, so they stay open until the LNA and I mixer are drawn and extracted.
+The spread of the ``wake`` samples, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Residual, least and greatest
+     - Residual, sigma
+     - Offset before trim, greatest
+   * - 30 at typ
+     - 0.96 and 4.97 mV
+     - 1.15 mV
+     - 23.1 mV
+   * - 10 at slow
+     - 1.23 and 14.4 mV
+     - 4.11 mV
+     - 22.2 mV
+
+Slow sample 4 sets the slow row at 14.4 mV with the LO at 2.9 GHz. The design notes record that this sample read 1.7 mV with another solver, which is not yet understood.
 
 Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 130 ns.
 

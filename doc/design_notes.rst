@@ -177,6 +177,10 @@ Scripts
 Open
 ----
 
+**Residual offset of slow sample 4 depends on the solver.** In the clean-clone runs of this release, mismatch sample 4 of ``wake`` at slow read, with the LO at 2.9 GHz, 10.5 mV before trim and 1.7 mV after with KLU, and 22.2 mV before trim and 14.4 mV after with the sparse solver that the deck now uses. With the LO at 9.1 GHz both solvers gave 9.0 mV and 2.3 mV. The row still holds at 15 mV, but a residual that large means that the offset moved after the search, and a 12 mV difference in the offset before trim points at a wake-up state that is sensitive to the numerics, such as the self-heating of the quads or a bistable node. The cause has not been found yet.
+
+**CI above 200 CPU minutes.** The clean-clone ``.ci/run`` of this release ran four simulations at a time for 66 minutes, about 250 CPU minutes. The attempts above are recorded in Simulation time, and the figure stands in ``signoff/pending``.
+
 **LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 90 degrees of phase margin, so the loop is stable.
 
 **Wake-up gain settling.** The ``settle`` bench reads the output tone within 1 dB of its final value only once the larger trim steps of the search are over, because each step of the DAC puts a dc step into the 2 ns window. The tone itself is within 1 dB about 55 ns after EN.
