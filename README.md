@@ -44,7 +44,8 @@ The LNA and the mixer are drawn, and every figure below comes from their extract
 | Offset before trim (printed only), 30 samples at typ | at most 100 mV | 23.1 mV | typ sample 29 | `wake` |
 | Conversion gain ripple (stretch) | at most 2 dB | 0.796 dB | slow | `conv` |
 | Group delay variation (stretch) | at most 50 ps | 38.2 ps | slow | `conv` |
-The run ends SIGNOFF OPEN, with the model's row and parts in `signoff/pending`. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.05 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, from the clean-clone `.ci/run` of this release.
+
+The open items are the model's row and parts and the CI time, all in `signoff/pending`, so the sign-off of the chain can end SIGNOFF OPEN at best. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.05 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, from the clean-clone `.ci/run` of this release.
 
 ## Getting started
 
