@@ -212,12 +212,12 @@ The figures are from the extracted LNA and mixer, with the other blocks as schem
      - ``wake``
    * - Residual output offset after calibration, each corner
      - at most 15 mV
-     - 3.14 mV
+     - not measured at fast (3.14 mV at slow)
      - slow
      - ``wake``
    * - Enable to calibration done
      - at most 150 ns
-     - 117.6 ns
+     - not measured at fast (117.6 ns at slow)
      - slow
      - ``wake``
    * - Enable to gain within 1 dB of final
@@ -310,7 +310,7 @@ The figures are from the extracted LNA and mixer, with the other blocks as schem
      - 38.2 ps
      - slow
      - ``conv``
-The model's row stays open until the model is built. The crossed corners are in the design notes.
+In that run the ``wake`` deck at fast stopped with "timestep too small" at the VRF follower npn, 44.7 ns into its 9.1 GHz half, so the two corner rows of ``wake`` have no figure at fast. That failure and the model's row stay open. The crossed corners are in the design notes.
 
 The spread of the ``wake`` samples, from the same run:
 

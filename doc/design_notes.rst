@@ -177,6 +177,8 @@ Scripts
 Open
 ----
 
+**Wake-up at fast stops on the sparse solver.** With the default sparse solver the ``wake`` deck at fast passes its operating point, but its 9.1 GHz half stops at 44.7 ns, on the rail ramp, with "timestep too small" at the VRF follower npn, whose self-heating model also reports a NaN temperature. Adding ``rshunt=1e12``, KLU with ``rshunt``, or ``gmin=1e-10`` moved the stop to 43.8 ns (at the follower, or at a Q mixer RF-pair device) and did not remove it. The cause, likely the npn self-heating at low current on the ramp at 85 C, has not been found, and the corner rows of ``wake`` have no figure at fast until it is.
+
 **Residual offset of slow sample 4 depends on the solver.** In the clean-clone runs of this release, mismatch sample 4 of ``wake`` at slow read, with the LO at 2.9 GHz, 10.5 mV before trim and 1.7 mV after with KLU, and 22.2 mV before trim and 14.4 mV after with the sparse solver that the deck now uses. With the LO at 9.1 GHz both solvers gave 9.0 mV and 2.3 mV. The row still holds at 15 mV, but a residual that large means that the offset moved after the search, and a 12 mV difference in the offset before trim points at a wake-up state that is sensitive to the numerics, such as the self-heating of the quads or a bistable node. The cause has not been found yet.
 
 **CI above 200 CPU minutes.** The clean-clone ``.ci/run`` of this release ran four simulations at a time for 66 minutes, about 250 CPU minutes. The attempts above are recorded in Simulation time, and the figure stands in ``signoff/pending``.

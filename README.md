@@ -24,8 +24,8 @@ The LNA and the mixer are drawn, and every figure below comes from their extract
 | LNA noise figure, 3 to 10 GHz, 290 K source, LNA and mixer extracted | at most 5 dB | 4.11 dB | fast | `noise` |
 | Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 4.97 mV | typ sample 5 | `wake` |
 | Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 14.4 mV | slow sample 4 | `wake` |
-| Residual output offset after calibration, each corner | at most 15 mV | 3.14 mV | slow | `wake` |
-| Enable to calibration done | at most 150 ns | 117.6 ns | slow | `wake` |
+| Residual output offset after calibration, each corner | at most 15 mV | not measured at fast (3.14 mV at slow) | slow | `wake` |
+| Enable to calibration done | at most 150 ns | not measured at fast (117.6 ns at slow) | slow | `wake` |
 | Enable to gain within 1 dB of final | at most 150 ns | 89.5 ns | typ | `settle` |
 | Active power, both rails | at most 50 mW | 46.2 mW | typ | `power` |
 | Analog-rail power-down current | at most 2 uA | 0.0353 uA | fast | `power` |
@@ -45,7 +45,7 @@ The LNA and the mixer are drawn, and every figure below comes from their extract
 | Conversion gain ripple (stretch) | at most 2 dB | 0.796 dB | slow | `conv` |
 | Group delay variation (stretch) | at most 50 ps | 38.2 ps | slow | `conv` |
 
-The open items are the model's row and parts and the CI time, all in `signoff/pending`, so the sign-off of the chain can end SIGNOFF OPEN at best. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.05 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, from the clean-clone `.ci/run` of this release.
+In that last run the `wake` deck at fast stopped with "timestep too small" at the VRF follower npn, 44.7 ns into its 9.1 GHz half, so the two corner rows of `wake` have no figure at fast and the run ended SIGNOFF FAIL. That failure, the model's row and parts and the CI time are open, see `signoff/pending` and the design notes. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.05 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, from the clean-clone `.ci/run` of this release.
 
 ## Getting started
 
