@@ -45,7 +45,7 @@ The LNA and the mixer are drawn, and every figure below comes from their extract
 | Conversion gain ripple (stretch) | at most 2 dB | 0.796 dB | slow | `conv` |
 | Group delay variation (stretch) | at most 50 ps | 38.2 ps | slow | `conv` |
 
-In that last run the `wake` deck at fast stopped with "timestep too small" at the VRF follower npn, 44.7 ns into its 9.1 GHz half, so the two corner rows of `wake` have no figure at fast and the run ended SIGNOFF FAIL. That failure, the model's row and parts and the CI time are open, see `signoff/pending` and the design notes. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.05 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, from the clean-clone `.ci/run` of this release.
+In that last run the `wake` deck at fast stopped with "timestep too small" at the VRF follower npn, 44.7 ns into its 9.1 GHz half, so the two corner rows of `wake` have no figure at fast and the run ended SIGNOFF FAIL. That failure is open in the design notes, and the model's row and parts and the CI time in `signoff/pending`. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.05 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, from the clean-clone `.ci/run` of this release.
 
 ## Getting started
 
