@@ -177,7 +177,7 @@ Scripts
 Open
 ----
 
-**Wake-up at fast stops on the sparse solver.** With the default sparse solver the ``wake`` deck at fast passes its operating point, but its 9.1 GHz half stops at 44.7 ns, on the rail ramp, with "timestep too small" at the VRF follower npn, whose self-heating model also reports a NaN temperature. Adding ``rshunt=1e12``, KLU with ``rshunt``, or ``gmin=1e-10`` moved the stop to 43.8 ns (at the follower, or at a Q mixer RF-pair device) and did not remove it. The cause, likely the npn self-heating at low current on the ramp at 85 C, has not been found, and the corner rows of ``wake`` have no figure at fast until it is.
+**Wake-up at fast stops on the sparse solver.** With the default sparse solver the ``wake`` deck at fast passes its operating point, but its 9.1 GHz half stops at 44.7 ns, on the rail ramp, with "timestep too small" at the VRF follower npn, whose self-heating model also reports a NaN temperature. Adding ``rshunt=1e12``, KLU with ``rshunt``, or ``gmin=1e-10`` moved the stop to 43.8 ns (at the follower, or at a Q mixer RF-pair device) and did not remove it, and neither did a follower of two emitters or a sink of twice the current (43.2 and 43.6 ns). The cause, likely the npn self-heating at low current on the ramp at 85 C, has not been found, and the corner rows of ``wake`` have no figure at fast until it is.
 
 **Residual offset of slow sample 4 depends on the solver.** In the clean-clone runs of this release, mismatch sample 4 of ``wake`` at slow read, with the LO at 2.9 GHz, 10.5 mV before trim and 1.7 mV after with KLU, and 22.2 mV before trim and 14.4 mV after with the sparse solver that the deck now uses. With the LO at 9.1 GHz both solvers gave 9.0 mV and 2.3 mV. The row still holds at 15 mV, but a residual that large means that the offset moved after the search, and a 12 mV difference in the offset before trim points at a wake-up state that is sensitive to the numerics, such as the self-heating of the quads or a bistable node. The cause has not been found yet.
 
