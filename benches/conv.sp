@@ -50,11 +50,14 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .control
+* XSPICE is absent here, so trtol keeps its default of 7
 foreach lo 2.9e9 6.0e9 9.1e9
   alterparam f_lo = $lo
   reset
   save v(outp) v(outn)
-  tran 2p 30n 0 4p
+* step limit from the highest tone, off a whole fraction of the LO period
+  let tmax = 1/(16.37*($lo + 1e9))
+  tran 2p 30n 0 $&tmax
   wrdata conv_lo{$lo}.txt v(outp,outn)
   destroy all
 end

@@ -19,15 +19,19 @@ foreach lo 2.9e9 9.1e9
 
 * Keep the step limit off a whole fraction of the LO period, because a grid
 * locked to the LO aliases the quad's switching harmonics into its
-* self-heating, which moved the offsets by more than 1 mV.
+* self-heating, which moved the offsets by more than 1 mV. A coarser limit of
+* 1/(9.37 f_LO) stopped with "timestep too small" on the rail ramp at fast.
   let tmax = 1/(12.37*$lo)
-  tran 20p 136n 0 $&tmax
+* stop just after a residual window of about 5.5 ns from 124.5 ns
+  let t_avg_end = 124.5e-9 + floor(5.5e-9*$lo + 0.5)/$lo
+  let t_stop = t_avg_end + 0.1e-9
+  tran 20p $&t_stop 0 $&tmax
 
 * offset before trim, mid code with HALF during the settle wait
   let vout = v(outp) - v(outn)
   meas tran before avg vout from=50n to=60n
 * residual after the search, over a whole number of LO periods
-  meas tran residual avg vout from=125n to=135n
+  meas tran residual avg vout from=124.5n to=$&t_avg_end
   meas tran done_at when v(cal_done)=0.6 rise=1
   let before_mv = abs(before)*1e3
   let residual_mv = abs(residual)*1e3

@@ -11,7 +11,8 @@ xmn0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xmn1 pdiode IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmp0 pdiode pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* block currents, 100 uA to the LNA, 200 uA to each mixer, 300 uA to the buffer and 68 uA (20 DAC units) for the DAC, sourced from the switched rail
+* block currents, 100 uA to the LNA, 200 uA to each mixer and to the LO reference, 300 uA to the
+* buffer and 68 uA (20 DAC units) for the DAC, sourced from the switched rail
 xmp1 IBLNA pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmp2 IBMIXI pdiode VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmp3 IBMIXQ pdiode VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -34,16 +35,20 @@ xqrf VDD rftap VRF VSS npn13G2 Nx=1
 xmn4 VRF IBIAS VSS VSS sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xcr VRF VSS cap_cmim w=10u l=10u
 
-* LO bases, about 0.45 V under the rail
-* An unbiased quad sees this drop plus one VBE while the RF pair turns on during wake-up, which
-* read 1.54 V at ss, 2.75 V and 0 C with a lone pmos diode, whose drop never fell under 0.6 V.
-* A 300 ohm resistor sets the drop instead, and a wide lv pmos diode beside it clamps the drop
-* while the rail ramps and the LO couplings charge, so the bases still follow within 2 ns.
-xrlo VDD VLOI VSS rppd w=4u l=4.6u b=0
-xrlq VDD VLOQ VSS rppd w=4u l=4.6u b=0
-xmplo VLOI VLOI VDD VDD sg13_lv_pmos w=384u l=0.13u ng=64 as=74.76p ad=72.96p ps=420.92u pd=408.32u
-xmplq VLOQ VLOQ VDD VDD sg13_lv_pmos w=384u l=0.13u ng=64 as=74.76p ad=72.96p ps=420.92u pd=408.32u
-* 1.2 mA each
-xmn2 VLOI IBIAS VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
-xmn3 VLOQ IBIAS VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+* LO bases, 0.6 V under the rail once the mixers carry their current
+* The drop is a load-type rppd carrying a copy of the mixers' own reference, so it tracks the
+* IF nodes' drop over process and over the wake-up ramp. A fixed drop cannot do both: 0.36 V kept
+* the idle quads under 1.4 V on the ramp but forward-biased their base-collector junctions by
+* 0.66 V at the LO crest at fast, and 0.6 V from a lone pmos diode put 1.54 V across them at ss,
+* 2.75 V and 0 C while the RF pair turned on.
+* 500 ohm at 1.2 mA, 4 um wide, so the LO bases follow within 1.5 ns
+xrlo VDD VLOI VSS rppd w=4u l=7.7u b=0
+xrlq VDD VLOQ VSS rppd w=4u l=7.7u b=0
+* 200 uA from the same pmos master and at the same size as each mixer's reference, so the
+* drop builds with the mixers' tail current on wake-up
+xmp6 lodiode pdiode VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmn5 lodiode lodiode VSS VSS sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* 1.2 mA each, six times the diode
+xmn2 VLOI lodiode VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+xmn3 VLOQ lodiode VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
 .ends bias

@@ -4,10 +4,10 @@
 
 * bias mirror from IB
 xmn0 IB IB VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn1 pgate IB VSS VSS sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmp0 pgate pgate VDD VDD sg13_hv_pmos w=24u l=0.6u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xmn1 pgate IB VSS VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmp0 pgate pgate VDD VDD sg13_hv_pmos w=24u l=0.6u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * 10 percent wider than xmp0 to make up the Q1 to replica ratio lost to high injection
-xmp1 rep pgate VDD VDD sg13_hv_pmos w=26.4u l=0.6u ng=4 as=6.996p ad=5.016p ps=41.72u pd=27.92u
+xmp1 rep pgate VDD VDD sg13_hv_pmos w=26.4u l=0.6u ng=2 as=8.976p ad=5.016p ps=54.16u pd=27.16u
 
 * replica of Q1 at one tenth of its area
 xqr rep rep VSS VSS npn13G2 Nx=1
@@ -45,5 +45,5 @@ xrc VDD coll VSS rppd w=10u l=2.2u b=0
 * 0.5 mA per emitter, npn13G2 fT table
 xq3_0 VDD coll OUT VSS npn13G2 Nx=1
 xq3_1 VDD coll OUT VSS npn13G2 Nx=1
-xmn2 OUT IB VSS VSS sg13_hv_nmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmn2 OUT IB VSS VSS sg13_hv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 .ends lna_amp

@@ -3,11 +3,10 @@
 .subckt mixer RF LOP LON IFP IFN VRF VLO IB VDD VSS
 
 * tail mirror from 200 uA of IB
-* 10 um fingers in reference and tail alike, so the ratio holds at 10; every finger of the
-* drawn cell extracts as a device of its own, and 40 fingers of 5 um cost simulation time
-xmt0 IB IB VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* wide for 0.15 V overdrive, the tail sits at 0.29 V at slow
-xmt1 tail IB VSS VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* 20 um fingers in both, so the ratio holds at 10 and each mixer extracts to 11 MOS
+xmt0 IB IB VSS VSS sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* wide for about 0.17 V of overdrive, and the tail sits at 0.30 V at typ
+xmt1 tail IB VSS VSS sg13_lv_nmos w=200u l=0.5u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 
 * RF coupling and pair bias
 xcrf RF rfbase cap_cmim w=26u l=26u

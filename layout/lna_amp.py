@@ -94,20 +94,15 @@ kit.rect(layout, top, "Metal1", 25.0, vdd_end.bottom, 27.0, 22.5)
 kit.via_stack(layout, top, 25.0, 21.5, 27.0, 22.5, "Metal1", "Metal3")
 
 # bias mirror and follower sink, sources down to the VSS rail
-sink = kit.mos(layout, top, "nmosHV", 40, 1, 10, -1.0, 14.0)
+# Wide fingers keep the extracted device count low. They run up under the VDD rail, which has no
+# vias there, and their gates are tapped above it.
+sink = kit.mos(layout, top, "nmosHV", 40, 1, 2, -1.0, 14.0)
 diode = kit.mos(layout, top, "nmosHV", 4, 1, 1, 34.0, 14.0, diode=True)
-mirror = kit.mos(layout, top, "nmosHV", 16, 1, 4, 38.5, 14.0)
-for device, x in ((sink, 1.0), (sink, 11.0), (diode, 34.5), (mirror, 40.0)):
+mirror = kit.mos(layout, top, "nmosHV", 16, 1, 1, 38.5, 14.0)
+for device in (sink, diode, mirror):
+    x = device["bottom"].center().x - 0.5
     kit.rect(layout, top, "Metal2", x, 11.0, x + 1.0, device["bottom"].top)
     kit.via_stack(layout, top, x, 11.0, x + 1.0, 12.0, "Metal2", "Metal3")
-
-# IB: every nmos gate to one Metal3 line, out to the right edge
-for device in (sink, diode, mirror):
-    tap = device["gate_tap"]
-    kit.cuts(layout, top, "Via2", tap.left, tap.bottom, tap.right, tap.top)
-    kit.rect(layout, top, "Metal3", tap.left, tap.bottom, tap.right, 20.2)
-kit.rect(layout, top, "Metal3", sink["gate_tap"].left, 19.8, RIGHT, 20.2)
-kit.pin(layout, top, "Metal3", RIGHT - 1.5, 19.8, RIGHT, 20.2, "IB")
 
 # follower sink drain to the Q3 emitters on Metal4
 drain = sink["top"]
@@ -117,27 +112,39 @@ kit.rect(layout, top, "Metal4", -8.5, 5.7, -7.5, drain.top)
 kit.via_stack(layout, top, -8.5, 5.7, -7.5, 6.7, "Metal2", "Metal4")
 
 # pmos mirror above the VDD rail, in one well with its tap
-kit.rect(layout, top, "NWell", 44.5, 22.8, 61.5, 32.4)
-master = kit.mos(layout, top, "pmosHV", 24, 0.6, 4, 46.0, 24.0, diode=True)
-output = kit.mos(layout, top, "pmosHV", 26.4, 0.6, 4, 53.0, 24.0)
+kit.rect(layout, top, "NWell", 44.5, 22.8, 61.5, 38.5)
+master = kit.mos(layout, top, "pmosHV", 24, 0.6, 2, 46.0, 24.0, diode=True)
+output = kit.mos(layout, top, "pmosHV", 26.4, 0.6, 2, 53.0, 24.0)
 well_tap = kit.pcell(layout, top, "ntap1", {"w": "1u", "l": "1u"}, 59.5, 24.0)
 box = kit.shapes(layout, well_tap, "Metal1")[0]
 kit.via_stack(layout, top, box.left, box.bottom, box.right, box.top, "Metal1", "Metal3")
 kit.rect(layout, top, "Metal3", box.left, 21.5, box.right, box.top)
-for device, x in ((master, 47.5), (output, 54.5)):
+for device in (master, output):
+    x = device["bottom"].center().x - 0.5
     kit.rect(layout, top, "Metal2", x, 21.5, x + 1.0, device["bottom"].top)
     kit.via_stack(layout, top, x, 21.5, x + 1.0, 22.5, "Metal2", "Metal3")
 
 # pgate: mirror drain up on Metal4 to both pmos gates on Metal3
 drain = mirror["top"]
-kit.via_stack(layout, top, 43.3, drain.bottom, 44.3, drain.top, "Metal2", "Metal4")
+column = drain.right - 1.0
+kit.via_stack(layout, top, column, drain.bottom, drain.right, drain.top, "Metal2", "Metal4")
 gate_high = output["gate_tap"].top
-kit.rect(layout, top, "Metal4", 43.3, drain.bottom, 44.3, gate_high)
-kit.cuts(layout, top, "Via3", 43.3, master["gate_tap"].bottom, 44.3, gate_high)
+kit.rect(layout, top, "Metal4", column, drain.bottom, drain.right, gate_high)
+kit.cuts(layout, top, "Via3", column, master["gate_tap"].bottom, drain.right, gate_high)
 for device in (master, output):
     tap = device["gate_tap"]
     kit.cuts(layout, top, "Via2", tap.left, tap.bottom, tap.right, tap.top)
-kit.rect(layout, top, "Metal3", 43.3, master["gate_tap"].bottom, output["gate_tap"].right, gate_high)
+kit.rect(layout, top, "Metal3", column, master["gate_tap"].bottom, output["gate_tap"].right, gate_high)
+
+# IB: every nmos gate up on Metal2 to one Metal3 line over the pmos, out to the right edge
+ib_low = output["top"].top + 0.5
+ib_high = ib_low + 0.4
+for device in (sink, diode, mirror):
+    tap = device["gate_tap"]
+    kit.rect(layout, top, "Metal2", tap.left, tap.bottom, tap.right, ib_high)
+    kit.cuts(layout, top, "Via2", tap.left, ib_low, tap.right, ib_high)
+kit.rect(layout, top, "Metal3", sink["gate_tap"].left, ib_low, RIGHT, ib_high)
+kit.pin(layout, top, "Metal3", RIGHT - 1.5, ib_low, RIGHT, ib_high, "IB")
 
 # rep: pmos output drain down the right edge on Metal4 to the replica
 drain = output["top"]

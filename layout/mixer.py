@@ -5,11 +5,11 @@ import klayout.db as pya
 import kit
 
 # device sizes, kept equal to ip/mixer.spice
-# 10 um fingers in reference and tail alike, so the ratio holds at 10
-# Every finger extracts as a device of its own, and 40 fingers of 5 um cost simulation time.
-TAIL_REF = {"w": "20u", "l": "0.5u", "ng": 2}
-TAIL = {"w": "200u", "l": "0.5u", "ng": 20}
-TAIL_FINGER = 10.0
+# 20 um fingers in reference and tail alike, so the ratio holds at 10
+# Every finger extracts as a device of its own and costs simulation time, so the fingers are long.
+TAIL_REF = {"w": "20u", "l": "0.5u", "ng": 1}
+TAIL = {"w": "200u", "l": "0.5u", "ng": 10}
+TAIL_FINGER = 20.0
 C_RF = (26.0, 26.0)
 C_REF = (37.0, 37.0)
 C_LO = (37.0, 37.0)
@@ -253,10 +253,10 @@ for side, y in ((-1, IFP_Y), (1, IFN_Y)):
     vwire("Metal2", x, 2.4, y, 0.4)
     vwire("Metal3", x, y, cell_top, 0.4)
 
-# place the tail mirror, both gates on one poly bar under the devices
+# place the tail mirror, tail centred under the pair, both gates on one poly bar under the devices
 # The drains climb 0.8 um to the tail bar, so the gate tops stay clear of the resistor heads.
 TAIL_Y = DEGEN_Y - 0.93 - TAIL_FINGER
-tail_x = -17.8
+tail_x = -layout.create_cell("nmos", "SG13_dev", TAIL).dbbox().width() / 2
 tail = pcell("nmos", TAIL, tail_x, TAIL_Y)
 tail_ref_x = tail_x + tail.dbbox().right + 1.0
 tail_ref = pcell("nmos", TAIL_REF, tail_ref_x, TAIL_Y)
@@ -265,15 +265,19 @@ strips = sorted(
     + [(b.transformed(pya.DTrans(pya.DVector(tail_ref_x, TAIL_Y))), "ref") for b in cell_boxes(tail_ref, "Metal1")],
     key=lambda item: item[0].left,
 )
-gates = [b.transformed(pya.DTrans(pya.DVector(tail_x, TAIL_Y))) for b in cell_boxes(tail, "GatPoly")]
-gates += [b.transformed(pya.DTrans(pya.DVector(tail_ref_x, TAIL_Y))) for b in cell_boxes(tail_ref, "GatPoly")]
+gates = sorted(
+    [b.transformed(pya.DTrans(pya.DVector(tail_x, TAIL_Y))) for b in cell_boxes(tail, "GatPoly")]
+    + [b.transformed(pya.DTrans(pya.DVector(tail_ref_x, TAIL_Y))) for b in cell_boxes(tail_ref, "GatPoly")],
+    key=lambda gate: gate.left,
+)
 gate_bar = (TAIL_Y - 0.58, TAIL_Y - 0.18)
 box("GatPoly", gates[0].left, gate_bar[0], gates[-1].right, gate_bar[1])
 for gate in gates:
     cx = gate.center().x
     box("Cont", cx - 0.08, TAIL_Y - 0.46, cx + 0.08, TAIL_Y - 0.30)
+# run the IB bar on to the reference's drain, which lies beyond its one gate
 IB_BAR = (TAIL_Y - 0.51, TAIL_Y - 0.25)
-box("Metal1", gates[0].left, IB_BAR[0], gates[-1].right, IB_BAR[1])
+box("Metal1", gates[0].left, IB_BAR[0], strips[-1][0].right, IB_BAR[1])
 VSS_Y = TAIL_Y + 2.5
 counts = {"tail": 0, "ref": 0}
 for strip, device in strips:
@@ -287,7 +291,8 @@ for strip, device in strips:
         box("Metal1", strip.left, strip.top, strip.right, TAIL_BAR[1])
     else:
         box("Metal1", strip.left, IB_BAR[1], strip.right, strip.bottom)
-box("Metal1", tail_x, TAIL_BAR[0], -tail_x, TAIL_BAR[1])
+tail_bar_end = max(-tail_x, PAIR_X + 3.0)
+box("Metal1", -tail_bar_end, TAIL_BAR[0], tail_bar_end, TAIL_BAR[1])
 
 # tie the substrate at both ends of the tail, on the VSS bar
 tap_left = tail_x - 1.6
@@ -339,7 +344,7 @@ label("Metal3", "IFP", -IF_PORT_X, cell_top - 0.3)
 label("Metal3", "IFN", IF_PORT_X, cell_top - 0.3)
 label("Metal3", "VRF", 0.0, VRF_Y)
 label("Metal4", "VLO", 0.0, VLO_Y)
-label("Metal1", "IB", tail_ref_x + 1.0, (IB_BAR[0] + IB_BAR[1]) / 2, 0.2)
+label("Metal1", "IB", gates[-1].center().x, (IB_BAR[0] + IB_BAR[1]) / 2, 0.2)
 label("Metal1", "VDD", 0.0, VDD_Y[1])
 label("Metal2", "VSS", tap_left + 0.4, VSS_Y)
 
