@@ -27,9 +27,10 @@ xrc1 VDD VCAS VSS rppd w=1u l=6.6u b=0
 xrc2 VCAS VSS VSS rppd w=1u l=23.4u b=0
 xcc VCAS VSS cap_cmim w=10u l=10u
 
-* RF-pair bases, half the rail
+* RF-pair bases, 0.9 of the rail less one VBE
 * A follower drives the mixers' bias networks, because the plain divider took 12 ns to charge them.
-xrr1 VDD rftap VSS rppd w=1u l=6.5u b=0
+* At 0.82 of the rail the tail's drain sat at 0.07 V at ss, 2.25 V and 0 C, in triode at 1.2 mA.
+xrr1 VDD rftap VSS rppd w=1u l=3.0u b=0
 xrr2 rftap VSS VSS rppd w=1u l=30u b=0
 xqrf VDD rftap VRF VSS npn13G2 Nx=1
 xmn4 VRF IBIAS VSS VSS sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u

@@ -2,8 +2,9 @@
 .subckt buffer INP INN OUTP OUTN IB VDD VSS
 
 * shared collector drop
-* 75 ohm carries both followers, 0.3 V at 4 mA; the two signal currents cancel on the shared node
-xrd VDD col VSS rppd w=8u l=2u b=0
+* 100 ohm carries both followers, 0.4 V at 4 mA; the two signal currents cancel on the shared node
+* 75 ohm left 1.45 V across a follower at ss, 2.75 V and 0 C once the mixer tail had its full current
+xrd VDD col VSS rppd w=8u l=2.8u b=0
 xcd col VSS cap_cmim w=25u l=25u
 
 * followers
