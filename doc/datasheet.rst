@@ -110,13 +110,13 @@ The operating points in this table come from the block test decks run with ``sig
      - rppd feedback resistor with cmim in series (drawn)
      - about 290 ohm
    * - ``mixer``
-     - npn13G2 RF pair with 38 ohm degeneration, npn13G2 quad, 600 ohm rppd loads, lv nmos tail of 10 um fingers, 50 ohm LO terminations to VLO (drawn)
+     - npn13G2 RF pair with 38 ohm degeneration, npn13G2 quad, 600 ohm rppd loads, lv nmos tail of 20 um fingers, 50 ohm LO terminations to VLO (drawn)
      - 2 mA tail from 200 uA, 0.60 V across each load in the ``startup`` bench at typ
    * - ``trim_dac``
      - lv nmos binary sinks of 1 um by 4 um fingers, lv nmos steering pairs, hv nmos cascodes, one spare unit for HALF
      - 3.4 uA unit, 63 units steered between IFP and IFN
    * - ``buffer``
-     - npn13G2 followers (Nx 4), hv nmos sinks, shared 75 ohm collector drop
+     - npn13G2 followers (Nx 4), hv nmos sinks, shared 100 ohm collector drop
      - 2 mA a side from 300 uA
    * - ``comparator``
      - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a 96 um by 1.5 um pmos pair, NOR latch
@@ -125,8 +125,8 @@ The operating points in this table come from the block test decks run with ``sig
      - 2 mm hv pmos header, soft start through rppd, rail pull-down, enable shifter on VDDA
      - about 50 mV drop at 17 mA
    * - ``bias``
-     - hv mirrors from IBIAS, VCAS divider at 0.78 of the rail, VRF npn follower, VLO from 300 ohm at 1.2 mA with a wide lv pmos diode as a clamp
-     - 100 uA to the LNA, 200 uA to each mixer, 300 uA to the buffer, 68 uA to the DAC
+     - hv mirrors from IBIAS, VCAS divider at 0.78 of the rail, VRF npn follower from 0.9 of the rail, VLO 0.6 V under the rail from 500 ohm rppd carrying 1.2 mA mirrored from a copy of the mixer reference
+     - 100 uA to the LNA, 200 uA to each mixer and to the VLO reference, 300 uA to the buffer, 68 uA to the DAC
    * - ``ls_up``, ``ls_down``
      - lv inputs under hv cascodes with hv pmos cross-coupling; an hv inverter on VDDD
      - under 300 ps at slow
@@ -148,7 +148,7 @@ Each drawn block has a configuration of its own with one row on the block alone.
      - Worst
      - At
    * - ``lna_amp``
-     - 7972 um²
+     - 8621 um²
      - 157 fF
      - LNA gain, 3 to 10 GHz, both mixers as load, at least 10 dB
      - 12.3 dB
@@ -161,9 +161,9 @@ Each drawn block has a configuration of its own with one row on the block alone.
      -
    * - ``mixer``
      - 9478 um²
-     - 152 fF
+     - 148 fF
      - conversion gain, IF of 100 to 900 MHz, DAC and buffer as load, at least 7.5 dB
-     - 9.05 dB
+     - 9.95 dB
      - slow
 
 .. image:: plots/layout_lna_amp.png
@@ -175,7 +175,7 @@ Each drawn block has a configuration of its own with one row on the block alone.
 Results
 -------
 
-The figures are from the extracted LNA and mixer, with the other blocks as schematics and estimated wire loads between cells, printed by ``signoff run -j 8 signoff/mosprism.toml`` on a clean clone of this release for the ``wake`` rows, after the fix of that deck's solver, and by the clean-clone ``.ci/run`` just before that fix for every other row. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples.
+The figures are from the extracted LNA and mixer, with the other blocks as schematics and estimated wire loads between cells, printed by the clean-clone ``.ci/run`` of this release. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +187,8 @@ The figures are from the extracted LNA and mixer, with the other blocks as schem
      - Bench
    * - Conversion gain, LNA and mixer extracted
      - at least 15 dB
-     - 20.6 dB
-     - slow
+     - 21.7 dB
+     - fast
      - ``conv``
    * - S11 from 50 ohm, 3 to 10 GHz, LNA and mixer extracted
      - at most -7 dB
@@ -197,37 +197,37 @@ The figures are from the extracted LNA and mixer, with the other blocks as schem
      - ``sparam``
    * - LNA noise figure, 3 to 10 GHz, 290 K source, LNA and mixer extracted
      - at most 5 dB
-     - 4.11 dB
+     - 4.10 dB
      - fast
      - ``noise``
    * - Residual output offset after calibration, 30 mismatch samples at typ
      - at most 15 mV
-     - 4.97 mV
-     - typ sample 5
+     - 5.47 mV
+     - typ sample 4
      - ``wake``
    * - Residual output offset after calibration, 10 mismatch samples at slow
      - at most 15 mV
-     - 14.4 mV
-     - slow sample 4
+     - 3.51 mV
+     - slow sample 5
      - ``wake``
    * - Residual output offset after calibration, each corner
      - at most 15 mV
-     - not measured at fast (3.14 mV at slow)
+     - 1.45 mV
      - slow
      - ``wake``
    * - Enable to calibration done
      - at most 150 ns
-     - not measured at fast (117.6 ns at slow)
+     - 117.6 ns
      - slow
      - ``wake``
    * - Enable to gain within 1 dB of final
      - at most 150 ns
-     - 89.5 ns
-     - typ
+     - 99.5 ns
+     - slow
      - ``settle``
    * - Active power, both rails
      - at most 50 mW
-     - 46.2 mW
+     - 47.6 mW
      - typ
      - ``power``
    * - Analog-rail power-down current
@@ -242,23 +242,23 @@ The figures are from the extracted LNA and mixer, with the other blocks as schem
      - ``chain``
    * - Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row)
      - at most 1.5 V
-     - 1.40 V
+     - 1.34 V
      - slow vdd=2.75
      - ``chain``
    * - Closed-loop conversion gain after wake-up and calibration, typ
      - at least 15 dB
-     - 22.1 dB
+     - 22.3 dB
      - typ
      - ``chain``
    * - Closed-loop conversion gain after wake-up and calibration, every corner
      - at least 15 dB
-     - 20.1 dB
-     - slow
+     - 21.6 dB
+     - fast
      - ``chain``
    * - Least phase margin (LNA loop, RFIN open and 50 ohm)
      - at least 45 deg
-     - 87.6 deg
-     - slow
+     - 88.7 deg
+     - typ
      - ``stab``
    * - Least bias after either supply order
      - at least 0.9
@@ -268,7 +268,7 @@ The figures are from the extracted LNA and mixer, with the other blocks as schem
    * - Model against transistors
      - at most 1 dB
      - not built
-     - 
+     -
      - ``model``
    * - Offset search testbench failures, Icarus and Verilator
      - 0
@@ -283,36 +283,35 @@ The figures are from the extracted LNA and mixer, with the other blocks as schem
    * - Routed logic setup slack, slow and fast, 5% derate
      - at least 0 ns
      - 1.50 ns
-     - 
+     -
      - ``flow``
    * - Routed logic hold slack, slow and fast, 5% derate
      - at least 0 ns
      - 0.0998 ns
-     - 
+     -
      - ``flow``
    * - Routed logic violations
      - 0
      - 0
-     - 
+     -
      - ``flow``
    * - Offset before trim (printed only), 30 samples at typ
      - at most 100 mV
-     - 23.1 mV
-     - typ sample 29
+     - 23.8 mV
+     - typ sample 13
      - ``wake``
    * - Conversion gain ripple (stretch)
      - at most 2 dB
-     - 0.796 dB
+     - 0.735 dB
      - slow
      - ``conv``
    * - Group delay variation (stretch)
      - at most 50 ps
-     - 38.2 ps
-     - slow
+     - 16.3 ps
+     - fast
      - ``conv``
-In that run the ``wake`` deck at fast stopped with "timestep too small" at the VRF follower npn, 44.7 ns into its 9.1 GHz half, so the two corner rows of ``wake`` have no figure at fast. That failure and the model's row stay open. The crossed corners are in the design notes.
 
-The spread of the ``wake`` samples, from the same run:
+The crossed corners are in the design notes. The spread of the ``wake`` samples, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -322,15 +321,13 @@ The spread of the ``wake`` samples, from the same run:
      - Residual, sigma
      - Offset before trim, greatest
    * - 30 at typ
-     - 0.96 and 4.97 mV
-     - 1.15 mV
-     - 23.1 mV
+     - 0.81 and 5.47 mV
+     - 1.28 mV
+     - 23.8 mV
    * - 10 at slow
-     - 1.23 and 14.4 mV
-     - 4.11 mV
-     - 22.2 mV
-
-Slow sample 4 sets the slow row at 14.4 mV with the LO at 2.9 GHz. The design notes record that this sample read 1.7 mV with another solver, which is not yet understood.
+     - 1.38 and 3.51 mV
+     - 0.67 mV
+     - 12.7 mV
 
 Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 130 ns.
 

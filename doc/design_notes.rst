@@ -64,6 +64,12 @@ Headroom on wake-up
 
 With the last one the ``chain`` bench reads 1.37 V at that crossing, 1.25 V at slow and 1.32 V at fast, all in steady conversion rather than on wake-up. The two VLO references draw 1.2 mA more than before.
 
+**Quads saturated at the LO crest at fast.** The 0.36 V drop of that fix left the quad bases 0.06 V under the rail at the LO crest, while the IF nodes sit about 0.55 V under it. A ``wake`` deck at fast with every node saved read up to 0.66 V of forward bias on the quads' base-collector junctions at 85 C, and the same deck stopped its 9.1 GHz half with "timestep too small" on the rail ramp. A fixed drop cannot serve both the idle quads on wake-up and the loaded ones. VLO now drops through a 500 ohm rppd, the same resistor type as the loads, carrying 1.2 mA mirrored from a copy of the mixers' own 200 uA reference. The drop is 0.6 V once the mixers carry their current, as the plan has it, and it builds with the tail current on the ramp, so the clamp pmos is gone. At ss, 2.75 V and 0 C, ``chain`` then read 1.25 V on the quads (1.39 V before) and 1.38 V at most, on a buffer follower. ``wake`` at fast ran through both LOs with a residual of 0.85 mV.
+
+**Mixer tail in triode at slow.** VRF was 0.82 of the rail less one VBE, 0.99 V at ss, 2.25 V and 0 C. The RF pair's VBE of 0.89 V and the degeneration then left the tail's drain at 0.07 V against a saturation voltage of 0.17 V, so the tail carried 1.2 mA instead of 2 mA (an operating point of the extracted mixer in the ``mixer_gain`` bench). The VLO drop still assumed 2 mA, so the IF nodes sat high and the quads read 1.42 V at slow in the clean-clone CI run that followed the VLO fix. The RF-pair divider now takes 0.9 of the rail, which gives the tail about 0.24 V at slow and keeps at least 0.43 V across the RF pair at the LO zero crossing at every corner by a hand count. ``mixer_gain`` at slow rose from 9.06 dB to 9.95 dB, and ``chain`` at slow read 22.04 dB instead of 19.96 dB and 1.24 V at most, on LNA Q2.
+
+**Buffer followers at 1.45 V at ss, 2.75 V and 0 C.** With the tail at its full current the IF nodes sit lower, and the ``chain`` bench at that crossing read 1.45 V across the buffer followers in conversion. The followers' shared collector drop is now 100 ohm (0.4 V at 4 mA) instead of 75 ohm, and the same run then read 1.34 V at most. The followers keep about 1.1 V at slow.
+
 **LNA Q2 at 1.42 V on wake-up.** With no collector current yet, Q2 sees the rail minus VCAS plus one VBE. VCAS is now 0.78 of the rail instead of 0.75, which brought Q2 to 1.35 V at the crossing. Lowering the share to 0.72 had raised it to 1.49 V.
 
 **Buffer followers at 1.41 V on wake-up.** The 100 uA reference charged the 3.6 pF of sink gates in about 25 ns, so the followers came up after the mixer had pulled the IF nodes down. The buffer reference is now 300 uA with a mirror ratio of 6.7.
@@ -71,7 +77,7 @@ With the last one the ``chain`` bench reads 1.37 V at that crossing, 1.25 V at s
 Crossed corners
 ---------------
 
-The locked corners tie process, rail and temperature together. The specification's ranges also allow them crossed, so every bench that is the shortest to show a block at work (``sparam``, ``noise`` and ``stab`` for the LNA, ``conv`` for the mixer and buffer, ``power`` for the header, ``startup`` for the bias, ``wake`` for the DAC, comparator, level shifters and search, and ``chain`` for the whole) was run once at four crossings by ``make crossed`` (``scripts/crossed.sh``), with the LNA and mixer extracted and no mismatch. The first crossing below is the one that found the quads at 1.54 V. It was run before the transient benches moved to their LO-limited step, and the other three after.
+The locked corners tie process, rail and temperature together. The specification's ranges also allow them crossed, so every bench that is the shortest to show a block at work (``sparam``, ``noise`` and ``stab`` for the LNA, ``conv`` for the mixer and buffer, ``power`` for the header, ``startup`` for the bias, ``wake`` for the DAC, comparator, level shifters and search, and ``chain`` for the whole) was run once at four crossings by ``make crossed`` (``scripts/crossed.sh``), with the LNA and mixer extracted and no mismatch. The first run, on the first cut, found the quads at 1.54 V at ss, 2.75 V and 0 C. The table is from the run after the VLO, VRF and buffer fixes above.
 
 .. list-table::
    :header-rows: 1
@@ -85,34 +91,34 @@ The locked corners tie process, rail and temperature together. The specification
      - Active power
    * - ss, 2.75 V, 0 C, passives and HBT wcs
      - 23.0 dB
-     - -13.9 dB
-     - 3.77 dB
-     - 1.379 V, buffer follower
-     - 1.47 mV
-     - 50.4 mW
+     - -13.6 dB
+     - 3.79 dB
+     - 1.335 V, buffer follower
+     - 1.44 mV
+     - 52.3 mW
    * - ff, 2.25 V, 85 C, passives and HBT bcs
-     - 20.4 dB
+     - 20.8 dB
      - -11.9 dB
      - 4.23 dB
-     - 1.174 V, Q mixer RF pair
-     - 0.90 mV
-     - 40.6 mW
+     - 1.136 V, Q mixer RF pair
+     - 0.82 mV
+     - 42.7 mW
    * - tt, 2.5 V, 27 C, passives and HBT wcs
-     - 22.1 dB
-     - -12.4 dB
-     - 4.13 dB
-     - 1.317 V, buffer follower
-     - 1.56 mV
-     - 44.4 mW
+     - 22.2 dB
+     - -12.3 dB
+     - 4.15 dB
+     - 1.278 V, buffer follower
+     - 1.52 mV
+     - 46.3 mW
    * - tt, 2.5 V, 27 C, passives and HBT bcs
-     - 22.3 dB
-     - -11.3 dB
-     - 3.48 dB
-     - 1.259 V, RF bias follower
-     - 1.03 mV
-     - 46.7 mW
+     - 22.4 dB
+     - -11.4 dB
+     - 3.50 dB
+     - 1.244 V, LNA Q2
+     - 0.94 mV
+     - 48.6 mW
 
-No block stopped working and no binding row was missed at a crossing. Calibration ended at 117.6 ns, the least phase margin was 85.8 degrees (ss, 2.75 V) and every bias ratio after either supply order was 1.00. The active power of 50.4 mW at ss and 2.75 V is above 50 mW, but the specification binds active power at typical alone, where it is met. The power-down current read a few hundred picoamperes at the cold and typical crossings, which signoff does not take as a figure in microamperes, so it is judged at the fast corner alone, as the specification states. The case that failed in the first cut stays as the row ``npn_collector_emitter_high_rail`` of ``signoff/mosprism.toml`` (``chain`` at slow with the rail at 2.75 V).
+No block stopped working and no binding row was missed at a crossing. Calibration ended at 117.6 ns, the least phase margin was 87.6 degrees (tt, passives and HBT bcs), every bias ratio after either supply order was 1.00, and the closed-loop gain of ``chain`` was 20.6 dB at least. The active power of 52.3 mW at ss and 2.75 V is above 50 mW, but the specification binds active power at typical alone, where it is met. The power-down current read a few hundred picoamperes at the cold and typical crossings, which signoff did not take as a figure in microamperes, and ``make crossed`` exited non-zero for that and for the active power at ss and 2.75 V. The specification judges power-down current at the fast corner, where it reads 0.035 uA. The case that failed in the first cut stays as the row ``npn_collector_emitter_high_rail`` of ``signoff/mosprism.toml`` (``chain`` at slow with the rail at 2.75 V).
 
 Operating points
 ----------------
@@ -129,6 +135,8 @@ Layout
 **Via arrays and diode gates in the LNA.** Via arrays larger than 3 by 3 need 0.29 um of space (V1.b1), so every array is spaced that way. The gate bar of a single-finger diode-connected MOS must reach over its last strip, or the diode contact misses and LVS leaves the drain open.
 
 **Mixer tail current 30% high.** To cut the extracted device count, the tail mirror was first drawn as eight 25 um fingers against its reference of two 5 um fingers. The narrow-width effect then raised the tail current by about 30%, which put 1.54 V across a buffer follower at typ in ``chain`` and 49.6 mW into ``power``. Reference and tail now share a finger width of 10 um, with the reference at two fingers and 200 uA from the bias block, so the ratio is 10.
+
+**Fewer fingers.** With a single finger, the mixer's tail reference has its drain on the strip beyond its only gate, and LVS first left that strip open until the IB bar reached it. In ``lna_amp`` the taller nmos now reach above the VDD rail, so their gates come up on Metal2 and join the IB line above the pmos, because a Metal3 riser would have shorted to the Metal3 rail there.
 
 **Feedback resistor fault.** The planted fault first drew the feedback resistor 0.2 um long, but the kit's rppd PCell draws no less than 0.5 um, so LVS failed instead of the noise figure. The fault now plants 0.5 um in the schematic and the layout alike, which takes Rf from about 290 ohm to about 100 ohm.
 
@@ -169,6 +177,10 @@ Where a residual moved by more than 0.3 mV, the search ended on the same code an
 
 The drawn core costs time of its own. Every gate finger and every single-emitter npn extracts as a device, so a ``wake`` run at typ took 209 s on the schematic and 256 s with the LNA and mixer extracted, when the mixer's tail mirror still had 40 fingers. The tail is now drawn as twenty 10 um fingers. Simulations also run about 20% slower when four or more share the machine, so CI runs four at a time.
 
+**Fewer extracted devices and shorter runs.** Device evaluation is about 80% of a ``wake`` run with the drawn core (``rusage all`` on 60 ns of the 9.1 GHz half at typ: 7129 time points, 3.5 Newton iterations each). Fifty added devices of each kind on that deck measured 7 to 11 us an iteration for a PSP MOS and 11 us for an npn13G2. The LNA's bias MOS are now drawn in 16 to 20 um fingers and the mixer's tail mirror in 20 um fingers, which takes the extracted MOS from 23 to 8 in ``lna_amp`` and from 22 to 11 in each mixer. The LNA gain moved by less than 0.1 dB (``signoff run signoff/lna.toml``, 12.30 dB at fast) and the mixer gain by less than 0.02 dB (9.06 dB at slow). ``conv`` ran at a fixed 4 ps step and now takes ``1/(16.37 (f_LO + 1 GHz))``: at typ it read 22.25 dB in 106 s against 22.34 dB in 222 s, and 12.37 points a period had cost 0.22 dB at the 9.1 GHz LO. ``wake`` averages its residual over about 5.5 ns of whole LO periods from 124.5 ns and stops at 130 ns instead of 136 ns. At fast the new window read 0.816 mV where 125 to 135 ns read 0.849 mV.
+
+**Coarser step in ``wake`` stopped at fast.** With trtol 14 and ``1/(9.37 f_LO)`` a ``wake`` run at typ took 28% less time and moved the offsets by less than 0.1 mV (202 s against 280 s, residuals 1.148 and 0.687 mV against 1.169 and 0.627 mV). At fast, both halves then stopped with "timestep too small" at 33 ns on the rail ramp, at the VRF follower. ``1/(10.37 f_LO)``, trtol 7 with ``1/(9.37 f_LO)``, trapezoidal integration and ``rshunt=1e8`` stopped there too, and only the step limit of ``1/(12.37 f_LO)`` ran through, where trtol 14 saved just 2.5% of the iterations. A second run of a stopped half in the same ngspice session, at the finer step, read 8.1 mV at 2.9 GHz where a fresh run read 0.82 mV, so a deck cannot fall back that way. The deck keeps trtol 7 and ``1/(12.37 f_LO)``.
+
 Scripts
 -------
 
@@ -177,11 +189,9 @@ Scripts
 Open
 ----
 
-**Wake-up at fast stops on the sparse solver.** With the default sparse solver the ``wake`` deck at fast passes its operating point, but its 9.1 GHz half stops at 44.7 ns, on the rail ramp, with "timestep too small" at the VRF follower npn, whose self-heating model also reports a NaN temperature. Adding ``rshunt=1e12``, KLU with ``rshunt``, or ``gmin=1e-10`` moved the stop to 43.8 ns (at the follower, or at a Q mixer RF-pair device) and did not remove it, and neither did a follower of two emitters or a sink of twice the current (43.2 and 43.6 ns). The cause, likely the npn self-heating at low current on the ramp at 85 C, has not been found, and the corner rows of ``wake`` have no figure at fast until it is.
+**Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of this release the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.3 mV and 2.3 mV at 9.1 GHz, and no slow sample read more than 3.5 mV. The solver dependence has not been rerun, so its cause is not known.
 
-**Residual offset of slow sample 4 depends on the solver.** In the clean-clone runs of this release, mismatch sample 4 of ``wake`` at slow read, with the LO at 2.9 GHz, 10.5 mV before trim and 1.7 mV after with KLU, and 22.2 mV before trim and 14.4 mV after with the sparse solver that the deck now uses. With the LO at 9.1 GHz both solvers gave 9.0 mV and 2.3 mV. The row still holds at 15 mV, but a residual that large means that the offset moved after the search, and a 12 mV difference in the offset before trim points at a wake-up state that is sensitive to the numerics, such as the self-heating of the quads or a bistable node. The cause has not been found yet.
-
-**CI above 200 CPU minutes.** The clean-clone ``.ci/run`` of this release ran four simulations at a time for 66 minutes, about 250 CPU minutes. The attempts above are recorded in Simulation time, and the figure stands in ``signoff/pending``.
+**CI above 200 CPU minutes.** The clean-clone ``.ci/run`` of this release ran four simulations at a time for 68 minutes and printed 242.8 CPU minutes, with other simulations sharing the machine. The run before the VRF fix, with the same decks, printed 232.1. The attempts are recorded in Simulation time. A ``wake`` run still takes about 4 minutes, and its 43 runs are about three quarters of CI. The figure stands in ``signoff/pending``.
 
 **LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 90 degrees of phase margin, so the loop is stable.
 

@@ -15,25 +15,25 @@ IBIAS ---> bias: block currents, VCAS, VRF, VLO from VDDA_SW
 
 ## Results
 
-The LNA and the mixer are drawn, and every figure below comes from their extracted layouts, with the other blocks as schematics and estimated wire loads between cells. The `wake` rows were printed by `signoff run -j 8 signoff/mosprism.toml` on a clean clone after the fix of the `wake` deck's solver that the design notes describe, and every other row by the clean-clone `.ci/run` just before that fix, whose `wake` runs had two operating points fail. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples.
+The LNA and the mixer are drawn, and every figure below comes from their extracted layouts, with the other blocks as schematics and estimated wire loads between cells. All were printed by the clean-clone `.ci/run` of this release. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples.
 
 | Row of the specification | Limit | Worst | At | Bench |
 |---|---|---|---|---|
-| Conversion gain, LNA and mixer extracted | at least 15 dB | 20.6 dB | slow | `conv` |
+| Conversion gain, LNA and mixer extracted | at least 15 dB | 21.7 dB | fast | `conv` |
 | S11 from 50 ohm, 3 to 10 GHz, LNA and mixer extracted | at most -7 dB | -11.7 dB | fast | `sparam` |
-| LNA noise figure, 3 to 10 GHz, 290 K source, LNA and mixer extracted | at most 5 dB | 4.11 dB | fast | `noise` |
-| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 4.97 mV | typ sample 5 | `wake` |
-| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 14.4 mV | slow sample 4 | `wake` |
-| Residual output offset after calibration, each corner | at most 15 mV | not measured at fast (3.14 mV at slow) | slow | `wake` |
-| Enable to calibration done | at most 150 ns | not measured at fast (117.6 ns at slow) | slow | `wake` |
-| Enable to gain within 1 dB of final | at most 150 ns | 89.5 ns | typ | `settle` |
-| Active power, both rails | at most 50 mW | 46.2 mW | typ | `power` |
+| LNA noise figure, 3 to 10 GHz, 290 K source, LNA and mixer extracted | at most 5 dB | 4.10 dB | fast | `noise` |
+| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 5.47 mV | typ sample 4 | `wake` |
+| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 3.51 mV | slow sample 5 | `wake` |
+| Residual output offset after calibration, each corner | at most 15 mV | 1.45 mV | slow | `wake` |
+| Enable to calibration done | at most 150 ns | 117.6 ns | slow | `wake` |
+| Enable to gain within 1 dB of final | at most 150 ns | 99.5 ns | slow | `settle` |
+| Active power, both rails | at most 50 mW | 47.6 mW | typ | `power` |
 | Analog-rail power-down current | at most 2 uA | 0.0353 uA | fast | `power` |
 | Highest npn collector-emitter voltage | at most 1.5 V | 1.32 V | fast | `chain` |
-| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.40 V | slow vdd=2.75 | `chain` |
-| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.1 dB | typ | `chain` |
-| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 20.1 dB | slow | `chain` |
-| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 87.6 deg | slow | `stab` |
+| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.34 V | slow vdd=2.75 | `chain` |
+| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.3 dB | typ | `chain` |
+| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 21.6 dB | fast | `chain` |
+| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 88.7 deg | typ | `stab` |
 | Least bias after either supply order | at least 0.9 | 1.00 | fast | `startup` |
 | Model against transistors | at most 1 dB | not built |  | `model` |
 | Offset search testbench failures, Icarus and Verilator | 0 | 0 | RTL | `logic` |
@@ -41,11 +41,11 @@ The LNA and the mixer are drawn, and every figure below comes from their extract
 | Routed logic setup slack, slow and fast, 5% derate | at least 0 ns | 1.50 ns |  | `flow` |
 | Routed logic hold slack, slow and fast, 5% derate | at least 0 ns | 0.0998 ns |  | `flow` |
 | Routed logic violations | 0 | 0 |  | `flow` |
-| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 23.1 mV | typ sample 29 | `wake` |
-| Conversion gain ripple (stretch) | at most 2 dB | 0.796 dB | slow | `conv` |
-| Group delay variation (stretch) | at most 50 ps | 38.2 ps | slow | `conv` |
+| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 23.8 mV | typ sample 13 | `wake` |
+| Conversion gain ripple (stretch) | at most 2 dB | 0.735 dB | slow | `conv` |
+| Group delay variation (stretch) | at most 50 ps | 16.3 ps | fast | `conv` |
 
-In that last run the `wake` deck at fast stopped with "timestep too small" at the VRF follower npn, 44.7 ns into its 9.1 GHz half, so the two corner rows of `wake` have no figure at fast and the run ended SIGNOFF FAIL. That failure is open in the design notes, and the model's row and parts and the CI time in `signoff/pending`. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.05 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, from the clean-clone `.ci/run` of this release.
+The run ended SIGNOFF OPEN, with the model's row and parts and the CI time in `signoff/pending`. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.95 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, in the same run.
 
 ## Getting started
 
@@ -81,4 +81,4 @@ The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_r
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` four simulations at a time, prints `signoff/pending`, and prints its own CPU time at its end. The 43 runs of the `wake` bench (30 mismatch samples at typ, 10 at slow and the three corners) take most of it. The clean-clone run of this release took 66 minutes of wall time on this 8-core machine, with four simulations running throughout, about 250 CPU minutes, over the 200 that CI allows. That figure stands in `signoff/pending`.
+`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` four simulations at a time, prints `signoff/pending`, and prints its own CPU time at its end. The 43 runs of the `wake` bench (30 mismatch samples at typ, 10 at slow and the three corners) take most of it. The clean-clone run of this release took 68 minutes of wall time on this 8-core machine and printed 242.8 CPU minutes, over the 200 that CI allows. Other simulations shared the machine during that run. That figure stands in `signoff/pending`.
