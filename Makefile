@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typ
 DRAWN := lna_amp lna_feedback mixer
 
-.PHONY: all setup rtl tables typ corners crossed layout pex model test logic clean
+.PHONY: all setup rtl tables typ corners crossed curves layout pex model test logic clean
 
 all: rtl
 
@@ -46,6 +46,11 @@ corners: rtl layout
 # crossed corners, outside CI
 crossed: rtl layout
 	bash scripts/crossed.sh
+
+# datasheet curves at one corner
+curves: setup layout
+	$(SIGNOFF) sim $(CONFIG) sparam noise conv --corner $(CORNER) -j 2 --out build/curves
+	$(PYTHON) scripts/plot_curves.py build/curves/spec $(CORNER) doc/plots
 
 # drawn leaves of the LNA and the mixer, with a picture of each
 # Each script runs on the Python that carries the klayout module.

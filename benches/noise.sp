@@ -19,5 +19,8 @@ setplot noise1
 let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max = vecmax(nf)
 echo nf_max_db = $&nf_max
+
+* write the curve for the datasheet
+wrdata nf.txt nf
 .endc
 .end

@@ -16,5 +16,8 @@ let s11 = 2*v(rfin) - 1
 let s11_db = db(s11)
 let s11_max = vecmax(s11_db)
 echo s11_max_db = $&s11_max
+
+* write the curve for the datasheet
+wrdata s11.txt s11_db
 .endc
 .end

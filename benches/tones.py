@@ -14,7 +14,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wave(path):
+def read_wave(path, minimum=16):
     """Read a two-column wrdata file (time, value)."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -30,7 +30,7 @@ def read_wave(path):
                 rows.append((float(fields[0]), float(fields[1])))
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    if len(rows) < 16:
+    if len(rows) < minimum:
         raise MeasureError(f"{path}: only {len(rows)} samples")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):

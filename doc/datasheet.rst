@@ -329,6 +329,12 @@ The crossed corners are in the design notes. The spread of the ``wake`` samples,
      - 0.67 mV
      - 12.7 mV
 
+Conversion gain of the five tones against IF at the three LOs, and S11 and the LNA noise figure across the band, at typ with the LNA and mixer extracted, from ``make curves`` (``scripts/plot_curves.py``). They read the same worst figures as the CI run at typ (22.4 dB, -12.8 dB and 3.78 dB).
+
+.. image:: plots/conversion_gain_typ.png
+
+.. image:: plots/s11_nf_typ.png
+
 Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 130 ns.
 
 .. image:: plots/chain_typ.png
