@@ -191,7 +191,7 @@ Open
 
 **Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of this release the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.3 mV and 2.3 mV at 9.1 GHz, and no slow sample read more than 3.5 mV. The solver dependence has not been rerun, so its cause is not known.
 
-**CI above 200 CPU minutes.** The clean-clone ``.ci/run`` of this release ran four simulations at a time for 68 minutes and printed 242.8 CPU minutes, with other simulations sharing the machine. The run before the VRF fix, with the same decks, printed 232.1. The attempts are recorded in Simulation time. A ``wake`` run still takes about 4 minutes, and its 43 runs are about three quarters of CI. The figure stands in ``signoff/pending``.
+**CI above 200 CPU minutes.** The clean-clone ``.ci/run`` of this release ran four simulations at a time for 68 minutes and printed 228.4 CPU minutes. An earlier run of the same circuit, with other simulations sharing the machine, printed 242.8, and the run before the VRF fix 232.1. The attempts are recorded in Simulation time. A ``wake`` run still takes about 4 minutes, and its 43 runs are about three quarters of CI. The figure stands in ``signoff/pending``.
 
 **LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 90 degrees of phase margin, so the loop is stable.
 
