@@ -12,7 +12,8 @@ iibias ibsup ibias 100u
 ribias ibsup ibias 1meg
 
 * clock and enable through 50 ohm with 50 ps edges
-vclk clk_src 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
+* The first edge comes half a period after EN, so every deck puts EN at the same clock phase.
+vclk clk_src 0 pulse(0 {vddd} {t_en+2.5n} 50p 50p 2.45n 5n)
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vddd})
 ren en_src en 50

@@ -13,7 +13,7 @@ module offset_search (
     output logic       hdr_en
 );
 
-    localparam int SETTLE_CYCLES = 10;
+    localparam int SETTLE_CYCLES = 8;
 
     typedef enum logic [1:0] {
         WAIT,
@@ -46,6 +46,7 @@ module offset_search (
     // Sequence the search
     // Each bit takes two cycles. In SETTLE the trial bit drives the DAC for a whole cycle,
     // in COMPARE cmp_en clocks the comparator for the whole cycle and dec is taken at its last edge.
+    // The top bit needs no SETTLE cycle, because its trial code is the mid code held through the wait.
     always_ff @(posedge clk or negedge en_sync) begin
         if (!en_sync) begin
             state    <= WAIT;
@@ -63,11 +64,10 @@ module offset_search (
                     trim <= 6'b100000;
                     half <= 1'b1;
                     if (count == 4'(SETTLE_CYCLES - 1)) begin
-                        state    <= SETTLE;
+                        state    <= COMPARE;
+                        cmp_en   <= 1'b1;
                         count    <= '0;
                         bit_mask <= 6'b100000;
-                        trim     <= 6'b100000;
-                        half     <= 1'b1;
                     end else begin
                         count <= count + 1'b1;
                     end

@@ -5,7 +5,9 @@
 module tb_offset_search;
 
     localparam real PERIOD = 5.0;
-    localparam int DONE_EDGE = 24;
+    localparam int WAIT_CYCLES = 8;
+    localparam int DONE_EDGE = WAIT_CYCLES + 13;
+    localparam real DONE_NS = 102.5;
     localparam int SPAN_EIGHTHS = 252;
 
     logic       clk = 1'b0;
@@ -96,15 +98,17 @@ module tb_offset_search;
                 fail($sformatf("hdr_en low at edge %0d", edges));
             if (edges <= 2 && (trim !== 6'd0 || half !== 1'b0 || cmp_en !== 1'b0))
                 fail($sformatf("trim driven before the header closed, edge %0d", edges));
-            if (edges >= 3 && edges <= 11 && (trim !== 6'b100000 || half !== 1'b1 || cmp_en !== 1'b0))
+            if (edges >= 3 && edges <= WAIT_CYCLES + 1 && (trim !== 6'b100000 || half !== 1'b1 || cmp_en !== 1'b0))
                 fail($sformatf("not at mid code with HALF during the settle wait, edge %0d", edges));
-            if (edges >= 12 && edges < DONE_EDGE && half !== 1'b1)
+            if (edges == WAIT_CYCLES + 2 && (trim !== 6'b100000 || cmp_en !== 1'b1))
+                fail("top bit not compared at mid code straight after the wait");
+            if (edges >= WAIT_CYCLES + 2 && edges < DONE_EDGE && half !== 1'b1)
                 fail($sformatf("HALF off during the search, edge %0d", edges));
         end
 
         if (edges != DONE_EDGE)
             fail($sformatf("CAL_DONE after %0d edges, expected %0d", edges, DONE_EDGE));
-        if ($realtime - 0.1 - start > 125.0)
+        if ($realtime - 0.1 - start > DONE_NS + PERIOD / 2)
             fail($sformatf("CAL_DONE %0.3f ns after EN", $realtime - 0.1 - start));
         if (compares != 6)
             fail($sformatf("%0d comparisons, expected 6", compares));
@@ -177,8 +181,8 @@ module tb_offset_search;
             start = $realtime;
             @(posedge cal_done);
             $display("  CAL_DONE %0.2f ns after EN", $realtime - start);
-            if ($realtime - start > 125.0)
-                fail("CAL_DONE later than 125 ns");
+            if ($realtime - start > DONE_NS + 0.01 || $realtime - start < DONE_NS - 0.01)
+                fail($sformatf("CAL_DONE %0.2f ns after EN, expected %0.1f ns", $realtime - start, DONE_NS));
             hold_and_release(20);
         end
 
@@ -205,7 +209,7 @@ module tb_offset_search;
 
         // Drop EN mid-search
         $display("EN low mid-search");
-        for (int edge_count = 12; edge_count <= 24; edge_count++) begin
+        for (int edge_count = WAIT_CYCLES + 2; edge_count <= DONE_EDGE; edge_count++) begin
             @(posedge clk);
             #0.5;
             en = 1'b1;
