@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typ
 DRAWN := lna_amp lna_feedback mixer
 
-.PHONY: all setup rtl tables typ corners crossed curves layout pex model test logic clean
+.PHONY: all setup rtl tables typ corners crossed curves layout pex model test logic wake-compare clean
 
 all: rtl
 
@@ -47,6 +47,11 @@ corners: rtl layout
 # crossed corners, outside CI
 crossed: rtl layout
 	bash scripts/crossed.sh
+
+# cheaper wake-up setting against its reference, with the slow and fast samples of sign-off
+wake-compare: rtl layout
+	$(SIGNOFF) sim scripts/wake_reference.toml wake wake_reference --corner slow --samples 10 -j 4 --out build/wake_compare/slow
+	$(SIGNOFF) sim scripts/wake_reference.toml wake wake_reference --corner fast --samples 2 -j 4 --out build/wake_compare/fast
 
 # datasheet curves at one corner
 curves: setup layout

@@ -1,25 +1,46 @@
 #!/usr/bin/env python3
 """Wake-up calibration, LO on and no RF."""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-T_EN = 5e-9
+RTL = os.path.join(ROOT, "rtl", "offset_search.sv")
+CLOCK_PERIOD = 5e-9
 DECK_SECONDS = 1500
+
+# timing of the search, from EN half a clock period ahead of an edge
+# Two edges synchronise EN, the wait holds mid code for SETTLE_CYCLES edges, the top bit is
+# compared in the next cycle and each later bit takes two, so CAL_DONE rises on edge wait + 13.
+FIRST_COMPARE_EDGE = 2
+DONE_EDGE = 13
+
+# residual taken this long after CAL_DONE, once the last DAC step and HALF have settled
+RESIDUAL_DELAY = 2e-9
 
 # step limits, as fractions of the LO period
 # Neither is a whole fraction, because a grid locked to the LO aliases the quad's switching
-# harmonics into its self-heating. The coarse step moved the offsets by under 0.1 mV at typ and
-# costs 28% less, but in the npn models it stops with "timestep too small" on the rail ramp at
-# fast, and at 2.9 GHz during the search at every slow run, so only the 9.1 GHz half tries it.
-# A half that stops is run again at the fine step in a fresh ngspice, because a second run in
-# the same session read a wrong residual.
+# harmonics into its self-heating. The coarse step costs about 28% less, but in the npn models it
+# has stopped with "timestep too small" on the rail ramp at fast and during the search at slow at
+# 2.9 GHz, so it is tried only where it has run through. A half that stops is run again at the fine
+# step in a fresh ngspice, because a second run in the same session read a wrong residual.
 COARSE = {"divisor": 9.37, "trtol": 14}
 FINE = {"divisor": 12.37, "trtol": 7}
-STEPS = {2.9e9: (FINE,), 9.1e9: (COARSE, FINE)}
+STEPS = {
+    "typ": {2.9e9: (COARSE, FINE), 9.1e9: (COARSE, FINE)},
+    "slow": {2.9e9: (FINE,), 9.1e9: (COARSE, FINE)},
+    "fast": {2.9e9: (FINE,), 9.1e9: (FINE,)},
+}
+LOS = (2.9e9, 9.1e9)
+
+# deck start and averaging windows
+# The reference setting is the one the cheaper setting was compared against: EN 5 ns into the
+# deck, 5.5 ns windows and the fine step at every corner.
+CHEAP = {"t_en": 1e-9, "window": 2.5e-9}
+REFERENCE = {"t_en": 5e-9, "window": 5.5e-9}
 
 DECK = """\
 * Wake-up calibration at one LO, LO on and no RF
@@ -33,25 +54,40 @@ vrf rf_src 0 0
 .control
 * Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
 set xtrtol={trtol}
-save v(outp) v(outn) v(cal_done) v(vddd)
-
-* stop just after a residual window of about 5.5 ns from 124.5 ns, in whole LO periods
-let t_avg_end = 124.5e-9 + floor(5.5e-9*{lo:g} + 0.5)/{lo:g}
-let t_stop = t_avg_end + 0.1e-9
-tran 20p $&t_stop 0 {step:.6g}
-
-* offset before trim, mid code with HALF during the settle wait, and the residual after the search
+save v(outp) v(outn) v(vddd) v(cal_done) v(cmp_en) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 20p {t_stop:.6g} 0 {step:.6g}
+rusage traniter tranpoints
 let vout = v(outp) - v(outn)
-meas tran before avg vout from=50n to=60n
-meas tran residual avg vout from=124.5n to=$&t_avg_end
+let periods = floor({window:g}*{lo:g} + 0.5)/{lo:g}
+
+* offset before trim, whole LO periods up to the first comparator edge
+meas tran compare_at when v(cmp_en)=0.6 rise=1
+let before_from = compare_at - periods
+meas tran before avg vout from=$&before_from to=$&compare_at
+
+* residual after the search, whole LO periods from shortly after CAL_DONE
 meas tran done_at when v(cal_done)=0.6 rise=1
+let residual_from = done_at + {delay:g}
+let residual_to = residual_from + periods
+meas tran residual avg vout from=$&residual_from to=$&residual_to
+
+* final code, each bit against half the logic rail
+meas tran logic_rail find v(vddd) at=$&residual_from
+meas tran code0 find v(trim0) at=$&residual_from
+meas tran code1 find v(trim1) at=$&residual_from
+meas tran code2 find v(trim2) at=$&residual_from
+meas tran code3 find v(trim3) at=$&residual_from
+meas tran code4 find v(trim4) at=$&residual_from
+meas tran code5 find v(trim5) at=$&residual_from
 .endc
 .end
 """
 
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 FAULTS = re.compile(r"error|can't find|cannot|not found|no convergence", re.IGNORECASE)
-MEASURE = re.compile(r"^(before|residual|done_at)\s*=\s*(\S+)", re.MULTILINE)
+MEASURE = re.compile(r"^(before|residual|done_at|logic_rail|code[0-5])\s*=\s*(\S+)", re.MULTILINE)
+MEASURES = ("before", "residual", "done_at", "logic_rail") + tuple(f"code{bit}" for bit in range(6))
+SETTLE_CYCLES = re.compile(r"localparam\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)\s*;")
 
 
 class WakeError(Exception):
@@ -65,33 +101,53 @@ def environment(name):
     return value
 
 
+def settle_cycles(text):
+    """The search's settle wait in clock cycles, from its RTL."""
+    found = SETTLE_CYCLES.findall(text)
+    if len(found) != 1:
+        raise WakeError("the RTL does not give exactly one SETTLE_CYCLES")
+    return int(found[0])
+
+
+def done_after_enable(cycles):
+    """Expected time from EN to CAL_DONE, with EN half a clock period ahead of an edge."""
+    return CLOCK_PERIOD / 2 + (cycles + DONE_EDGE - 1) * CLOCK_PERIOD
+
+
 def harness():
     """The macro's bench harness with the project's root filled in."""
     with open(os.path.join(ROOT, "benches", "rx_harness.inc")) as handle:
         return handle.read().replace("$ROOT", ROOT)
 
 
-def deck(lo, setting):
-    step = 1.0 / (setting["divisor"] * lo)
+def deck(lo, step, setting, cycles):
+    """One half's deck; it stops once the residual window after the expected CAL_DONE has passed."""
+    window = setting["window"]
+    t_stop = setting["t_en"] + done_after_enable(cycles) + RESIDUAL_DELAY + window + 0.5 / lo + 0.1e-9
     return DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                       t_en=T_EN, lo=lo, harness=harness(), trtol=setting["trtol"], step=step)
+                       t_en=setting["t_en"], lo=lo, harness=harness(), trtol=step["trtol"],
+                       step=1.0 / (step["divisor"] * lo), t_stop=t_stop, window=window, delay=RESIDUAL_DELAY)
 
 
 def read_measures(log):
-    """Offset before trim, residual and calibration-done time of one half, from its log."""
+    """Offset before trim, residual, calibration-done time and final code of one half, from its log."""
     found = {}
     for name, text in MEASURE.findall(log):
         try:
             found[name] = float(text)
         except ValueError:
             raise WakeError(f"{name} = {text} is not a number") from None
-    missing = [name for name in ("before", "residual", "done_at") if name not in found]
+    missing = [name for name in MEASURES if name not in found]
     if missing:
         raise WakeError(f"no {', '.join(missing)} in the log")
+    rail = found.pop("logic_rail")
+    if rail <= 0:
+        raise WakeError(f"logic rail of {rail} V")
+    found["code"] = sum(1 << bit for bit in range(6) if found.pop(f"code{bit}") > 0.5 * rail)
     return found
 
 
-def stop_note(log, lo, setting, name):
+def stop_note(log, lo, step, name):
     """A line saying where a half stopped on its step, or None when it ran through.
 
     The line is in this bench's words, because signoff takes ngspice's own message in a
@@ -102,16 +158,16 @@ def stop_note(log, lo, setting, name):
         return None
     when = re.search(r"time = (\S+?),", stops[0])
     at = f" at {float(when.group(1)) * 1e9:.2f} ns" if when else ""
-    return (f"LO {lo:g} Hz: the step of 1/({setting['divisor']:g} f_LO) stopped{at} (see {name}.log), "
+    return (f"LO {lo:g} Hz: the step of 1/({step['divisor']:g} f_LO) stopped{at} (see {name}.log), "
             "so this half runs again at the next step")
 
 
-def run_half(folder, lo, setting):
+def run_half(folder, lo, step, setting, cycles):
     """Run one half; return its measures, or None when the transient stopped on its step."""
-    name = f"wake_lo{lo / 1e6:.0f}_{setting['divisor']:g}"
+    name = f"wake_lo{lo / 1e6:.0f}_{step['divisor']:g}"
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(lo, setting))
+        handle.write(deck(lo, step, setting, cycles))
     try:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                                 timeout=DECK_SECONDS)
@@ -123,7 +179,7 @@ def run_half(folder, lo, setting):
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
 
-    note = stop_note(log, lo, setting, name)
+    note = stop_note(log, lo, step, name)
     if note:
         print(note, flush=True)
         return None
@@ -131,9 +187,11 @@ def run_half(folder, lo, setting):
     if result.returncode != 0 or faults:
         raise WakeError(f"{name}: ngspice failed ({faults[0] if faults else result.returncode}), see {name}.log")
     try:
-        return read_measures(log)
+        half = read_measures(log)
     except WakeError as error:
         raise WakeError(f"{name}: {error}") from None
+    half["done_at"] -= setting["t_en"]
+    return half
 
 
 def worst(halves):
@@ -141,31 +199,45 @@ def worst(halves):
     if not halves:
         raise WakeError("no half ran")
     return {
-        "cal_done_ns": max(half["done_at"] * 1e9 - T_EN * 1e9 for half in halves),
+        "cal_done_ns": max(half["done_at"] * 1e9 for half in halves),
         "residual_offset_mv": max(abs(half["residual"]) * 1e3 for half in halves),
         "offset_before_trim_mv": max(abs(half["before"]) * 1e3 for half in halves),
     }
 
 
-def main():
+def steps_for(corner, reference):
+    """The steps each LO half tries, in order; the fine step alone where the coarse one has not run through."""
+    if reference or corner not in STEPS:
+        return {lo: (FINE,) for lo in LOS}
+    return STEPS[corner]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reference", action="store_true",
+                        help="run the setting that the cheaper one was compared against")
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    setting = REFERENCE if args.reference else CHEAP
     halves = []
     try:
-        for lo in STEPS:
+        with open(RTL) as handle:
+            cycles = settle_cycles(handle.read())
+        steps = steps_for(os.environ.get("SIGNOFF_CORNER", ""), args.reference)
+        for lo in LOS:
             print(f"LO {lo:g} Hz: started", flush=True)
             half = None
-            for setting in STEPS[lo]:
-                half = run_half(folder, lo, setting)
+            for step in steps[lo]:
+                half = run_half(folder, lo, step, setting, cycles)
                 if half is not None:
                     break
             if half is None:
                 raise WakeError(f"LO {lo:g} Hz stopped at the fine step too")
-            print(f"LO {lo:g} Hz: before {abs(half['before']) * 1e3:.4f} mV, residual "
-                  f"{abs(half['residual']) * 1e3:.4f} mV, done at {half['done_at'] * 1e9 - T_EN * 1e9:.3f} ns",
-                  flush=True)
+            print(f"LO {lo:g} Hz: code {half['code']}, before {half['before'] * 1e3:.4f} mV, residual "
+                  f"{half['residual'] * 1e3:.4f} mV, done at {half['done_at'] * 1e9:.3f} ns", flush=True)
             halves.append(half)
         figures = worst(halves)
-    except WakeError as error:
+    except (WakeError, OSError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

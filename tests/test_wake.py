@@ -1,6 +1,7 @@
 """Wake-up bench measures."""
 
 import os
+import re
 import sys
 
 import pytest
@@ -9,18 +10,40 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import wake  # noqa: E402
 
+# code 37 = 100101 at a 1.08 V logic rail
 LOG = """\
 No. of Data Rows : 5147
-before              =  1.094970e-03 from=  5.000000e-08 to=  6.000089e-08
-residual            =  -1.110450e-03 from=  1.245000e-07 to=  1.299974e-07
-done_at             =  1.225870e-07
+compare_at          =  4.850010e-08
+before              =  1.094970e-03 from=  4.603000e-08 to=  4.850010e-08
+done_at             =  1.035870e-07
+residual            =  -1.110450e-03 from=  1.055870e-07 to=  1.080000e-07
+logic_rail          =  1.080000e+00
+code0               =  1.080000e+00
+code1               =  1.230000e-06
+code2               =  1.079000e+00
+code3               =  -2.000000e-06
+code4               =  0.000000e+00
+code5               =  1.080000e+00
 """
 
 
-def test_read_measures_takes_the_three_measures_with_their_signs():
+def test_read_measures_takes_the_measures_with_their_signs_and_the_code():
     found = wake.read_measures(LOG)
     assert found == {"before": pytest.approx(1.09497e-3), "residual": pytest.approx(-1.11045e-3),
-                     "done_at": pytest.approx(122.587e-9)}
+                     "done_at": pytest.approx(103.587e-9), "code": 37}
+
+
+def test_read_measures_reads_the_code_from_its_top_bit_down():
+    def with_bits(high):
+        text = LOG
+        for bit in range(6):
+            value = "1.080000e+00" if bit in high else "0.000000e+00"
+            text = re.sub(rf"^code{bit}\s*=.*$", f"code{bit}               =  {value}", text, flags=re.MULTILINE)
+        return text
+
+    assert wake.read_measures(with_bits({0}))["code"] == 1
+    assert wake.read_measures(with_bits({5}))["code"] == 32
+    assert wake.read_measures(with_bits({4, 1}))["code"] == 18
 
 
 def test_read_measures_refuses_a_missing_or_garbled_measure():
@@ -28,16 +51,50 @@ def test_read_measures_refuses_a_missing_or_garbled_measure():
         wake.read_measures(LOG.replace("done_at ", "done_late "))
     with pytest.raises(wake.WakeError, match="not a number"):
         wake.read_measures(LOG.replace("-1.110450e-03", "failed"))
+    with pytest.raises(wake.WakeError, match="no code3"):
+        wake.read_measures(LOG.replace("code3 ", "cod3 "))
+    with pytest.raises(wake.WakeError, match="logic rail"):
+        wake.read_measures(LOG.replace("logic_rail          =  1.080000e+00", "logic_rail = 0"))
 
 
 def test_worst_takes_magnitudes_and_enable_time_in_either_order():
-    early = {"before": -4.0e-3, "residual": 0.5e-3, "done_at": 122.5e-9}
-    late = {"before": 1.0e-3, "residual": -2.0e-3, "done_at": 122.6e-9}
+    early = {"before": -4.0e-3, "residual": 0.5e-3, "done_at": 102.5e-9}
+    late = {"before": 1.0e-3, "residual": -2.0e-3, "done_at": 102.6e-9}
     for halves in ([early, late], [late, early]):
         figures = wake.worst(halves)
         assert figures["offset_before_trim_mv"] == pytest.approx(4.0)
         assert figures["residual_offset_mv"] == pytest.approx(2.0)
-        assert figures["cal_done_ns"] == pytest.approx(117.6)
+        assert figures["cal_done_ns"] == pytest.approx(102.6)
+
+
+def test_settle_cycles_come_from_the_rtl():
+    assert wake.settle_cycles("    localparam int SETTLE_CYCLES = 8;\n") == 8
+    assert wake.settle_cycles("localparam  int  SETTLE_CYCLES=11 ;") == 11
+    with pytest.raises(wake.WakeError, match="SETTLE_CYCLES"):
+        wake.settle_cycles("localparam int WAIT = 8;")
+    with pytest.raises(wake.WakeError, match="SETTLE_CYCLES"):
+        wake.settle_cycles("localparam int SETTLE_CYCLES = 8;\nlocalparam int SETTLE_CYCLES = 9;")
+
+
+def test_settle_cycles_of_the_project_rtl():
+    with open(wake.RTL) as handle:
+        assert wake.settle_cycles(handle.read()) >= 1
+
+
+def test_done_time_follows_the_clock_count():
+    # EN half a period ahead of edge 1, CAL_DONE on edge wait + 13
+    assert wake.done_after_enable(8) == pytest.approx(102.5e-9)
+    assert wake.done_after_enable(10) == pytest.approx(112.5e-9)
+    assert wake.done_after_enable(9) - wake.done_after_enable(8) == pytest.approx(5e-9)
+
+
+def test_reference_and_unknown_corners_run_the_fine_step_alone():
+    for corner, reference in (("typ", True), ("slow", True), ("nocorner", False), ("", False)):
+        steps = wake.steps_for(corner, reference)
+        assert set(steps) == set(wake.LOS)
+        assert all(tries == (wake.FINE,) for tries in steps.values())
+    assert wake.steps_for("typ", False)[9.1e9][0] is wake.COARSE
+    assert wake.steps_for("typ", False)[9.1e9][-1] is wake.FINE
 
 
 def test_worst_of_nothing_fails():
@@ -48,17 +105,22 @@ def test_worst_of_nothing_fails():
 def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    text = wake.deck(9.1e9, wake.COARSE)
-    assert f"tran 20p $&t_stop 0 {1 / (9.37 * 9.1e9):.6g}" in text
+    text = wake.deck(9.1e9, wake.COARSE, wake.CHEAP, 8)
+    t_stop = 1e-9 + 102.5e-9 + 2e-9 + 2.5e-9 + 0.5 / 9.1e9 + 0.1e-9
+    assert f"tran 20p {t_stop:.6g} 0 {1 / (9.37 * 9.1e9):.6g}" in text
     assert "set xtrtol=14" in text
     assert "$ROOT" not in text
     assert "f_lo=9.1e+09" in text
+    assert ".param t_en=1e-09 " in text
+    reference = wake.deck(2.9e9, wake.FINE, wake.REFERENCE, 10)
+    assert ".param t_en=5e-09 " in reference
+    assert "floor(5.5e-09*2.9e+09 + 0.5)" in reference
 
 
 def test_deck_needs_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(wake.WakeError, match="SIGNOFF_HEADER is not set"):
-        wake.deck(2.9e9, wake.FINE)
+        wake.deck(2.9e9, wake.FINE, wake.CHEAP, 8)
 
 
 def test_stop_note_gives_the_time_in_the_bench_own_words():
