@@ -5,7 +5,6 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * macro, enabled from the start, trim at mid code with HALF
-.include $ROOT/ip/lna.spice
 .include $ROOT/ip/mosprism_rx.spice
 xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + logic_hi logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx

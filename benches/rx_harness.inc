@@ -1,7 +1,6 @@
 * Mosprism macro with its offset search and bench sources
 
 * macro
-.include $ROOT/ip/lna.spice
 .include $ROOT/ip/mosprism_rx.spice
 xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + hdr_en cmp_en half trim0 trim1 trim2 trim3 trim4 trim5 dec mosprism_rx

@@ -1,7 +1,6 @@
 * Mosprism macro enabled with static logic and a static LO
 
 * macro, header closed, trim at mid code with HALF, comparator clock stopped
-.include $ROOT/ip/lna.spice
 .include $ROOT/ip/mosprism_rx.spice
 xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + logic_hi logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx

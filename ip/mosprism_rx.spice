@@ -1,4 +1,6 @@
 * Mosprism receive front end
+.include lna.spice
+
 .subckt mosprism_rx VDDA VDDD VSS RFIN LOIP LOIN LOQP LOQN IBIAS OUTP OUTN
 + HDR_EN CMP_EN HALF T0 T1 T2 T3 T4 T5 DEC
 

@@ -443,7 +443,6 @@ print @name
 CONV_DECK = """\
 * Conversion gain of five tones in the macro, trim at mid code with HALF
 """ + HEAD + """\
-.include @root/ip/lna.spice
 .include @root/ip/mosprism_rx.spice
 
 vdda vdda 0 {vdd}

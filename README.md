@@ -61,6 +61,33 @@ On a fresh clone `make typ` took 5 minutes on this machine. It runs the typical 
 
 `make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the LNA's two leaves and the mixer into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of `signoff/lna.toml` and `signoff/mixer.toml`. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
 
+## Including the macro
+
+The macro (`mosprism_rx` in `ip/mosprism_rx.spice`) includes the LNA level (`ip/lna.spice`) from its own folder, and every leaf is a netlist of its own. To simulate the macro in a deck of your own, copy the kit's `libs.tech/ngspice/.spiceinit` into the folder you run ngspice in, with `PDK_ROOT` and `PDK=ihp-sg13g2` set, so that the OSDI models load and the model and standard-cell folders are on the source path. Then load the models, the kit's standard cells, every leaf and the macro, in this order (paths from the root of this checkout):
+
+```
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include sg13g2_stdcell.spice
+.include ip/lna_amp.spice
+.include ip/lna_feedback.spice
+.include ip/mixer.spice
+.include ip/trim_dac.spice
+.include ip/buffer.spice
+.include ip/comparator.spice
+.include ip/power_switch.spice
+.include ip/bias.spice
+.include ip/ls_up.spice
+.include ip/ls_down.spice
+.include ip/mosprism_rx.spice
+```
+
+`tests/test_macro_include.py` runs an operating point of the macro from exactly these lines, with the rail switched on and the trim at mid code. It takes about 4 s.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine. `signoff run signoff/mosprism.toml` judges every row of the specification over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN.
