@@ -1,10 +1,14 @@
 * Power-down, wake-up, calibration and conversion, closed loop
 
-.param t_en=5n f_lo=2.9e9 lo_amp=0.6 emf=6.324m t_rf=130n
+.param t_en=5n f_lo=2.9e9 lo_amp=0.6 emf=6.324m
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* five tones from 130 ns, after calibration, -40 dBm incident each, Newman phases
+* tones from 7.5 ns after CAL_DONE, and the run ends two 10 ns windows later
+.param t_rf={t_en+t_cal+7.5n}
+.csparam t_stop={t_en+t_cal+27.5n}
+
+* five tones after calibration, -40 dBm incident each, Newman phases
 vt1 rf1 0 sin(0 {emf} {f_lo+100e6} {t_rf} 0 0)
 vt2 rf2 rf1 sin(0 {emf} {f_lo+300e6} {t_rf} 0 36)
 vt3 rf3 rf2 sin(0 {emf} {f_lo+500e6} {t_rf} 0 144)
@@ -33,7 +37,7 @@ foreach lo 2.9e9 9.1e9
 * locked to the LO aliases the quad's switching harmonics into its self-heating.
   let tmax = 1/(12.37*($lo + 1e9))
   echo LO $lo Hz: transient started
-  tran 20p 150n 0 $&tmax
+  tran 20p $&t_stop 0 $&tmax
 
 * collector-emitter voltage of every npn through the whole run
   let lna_q1 = v(xrx.xlna.xamp.emit2)

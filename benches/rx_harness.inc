@@ -10,6 +10,9 @@ vibsup ibsup 0 5
 iibias ibsup ibias 100u
 ribias ibsup ibias 1meg
 
+* CAL_DONE after EN, which the decks place their tones and windows from
+.param t_cal=102.5n
+
 * clock and enable through 50 ohm with 50 ps edges
 * The first edge comes half a period after EN, so every deck puts EN at the same clock phase.
 vclk clk_src 0 pulse(0 {vddd} {t_en+2.5n} 50p 50p 2.45n 5n)

@@ -8,14 +8,15 @@ vddd vddd 0 {vddd}
 * 2 ns windows hold one IF period and 12 LO periods, so the post script rejects LO ripple.
 vtone rf_src 0 sin(0 {emf} {f_lo+500e6} 0 0 0)
 .include $ROOT/benches/rx_harness.inc
+.csparam t_stop={t_en+t_cal+22.5n}
 
 .control
 * Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
 set xtrtol=7
 save v(outp) v(outn)
 let tmax = 1/(16*(6.0e9 + 500e6))
-* end 22 ns after CAL_DONE, which leaves the post script a settled final span
-tran 5p 145n 0 $&tmax
+* end 22.5 ns after CAL_DONE, which leaves the post script a settled final span
+tran 5p $&t_stop 0 $&tmax
 
 * resample on the 5 ps grid that the post script reads
 linearize v(outp) v(outn)

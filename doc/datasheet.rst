@@ -484,7 +484,7 @@ Conversion gain of the five tones against IF at the three LOs, and S11 and the L
 
 .. image:: plots/s11_nf_typ.png
 
-Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench on the extracted core): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 130 ns.
+Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench on the extracted core): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 115 ns.
 
 .. image:: plots/chain_typ.png
 
