@@ -14,6 +14,18 @@ vt2 rf2 rf1 sin(0 {emf} {f_lo+300e6} {t_rf} 0 36)
 vt3 rf3 rf2 sin(0 {emf} {f_lo+500e6} {t_rf} 0 144)
 vt4 rf4 rf3 sin(0 {emf} {f_lo+700e6} {t_rf} 0 324)
 vt5 rf_src rf4 sin(0 {emf} {f_lo+900e6} {t_rf} 0 576)
+
+* step limit of the tones from t_rf on
+* An idle lossless line caps every step at its delay while its wave changes slope, so a
+* picovolt tone from t_rf holds the step to 1/(12.37 (f_LO + 1 GHz)) and the run up to it
+* keeps the LO's own limit. ngspice cannot change tmax inside one transient.
+vpace pace_src 0 sin(0 1p {f_lo+1e9} {t_rf} 0 0)
+rpace_in pace_src pace_in 50
+opace pace_in 0 pace_out 0 pace_line
+rpace_out pace_out 0 50
+.model pace_line ltra r=0 g=0 l={50/(12.37*(f_lo+1e9))} c={1/(50*12.37*(f_lo+1e9))} len=1
++ nosteplimit rel=1e-6 abs=1e-30
+
 .include $ROOT/benches/rx_harness.inc
 
 .control
@@ -33,9 +45,9 @@ foreach lo 2.9e9 9.1e9
   + v(xrx.xmixq.comp) v(xrx.xmixq.comn) v(xrx.xmixq.emp) v(xrx.xmixq.emn) v(xrx.ifqp) v(xrx.ifqn)
   + v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
-* Keep the step limit off a whole fraction of the highest tone's period, because a grid
+* Keep the step limit off a whole fraction of the LO period, because a grid
 * locked to the LO aliases the quad's switching harmonics into its self-heating.
-  let tmax = 1/(12.37*($lo + 1e9))
+  let tmax = 1/(12.37*$lo)
   echo LO $lo Hz: transient started
   tran 20p $&t_stop 0 $&tmax
 

@@ -200,6 +200,38 @@ The drawn core costs time of its own. Every gate finger and every single-emitter
 
 **Coarse step with a fresh fallback.** The ``wake`` bench is now a command (``benches/wake.py``) that runs each LO half in its own ngspice. The 9.1 GHz half, three quarters of a run, tries trtol 14 and ``1/(9.37 f_LO)`` first and runs again at trtol 7 and ``1/(12.37 f_LO)`` in a fresh ngspice when the coarse one stops. At typ a run took 193 s against about 280 s with both halves coarse, and read 1.24 mV before trim and 0.61 mV after at 9.1 GHz against 1.34 and 0.57 mV at the fine step (``signoff sim signoff/mosprism.toml wake --corner typ``). At fast the coarse half stopped at 31.8 ns and its fine run read the old deck's figures to the last digit printed. In a CI run with both halves coarse, the 2.9 GHz half also stopped in every slow run, between 68 and 119 ns during the search, and in one of the 30 typ samples, so the 2.9 GHz half now runs at the fine step alone. That run ended in an error, because the bench had printed ngspice's own message for a stop, and signoff takes that as a failed run. The bench now says in its own words where the coarse half stopped and names its log. The clean-clone ``.ci/run`` with it took 55 minutes and printed 186.8 CPU minutes, against 67 minutes and 232.6 before. Only the 9.1 GHz half at fast fell back. Two figures moved: the worst residual of the slow samples from 3.51 to 3.64 mV (sample 5, at 9.1 GHz) and the greatest offset before trim of the typ samples from 23.8 to 23.1 mV (sample 13).
 
+**Benches timed from CAL_DONE.** With the settle wait at 8 cycles, CAL_DONE rises 102.5 ns after EN. That time is ``t_cal`` in ``benches/rx_harness.inc``, and ``chain``, ``settle`` and ``power`` place their tones, windows and stop times from it. ``chain`` starts its tones 7.5 ns after CAL_DONE and stops 20 ns later, so ``tones.py`` still reads the last 10 ns after 10 ns of tones. ``settle`` stops 22.5 ns after CAL_DONE, and ``power`` averages from 7.5 to 17.5 ns after it and stops 5 ns later. At typ (``signoff sim signoff/mosprism.toml BENCH --corner typ --samples 0 -j 1``) ``settle`` read 74.5 ns in 206 s before and 74.5 ns in 173 s after, and ``power`` read 47.56 mW in 104 s before and 47.61 mW in 89 s after. The windows of ``startup`` (90 to 100 ns, EN at 40 ns) do not depend on CAL_DONE, and the LNA bias still rises through them: in its reference run at typ the LNA collector drop was 0.14 V at 87.5 ns, 0.22 V at 100 ns and 0.256 V from 130 ns. A window ending at 87.5 ns, where the top bit's compare starts, read a reference drop of 0.066 V instead of 0.198 V, although the ratio stayed at 1.00, so ``startup`` keeps its windows and its 100 ns stop.
+
+**Two step limits in one transient.** ``chain`` runs up to the tones at the LO's own step limit, ``1/(12.37 f_LO)``, and from the tones on at ``1/(12.37 (f_LO + 1 GHz))``. ngspice 45 has no command that changes tmax inside a transient. ``resume`` after ``stop when time`` takes tmax again from the ``tran`` line, a second ``tran`` starts again from zero, which the co-simulation cannot follow, and an XSPICE code model can only set breakpoints, after each of which ngspice drops to first order and cuts the next step to a tenth. The deck therefore holds an idle lossless LTRA line (``nosteplimit``) whose delay is the tones' step limit. Such a line caps the step at its delay whenever its incoming wave changes slope, so a 1 pV tone from the tones' start sets the cap, and before then the line sits at exactly zero and leaves the step alone. With ``rel=1e-6`` every step is held at the cap (``rel=1e-3`` let a few steps through at the LO's limit), and the tone is far below the level at which the line sets breakpoints of its own. Note that an LTRA line crashed ngspice 45 at a ``stop when time`` breakpoint, so the two cannot be combined. In the run at typ every step after the tones started was 20.73 ps at 2.9 GHz and 8.00 ps at 9.1 GHz, as before, and the time points fell from 7642 and 19170 to 5563 and 15934.
+
+The ``chain`` figures at typ (``signoff sim signoff/mosprism.toml chain --corner typ --samples 0 -j 1``, which also runs the row at 2.75 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - gain_db
+     - vce_max_v
+     - Seconds at typ (2.9 and 9.1 GHz halves)
+     - CPU seconds of both runs
+   * - tones from 130 ns, one step limit
+     - 22.31
+     - 1.2456 (buffer_n at 143.0 ns)
+     - 97 and 276
+     - 702
+   * - tones from 115 ns, one step limit
+     - 22.32
+     - 1.2455 (lna_q2 at 46.1 ns)
+     - 99 and 221
+     - 612
+   * - tones from 115 ns, two step limits
+     - 22.32
+     - 1.2454 (lna_q2 at 46.2 ns)
+     - 82 and 201, 80 and 220 in a second run
+     - 560, 579 in a second run
+
+Each gain moved by 0.01 dB or less, and at 2.75 V the row read 22.67, 22.68 and 22.68 dB and 1.2983, 1.2982 and 1.2982 V. The buffer's peak moved with the tones, from 1.24563 V at 143.0 ns to 1.24543 V at 133.0 ns.
+
 Scripts
 -------
 
