@@ -1,15 +1,31 @@
 * Power-down, wake-up, calibration and conversion, closed loop
 
-.param t_en=5n f_lo=2.9e9 lo_amp=0.6 emf=6.324m t_rf=130n
+.param t_en=5n f_lo=2.9e9 lo_amp=0.6 emf=6.324m
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* five tones from 130 ns, after calibration, -40 dBm incident each, Newman phases
+* tones from 7.5 ns after CAL_DONE, and the run ends two 10 ns windows later
+.param t_rf={t_en+t_cal+7.5n}
+.csparam t_stop={t_en+t_cal+27.5n}
+
+* five tones after calibration, -40 dBm incident each, Newman phases
 vt1 rf1 0 sin(0 {emf} {f_lo+100e6} {t_rf} 0 0)
 vt2 rf2 rf1 sin(0 {emf} {f_lo+300e6} {t_rf} 0 36)
 vt3 rf3 rf2 sin(0 {emf} {f_lo+500e6} {t_rf} 0 144)
 vt4 rf4 rf3 sin(0 {emf} {f_lo+700e6} {t_rf} 0 324)
 vt5 rf_src rf4 sin(0 {emf} {f_lo+900e6} {t_rf} 0 576)
+
+* step limit of the tones from t_rf on
+* An idle lossless line caps every step at its delay while its wave changes slope, so a
+* picovolt tone from t_rf holds the step to 1/(12.37 (f_LO + 1 GHz)) and the run up to it
+* keeps the LO's own limit. ngspice cannot change tmax inside one transient.
+vpace pace_src 0 sin(0 1p {f_lo+1e9} {t_rf} 0 0)
+rpace_in pace_src pace_in 50
+opace pace_in 0 pace_out 0 pace_line
+rpace_out pace_out 0 50
+.model pace_line ltra r=0 g=0 l={50/(12.37*(f_lo+1e9))} c={1/(50*12.37*(f_lo+1e9))} len=1
++ nosteplimit rel=1e-6 abs=1e-30
+
 .include $ROOT/benches/rx_harness.inc
 
 .control
@@ -29,11 +45,11 @@ foreach lo 2.9e9 9.1e9
   + v(xrx.xmixq.comp) v(xrx.xmixq.comn) v(xrx.xmixq.emp) v(xrx.xmixq.emn) v(xrx.ifqp) v(xrx.ifqn)
   + v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
-* Keep the step limit off a whole fraction of the highest tone's period, because a grid
+* Keep the step limit off a whole fraction of the LO period, because a grid
 * locked to the LO aliases the quad's switching harmonics into its self-heating.
-  let tmax = 1/(12.37*($lo + 1e9))
+  let tmax = 1/(12.37*$lo)
   echo LO $lo Hz: transient started
-  tran 20p 150n 0 $&tmax
+  tran 20p $&t_stop 0 $&tmax
 
 * collector-emitter voltage of every npn through the whole run
   let lna_q1 = v(xrx.xlna.xamp.emit2)
