@@ -132,3 +132,12 @@ def test_stop_note_gives_the_time_in_the_bench_own_words():
     for phrase in ("Timestep too small", "aborted", "rror"):
         assert phrase not in note
     assert wake.stop_note(LOG, 9.1e9, wake.COARSE, "wake_lo9100_9.37") is None
+
+
+def test_harness_calibration_time_follows_the_rtl():
+    with open(os.path.join(ROOT, "benches", "rx_harness.inc")) as handle:
+        found = re.findall(r"^\.param t_cal=(\S+)n$", handle.read(), re.MULTILINE)
+    assert len(found) == 1
+    with open(wake.RTL) as handle:
+        cycles = wake.settle_cycles(handle.read())
+    assert float(found[0]) * 1e-9 == pytest.approx(wake.done_after_enable(cycles))
