@@ -25,14 +25,16 @@ RESIDUAL_DELAY = 2e-9
 # Neither is a whole fraction, because a grid locked to the LO aliases the quad's switching
 # harmonics into its self-heating. The coarse step costs about 28% less, but in the npn models it
 # has stopped with "timestep too small" on the rail ramp at fast and during the search at slow at
-# 2.9 GHz, so it is tried only where it has run through. A half that stops is run again at the fine
-# step in a fresh ngspice, because a second run in the same session read a wrong residual.
+# 2.9 GHz, so it is tried only where it has run through. A half that stops is run again at the next
+# step in a fresh ngspice, because a second run in the same session read a wrong residual. The
+# finest step is the last resort for mismatch samples at fast that stopped at the fine one.
 COARSE = {"divisor": 9.37, "trtol": 14}
 FINE = {"divisor": 12.37, "trtol": 7}
+FINER = {"divisor": 16.37, "trtol": 7}
 STEPS = {
-    "typ": {2.9e9: (COARSE, FINE), 9.1e9: (COARSE, FINE)},
-    "slow": {2.9e9: (FINE,), 9.1e9: (COARSE, FINE)},
-    "fast": {2.9e9: (FINE,), 9.1e9: (FINE,)},
+    "typ": {2.9e9: (COARSE, FINE, FINER), 9.1e9: (COARSE, FINE, FINER)},
+    "slow": {2.9e9: (FINE, FINER), 9.1e9: (COARSE, FINE, FINER)},
+    "fast": {2.9e9: (FINE, FINER), 9.1e9: (FINE, FINER)},
 }
 LOS = (2.9e9, 9.1e9)
 
@@ -208,7 +210,7 @@ def worst(halves):
 def steps_for(corner, reference):
     """The steps each LO half tries, in order; the fine step alone where the coarse one has not run through."""
     if reference or corner not in STEPS:
-        return {lo: (FINE,) for lo in LOS}
+        return {lo: (FINE, FINER) for lo in LOS}
     return STEPS[corner]
 
 
@@ -232,7 +234,7 @@ def main(argv=None):
                 if half is not None:
                     break
             if half is None:
-                raise WakeError(f"LO {lo:g} Hz stopped at the fine step too")
+                raise WakeError(f"LO {lo:g} Hz stopped at every step")
             print(f"LO {lo:g} Hz: code {half['code']}, before {half['before'] * 1e3:.4f} mV, residual "
                   f"{half['residual'] * 1e3:.4f} mV, done at {half['done_at'] * 1e9:.3f} ns", flush=True)
             halves.append(half)

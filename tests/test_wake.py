@@ -88,11 +88,19 @@ def test_done_time_follows_the_clock_count():
     assert wake.done_after_enable(9) - wake.done_after_enable(8) == pytest.approx(5e-9)
 
 
-def test_reference_and_unknown_corners_run_the_fine_step_alone():
+def test_reference_and_unknown_corners_start_at_the_fine_step():
     for corner, reference in (("typ", True), ("slow", True), ("nocorner", False), ("", False)):
         steps = wake.steps_for(corner, reference)
         assert set(steps) == set(wake.LOS)
-        assert all(tries == (wake.FINE,) for tries in steps.values())
+        assert all(tries == (wake.FINE, wake.FINER) for tries in steps.values())
+
+
+def test_every_ladder_ends_on_the_finest_step_and_refines():
+    for corner in wake.STEPS:
+        for tries in wake.steps_for(corner, False).values():
+            assert tries[-1] is wake.FINER
+            divisors = [step["divisor"] for step in tries]
+            assert divisors == sorted(divisors)
     assert wake.steps_for("typ", False)[9.1e9][0] is wake.COARSE
     assert wake.steps_for("typ", False)[9.1e9][-1] is wake.FINE
 
