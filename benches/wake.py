@@ -38,11 +38,17 @@ STEPS = {
 }
 LOS = (2.9e9, 9.1e9)
 
-# deck start and averaging windows
+# deck start
 # The reference setting is the one the cheaper setting was compared against: EN 5 ns into the
-# deck, 5.5 ns windows and the fine step at every corner.
-CHEAP = {"t_en": 1e-9, "window": 2.5e-9}
-REFERENCE = {"t_en": 5e-9, "window": 5.5e-9}
+# deck and the fine step at every corner.
+CHEAP = {"t_en": 1e-9}
+REFERENCE = {"t_en": 5e-9}
+
+# averaging window, in LO periods
+# Both step limits put 0.37 of a step more into every LO period, so the grid's phase against the
+# LO comes round after 27 periods (27 x 0.37 = 9.99). A window of 2.5 ns at 2.9 GHz (7 periods)
+# kept that pattern, about 1 mV from one window to the next at slow.
+WINDOW_PERIODS = 27
 
 DECK = """\
 * Wake-up calibration at one LO, LO on and no RF
@@ -60,7 +66,7 @@ save v(outp) v(outn) v(vddd) v(cal_done) v(cmp_en) v(trim0) v(trim1) v(trim2) v(
 tran 20p {t_stop:.6g} 0 {step:.6g}
 rusage traniter tranpoints
 let vout = v(outp) - v(outn)
-let periods = floor({window:g}*{lo:g} + 0.5)/{lo:g}
+let periods = {periods}/{lo:g}
 
 * offset before trim, whole LO periods up to the first comparator edge
 meas tran compare_at when v(cmp_en)=0.6 rise=1
@@ -124,11 +130,11 @@ def harness():
 
 def deck(lo, step, setting, cycles):
     """One half's deck; it stops once the residual window after the expected CAL_DONE has passed."""
-    window = setting["window"]
-    t_stop = setting["t_en"] + done_after_enable(cycles) + RESIDUAL_DELAY + window + 0.5 / lo + 0.1e-9
+    t_stop = setting["t_en"] + done_after_enable(cycles) + RESIDUAL_DELAY + WINDOW_PERIODS / lo + 0.1e-9
     return DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                        t_en=setting["t_en"], lo=lo, harness=harness(), trtol=step["trtol"],
-                       step=1.0 / (step["divisor"] * lo), t_stop=t_stop, window=window, delay=RESIDUAL_DELAY)
+                       step=1.0 / (step["divisor"] * lo), t_stop=t_stop, periods=WINDOW_PERIODS,
+                       delay=RESIDUAL_DELAY)
 
 
 def read_measures(log):

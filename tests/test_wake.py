@@ -114,15 +114,17 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     text = wake.deck(9.1e9, wake.COARSE, wake.CHEAP, 8)
-    t_stop = 1e-9 + 102.5e-9 + 2e-9 + 2.5e-9 + 0.5 / 9.1e9 + 0.1e-9
+    t_stop = 1e-9 + 102.5e-9 + 2e-9 + 27 / 9.1e9 + 0.1e-9
     assert f"tran 20p {t_stop:.6g} 0 {1 / (9.37 * 9.1e9):.6g}" in text
     assert "set xtrtol=14" in text
     assert "$ROOT" not in text
     assert "f_lo=9.1e+09" in text
     assert ".param t_en=1e-09 " in text
+    assert "let periods = 27/9.1e+09" in text
     reference = wake.deck(2.9e9, wake.FINE, wake.REFERENCE, 10)
     assert ".param t_en=5e-09 " in reference
-    assert "floor(5.5e-09*2.9e+09 + 0.5)" in reference
+    assert "let periods = 27/2.9e+09" in reference
+    assert f"tran 20p {5e-9 + 112.5e-9 + 2e-9 + 27 / 2.9e9 + 0.1e-9:.6g} " in reference
 
 
 def test_deck_needs_the_signoff_files(monkeypatch):
