@@ -11,7 +11,7 @@ iibias ibsup ibias 100u
 ribias ibsup ibias 1meg
 
 * CAL_DONE after EN, which the decks place their tones and windows from
-.param t_cal=102.5n
+.param t_cal=107.5n
 
 * clock and enable through 50 ohm with 50 ps edges
 * The first edge comes half a period after EN, so every deck puts EN at the same clock phase.

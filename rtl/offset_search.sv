@@ -13,7 +13,10 @@ module offset_search (
     output logic       hdr_en
 );
 
-    localparam int SETTLE_CYCLES = 8;
+    // Settle wait at mid code, from the slow mismatch samples held at mid code (make settle-wait):
+    // the output offset stays within 1 mV of its value 100 ns later from 52.5 ns after EN, where
+    // the top-bit compare cycle starts.
+    localparam int SETTLE_CYCLES = 9;
 
     typedef enum logic [1:0] {
         WAIT,

@@ -5,9 +5,9 @@
 module tb_offset_search;
 
     localparam real PERIOD = 5.0;
-    localparam int WAIT_CYCLES = 8;
+    localparam int WAIT_CYCLES = 9;
     localparam int DONE_EDGE = WAIT_CYCLES + 13;
-    localparam real DONE_NS = 102.5;
+    localparam real DONE_NS = 107.5;
     localparam int SPAN_EIGHTHS = 252;
 
     logic       clk = 1'b0;
