@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typ
 DRAWN := lna_amp lna_feedback mixer
 
-.PHONY: all setup rtl tables typ corners crossed curves layout pex model test logic clean
+.PHONY: all setup rtl tables typ corners crossed curves layout pex model settle-wait test logic clean
 
 all: rtl
 
@@ -71,6 +71,10 @@ model: setup layout
 	$(PYTHON) scripts/follow.py build/model/spec -- \
 		$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
 	$(PYTHON) scripts/plot_model.py build/model/spec/model/$(CORNER) doc/plots --corner $(CORNER)
+
+# output offset settling on wake-up at slow, for the search's settle wait
+settle-wait: layout
+	$(SIGNOFF) sim scripts/settle_wait.toml offset_settle --corner slow --samples 10 -j 2 --out build/settle_wait
 
 test: setup rtl logic
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,101 @@
+* Output offset settling on wake-up, search held at mid code
+
+.param t_en=1n f_lo=2.9e9 lo_amp=0.6
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* macro, trim at mid code with HALF, comparator clock stopped
+.include $ROOT/ip/lna.spice
+.include $ROOT/ip/mosprism_rx.spice
+xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
++ hdr_en logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx
+
+* logic pins through 50 ohm with 50 ps edges
+* HDR_EN rises 7.5 ns after EN, where the search raises it.
+vlogic_hi logic_hi_src 0 {vddd}
+rlogic_hi logic_hi_src logic_hi 50
+vlogic_lo logic_lo_src 0 0
+rlogic_lo logic_lo_src logic_lo 50
+vhdr hdr_src 0 pwl(0 0 {t_en+7.5n} 0 {t_en+7.55n} {vddd})
+rhdr hdr_src hdr_en 50
+
+* IBIAS from a supply of its own
+vibsup ibsup 0 5
+iibias ibsup ibias 100u
+ribias ibsup ibias 1meg
+
+* LO from 50 ohm, 0.6 V peak open circuit, Q in quadrature
+vloip loip_src 0 sin(0 {lo_amp} {f_lo} 0 0 0)
+vloin loin_src 0 sin(0 {lo_amp} {f_lo} 0 0 180)
+vloqp loqp_src 0 sin(0 {lo_amp} {f_lo} 0 0 90)
+vloqn loqn_src 0 sin(0 {lo_amp} {f_lo} 0 0 270)
+rloip loip_src loip 50
+rloin loin_src loin 50
+rloqp loqp_src loqp 50
+rloqn loqn_src loqn 50
+
+* RF input terminated, no signal
+rrfsrc rfin 0 50
+crfwire rfin 0 30f
+
+* output load
+rload outp outn 1k
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+* EN time of the .param line, in seconds
+let t_en = 1e-9
+set worst_settle = 0
+set worst_lo = none
+foreach lo 2.9e9 9.1e9
+  alterparam f_lo = $lo
+  reset
+  save v(outp) v(outn)
+
+* Keep the step limit off a whole fraction of the LO period, because a grid
+* locked to the LO aliases the quad's switching harmonics into its self-heating.
+  let tmax = 1/(12.37*$lo)
+  let window = floor(2.5e-9*$lo + 0.5)/$lo
+  let tstop = t_en + 180e-9 + window + 0.5e-9
+  echo LO $lo Hz: transient started
+  tran 20p $&tstop 0 $&tmax
+
+* compare each window with the same window 100 ns later
+  let offset = v(outp) - v(outn)
+  let last_miss = 0
+  let step = 0
+  while step < 25
+    let start = t_en + 20e-9 + step*2.5e-9
+    let stop = start + window
+    meas tran early avg offset from=$&start to=$&stop
+    let start = start + 100e-9
+    let stop = stop + 100e-9
+    meas tran late avg offset from=$&start to=$&stop
+    if abs(early - late) > 1e-3
+      let last_miss = step + 1
+    end
+    let step = step + 1
+  end
+
+* first grid time after the last miss, 82.5 ns if the last one missed
+  let settle = 20 + last_miss*2.5
+  let end_mv = late*1e3
+  echo LO $lo Hz: offset within 1 mV of its final from $&settle ns after EN, $&end_mv mV at the end
+  if settle > $worst_settle
+    set worst_settle = $&settle
+    set worst_lo = $lo
+  end
+  if $lo = 2.9e9
+    set end_low_mv = $&end_mv
+  else
+    set end_high_mv = $&end_mv
+  end
+  destroy all
+end
+echo settle_ns = $worst_settle
+echo settle worst at LO $worst_lo Hz
+echo offset_end_low_lo_mv = $end_low_mv
+echo offset_end_high_lo_mv = $end_high_mv
+.endc
+.end
