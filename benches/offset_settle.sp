@@ -5,7 +5,6 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * macro, trim at mid code with HALF, comparator clock stopped
-.include $ROOT/ip/lna.spice
 .include $ROOT/ip/mosprism_rx.spice
 xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + hdr_en logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx
@@ -56,18 +55,19 @@ foreach lo 2.9e9 9.1e9
 * Keep the step limit off a whole fraction of the LO period, because a grid
 * locked to the LO aliases the quad's switching harmonics into its self-heating.
   let tmax = 1/(12.37*$lo)
-  let window = floor(2.5e-9*$lo + 0.5)/$lo
-  let tstop = t_en + 180e-9 + window + 0.5e-9
+* 27 LO periods, over which the step grid's phase against the LO comes round
+  let window = 27/$lo
+  let tstop = t_en + 180.5e-9
   echo LO $lo Hz: transient started
   tran 20p $&tstop 0 $&tmax
 
-* compare each window with the same window 100 ns later
+* compare the offset up to each grid time with the same window 100 ns later
   let offset = v(outp) - v(outn)
   let last_miss = 0
   let step = 0
-  while step < 25
-    let start = t_en + 20e-9 + step*2.5e-9
-    let stop = start + window
+  while step < 21
+    let stop = t_en + 30e-9 + step*2.5e-9
+    let start = stop - window
     meas tran early avg offset from=$&start to=$&stop
     let start = start + 100e-9
     let stop = stop + 100e-9
@@ -79,7 +79,7 @@ foreach lo 2.9e9 9.1e9
   end
 
 * first grid time after the last miss, 82.5 ns if the last one missed
-  let settle = 20 + last_miss*2.5
+  let settle = 30 + last_miss*2.5
   let end_mv = late*1e3
   echo LO $lo Hz: offset within 1 mV of its final from $&settle ns after EN, $&end_mv mV at the end
   if settle > $worst_settle
