@@ -1,7 +1,6 @@
 * Mosprism macro with its offset search and bench sources
 
 * macro
-.include $ROOT/ip/lna.spice
 .include $ROOT/ip/mosprism_rx.spice
 xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + hdr_en cmp_en half trim0 trim1 trim2 trim3 trim4 trim5 dec mosprism_rx
@@ -10,6 +9,9 @@ xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 vibsup ibsup 0 5
 iibias ibsup ibias 100u
 ribias ibsup ibias 1meg
+
+* CAL_DONE after EN, which the decks place their tones and windows from
+.param t_cal=102.5n
 
 * clock and enable through 50 ohm with 50 ps edges
 * The first edge comes half a period after EN, so every deck puts EN at the same clock phase.
