@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typ
 DRAWN := lna_amp lna_feedback mixer
 
-.PHONY: all setup rtl tables typ corners crossed curves layout pex model test logic clean
+.PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model test logic clean
 
 all: rtl
 
@@ -47,6 +47,11 @@ corners: rtl layout
 # crossed corners, outside CI
 crossed: rtl layout
 	bash scripts/crossed.sh
+
+# wake-up calibration at fast with mismatch, outside CI
+mismatch: rtl layout
+	$(SIGNOFF) sim scripts/mismatch.toml wake --corner fast --samples 10 -j 2 --out build/mismatch; \
+		status=$$?; cat build/mismatch/spec/table.md; exit $$status
 
 # datasheet curves at one corner
 curves: setup layout
