@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typ
 DRAWN := lna_amp lna_feedback mixer
 
-.PHONY: all setup rtl tables typ corners crossed curves layout pex model settle-wait test logic wake-compare clean
+.PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model settle-wait test logic wake-compare clean
 
 all: rtl
 
@@ -52,6 +52,11 @@ crossed: rtl layout
 wake-compare: rtl layout
 	$(SIGNOFF) sim scripts/wake_reference.toml wake wake_reference --corner slow --samples 10 -j 4 --out build/wake_compare/slow
 	$(SIGNOFF) sim scripts/wake_reference.toml wake wake_reference --corner fast --samples 2 -j 4 --out build/wake_compare/fast
+
+# wake-up calibration at fast with mismatch, outside CI
+mismatch: rtl layout
+	$(SIGNOFF) sim scripts/mismatch.toml wake --corner fast --samples 10 -j 2 --out build/mismatch; \
+		status=$$?; cat build/mismatch/spec/table.md; exit $$status
 
 # datasheet curves at one corner
 curves: setup layout
