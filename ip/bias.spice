@@ -6,7 +6,7 @@
 xmn0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * pmos master on the switched rail
-* L of 2 um on the nmos mirrors for matching; the pmos run near 5 uA/um, moderate inversion in
+* L of 2 um on the matched nmos mirrors; the pmos run near 5 uA/um, moderate inversion in
 * the hv pmos gm/ID table, with a 0.5 ns gate time constant at 100 uA
 xmn1 pdiode IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmp0 pdiode pdiode VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
@@ -48,8 +48,13 @@ xrlq VDD VLOQ VSS rppd w=4u l=7.7u b=0
 * 200 uA from the same pmos master and at the same size as each mixer's reference, so the
 * drop builds with the mixers' tail current on wake-up
 xmp6 lodiode pdiode VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmn5 lodiode lodiode VSS VSS sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* L of 1 um, so the gates charge about as fast as the mixer's lv tail mirror on the ramp
+* At 2 um the diode sat at 1.2 V at fast and its gates came up about 10 ns after the tails,
+* which left the quads' base-collector junctions 0.64 V forward at the LO crest at fast. Both LO
+* bases of a mixer share one VLO node, so a mirror error only shifts their common mode and these
+* devices need no matching length.
+xmn5 lodiode lodiode VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * 1.2 mA each, six times the diode
-xmn2 VLOI lodiode VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
-xmn3 VLOQ lodiode VSS VSS sg13_hv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+xmn2 VLOI lodiode VSS VSS sg13_hv_nmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
+xmn3 VLOQ lodiode VSS VSS sg13_hv_nmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
 .ends bias
