@@ -52,7 +52,8 @@ xmp6 lodiode pdiode VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.
 * At 2 um the diode sat at 1.2 V at fast and its gates came up about 10 ns after the tails,
 * which left the quads' base-collector junctions 0.64 V forward at the LO crest at fast. Both LO
 * bases of a mixer share one VLO node, so a mirror error only shifts their common mode and these
-* devices need no matching length.
+* devices need no matching length. At ss, 2.75 V and 0 C the drop leads the tails instead, and the
+* quads read 1.47 V on wake-up (1.22 V at 2 um), so a longer L trades fast saturation for that margin.
 xmn5 lodiode lodiode VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * 1.2 mA each, six times the diode
 xmn2 VLOI lodiode VSS VSS sg13_hv_nmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
