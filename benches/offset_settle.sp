@@ -57,17 +57,17 @@ foreach lo 2.9e9 9.1e9
   let tmax = 1/(12.37*$lo)
 * 27 LO periods, over which the step grid's phase against the LO comes round
   let window = 27/$lo
-  let tstop = t_en + 180.5e-9
+  let tstop = t_en + 185.5e-9
   echo LO $lo Hz: transient started
   tran 20p $&tstop 0 $&tmax
 
-* compare the offset up to each grid time with the same window 100 ns later
+* compare the offset around each grid time with the same window 100 ns later
   let offset = v(outp) - v(outn)
   let last_miss = 0
   let step = 0
   while step < 21
-    let stop = t_en + 30e-9 + step*2.5e-9
-    let start = stop - window
+    let start = t_en + 30e-9 + step*2.5e-9 - window/2
+    let stop = start + window
     meas tran early avg offset from=$&start to=$&stop
     let start = start + 100e-9
     let stop = stop + 100e-9

@@ -21,28 +21,24 @@ DONE_EDGE = 13
 # residual taken this long after CAL_DONE, once the last DAC step and HALF have settled
 RESIDUAL_DELAY = 2e-9
 
-# step limits, as fractions of the LO period
-# Neither is a whole fraction, because a grid locked to the LO aliases the quad's switching
-# harmonics into its self-heating. The coarse step costs about 28% less, but in the npn models it
-# has stopped with "timestep too small" on the rail ramp at fast and during the search at slow at
-# 2.9 GHz, so it is tried only where it has run through. A half that stops is run again at the next
-# step in a fresh ngspice, because a second run in the same session read a wrong residual. The
-# finest step is the last resort for mismatch samples at fast that stopped at the fine one.
-COARSE = {"divisor": 9.37, "trtol": 14}
-FINE = {"divisor": 12.37, "trtol": 7}
-FINER = {"divisor": 16.37, "trtol": 7}
+# settings, each a step limit as a fraction of the LO period and the deck's start before EN
+# Neither step is a whole fraction, because a grid locked to the LO aliases the quad's switching
+# harmonics into its self-heating. The reference setting is the one every cheaper setting was
+# compared against, and a cheaper one is used at slow and fast only where every sample of
+# sign-off there ended on the same code and within 0.5 mV of it (make wake-compare). The coarse
+# step has also stopped with "timestep too small" on the rail ramp at fast. A half that stops is
+# run again at the next setting in a fresh ngspice, because a second run in the same session read
+# a wrong residual, and the finest step is the last resort.
+COARSE = {"divisor": 9.37, "trtol": 14, "t_en": 1e-9}
+FINE = {"divisor": 12.37, "trtol": 7, "t_en": 1e-9}
+REFERENCE = {"divisor": 12.37, "trtol": 7, "t_en": 5e-9}
+FINEST = {"divisor": 16.37, "trtol": 7, "t_en": 5e-9}
 STEPS = {
-    "typ": {2.9e9: (COARSE, FINE, FINER), 9.1e9: (COARSE, FINE, FINER)},
-    "slow": {2.9e9: (FINE, FINER), 9.1e9: (COARSE, FINE, FINER)},
-    "fast": {2.9e9: (FINE, FINER), 9.1e9: (FINE, FINER)},
+    "typ": {2.9e9: (COARSE, FINE, FINEST), 9.1e9: (COARSE, FINE, FINEST)},
+    "slow": {2.9e9: (FINE, FINEST), 9.1e9: (REFERENCE, FINEST)},
+    "fast": {2.9e9: (FINE, FINEST), 9.1e9: (FINE, FINEST)},
 }
 LOS = (2.9e9, 9.1e9)
-
-# deck start
-# The reference setting is the one the cheaper setting was compared against: EN 5 ns into the
-# deck and the fine step at every corner.
-CHEAP = {"t_en": 1e-9}
-REFERENCE = {"t_en": 5e-9}
 
 # averaging window, in LO periods
 # Both step limits put 0.37 of a step more into every LO period, so the grid's phase against the
@@ -128,12 +124,12 @@ def harness():
         return handle.read().replace("$ROOT", ROOT)
 
 
-def deck(lo, step, setting, cycles):
+def deck(lo, setting, cycles):
     """One half's deck; it stops once the residual window after the expected CAL_DONE has passed."""
     t_stop = setting["t_en"] + done_after_enable(cycles) + RESIDUAL_DELAY + WINDOW_PERIODS / lo + 0.1e-9
     return DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                       t_en=setting["t_en"], lo=lo, harness=harness(), trtol=step["trtol"],
-                       step=1.0 / (step["divisor"] * lo), t_stop=t_stop, periods=WINDOW_PERIODS,
+                       t_en=setting["t_en"], lo=lo, harness=harness(), trtol=setting["trtol"],
+                       step=1.0 / (setting["divisor"] * lo), t_stop=t_stop, periods=WINDOW_PERIODS,
                        delay=RESIDUAL_DELAY)
 
 
@@ -155,7 +151,7 @@ def read_measures(log):
     return found
 
 
-def stop_note(log, lo, step, name):
+def stop_note(log, lo, setting, name):
     """A line saying where a half stopped on its step, or None when it ran through.
 
     The line is in this bench's words, because signoff takes ngspice's own message in a
@@ -166,16 +162,16 @@ def stop_note(log, lo, step, name):
         return None
     when = re.search(r"time = (\S+?),", stops[0])
     at = f" at {float(when.group(1)) * 1e9:.2f} ns" if when else ""
-    return (f"LO {lo:g} Hz: the step of 1/({step['divisor']:g} f_LO) stopped{at} (see {name}.log), "
-            "so this half runs again at the next step")
+    return (f"LO {lo:g} Hz: the step of 1/({setting['divisor']:g} f_LO) stopped{at} (see {name}.log), "
+            "so this half runs again at the next setting")
 
 
-def run_half(folder, lo, step, setting, cycles):
+def run_half(folder, lo, setting, cycles):
     """Run one half; return its measures, or None when the transient stopped on its step."""
-    name = f"wake_lo{lo / 1e6:.0f}_{step['divisor']:g}"
+    name = f"wake_lo{lo / 1e6:.0f}_{setting['divisor']:g}_en{setting['t_en'] * 1e9:g}"
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(lo, step, setting, cycles))
+        handle.write(deck(lo, setting, cycles))
     try:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                                 timeout=DECK_SECONDS)
@@ -187,7 +183,7 @@ def run_half(folder, lo, step, setting, cycles):
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
 
-    note = stop_note(log, lo, step, name)
+    note = stop_note(log, lo, setting, name)
     if note:
         print(note, flush=True)
         return None
@@ -214,9 +210,9 @@ def worst(halves):
 
 
 def steps_for(corner, reference):
-    """The steps each LO half tries, in order; the fine step alone where the coarse one has not run through."""
+    """The settings each LO half tries, in order; the reference setting where no cheaper one was compared."""
     if reference or corner not in STEPS:
-        return {lo: (FINE, FINER) for lo in LOS}
+        return {lo: (REFERENCE, FINEST) for lo in LOS}
     return STEPS[corner]
 
 
@@ -226,7 +222,6 @@ def main(argv=None):
                         help="run the setting that the cheaper one was compared against")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    setting = REFERENCE if args.reference else CHEAP
     halves = []
     try:
         with open(RTL) as handle:
@@ -235,14 +230,15 @@ def main(argv=None):
         for lo in LOS:
             print(f"LO {lo:g} Hz: started", flush=True)
             half = None
-            for step in steps[lo]:
-                half = run_half(folder, lo, step, setting, cycles)
+            for setting in steps[lo]:
+                half = run_half(folder, lo, setting, cycles)
                 if half is not None:
                     break
             if half is None:
                 raise WakeError(f"LO {lo:g} Hz stopped at every step")
             print(f"LO {lo:g} Hz: code {half['code']}, before {half['before'] * 1e3:.4f} mV, residual "
-                  f"{half['residual'] * 1e3:.4f} mV, done at {half['done_at'] * 1e9:.3f} ns", flush=True)
+                  f"{half['residual'] * 1e3:.4f} mV, done at {half['done_at'] * 1e9:.3f} ns "
+                  f"(step 1/({setting['divisor']:g} f_LO), EN at {setting['t_en'] * 1e9:g} ns)", flush=True)
             halves.append(half)
         figures = worst(halves)
     except (WakeError, OSError) as error:

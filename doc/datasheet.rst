@@ -69,9 +69,9 @@ In this release the analog macro (``ip/mosprism_rx.spice``) takes the search's o
 Operation
 ---------
 
-With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles, the header enable rises, and the switched rail ramps over about 18 ns (10 to 90%, 28 ns at slow). Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for ten cycles while the chain settles, then decides six bits from the MSB, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 24th clock edge after EN, 117.5 ns after it at 200 MHz, and the comparator clock stops.
+With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail starts to move within about 6 to 12 ns and ramps over about 19 ns (10 to 90%, 20 ns at slow), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops.
 
-Timeline from EN rising, as the RTL runs at 200 MHz:
+Timeline from EN rising half a clock period before an edge, as the RTL runs at 200 MHz:
 
 .. list-table::
    :header-rows: 1
@@ -81,16 +81,21 @@ Timeline from EN rising, as the RTL runs at 200 MHz:
      - Time
    * - header enable
      - 2
-     - 7.5 to 10 ns
+     - 7.5 ns
    * - mid code with HALF, settle wait
-     - 3 to 12
+     - 2 to 11
+     - to 52.5 ns
+   * - top bit compared at mid code
+     - 11 to 12
      - to 57.5 ns
-   * - six bits, 2 cycles each
-     - 12 to 24
-     - to 117.5 ns
+   * - five more bits, 2 cycles each
+     - 12 to 22
+     - to 107.5 ns
    * - HALF off, CAL_DONE, comparator clock stopped
-     - 24
-     - 117.5 ns
+     - 22
+     - 107.5 ns
+
+The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of every slow mismatch sample of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN.
 
 Blocks
 ------
@@ -484,7 +489,7 @@ Conversion gain of the five tones against IF at the three LOs, and S11 and the L
 
 .. image:: plots/s11_nf_typ.png
 
-Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench on the extracted core): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 115 ns.
+Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench on the extracted core): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 120 ns.
 
 .. image:: plots/chain_typ.png
 

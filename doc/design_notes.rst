@@ -74,6 +74,65 @@ With the last one the ``chain`` bench reads 1.37 V at that crossing, 1.25 V at s
 
 **Buffer followers at 1.41 V on wake-up.** The 100 uA reference charged the 3.6 pF of sink gates in about 25 ns, so the followers came up after the mixer had pulled the IF nodes down. The buffer reference is now 300 uA with a mirror ratio of 6.7.
 
+Faster wake-up
+--------------
+
+CAL_DONE comes 55 ns after the search starts its top bit, and no bit cycle can be cut at slow, so a shorter wake-up has to come from the time before the search. The top bit is now compared in the cycle straight after the settle wait, because its trial code is the mid code that the wait already holds. The wait itself is set from a recorded run.
+
+**Header dead time of 11 to 17 ns at slow.** With EN high, the header gate first fell from VDDA through the 19.4 kohm soft-start resistor, and the rail did not move until the gate had dropped about one threshold. The rail's last tens of millivolts then followed the same RC tail, 80 to 95 ns long. On enable, a follower from the header gate now pulls the gate quickly to one VSG under VDDA, set by a replica stack of two diode-connected hv pmos that is fed only while enabled, and then leaves the ramp to the soft-start resistor. A pmos between the rail and the gate senses when the header leaves saturation at the end of the ramp, and through a 0.2 pF coupling it turns on a pull-down that takes the gate to VSS. Closed at dc, that loop left the operating point at fast unsolved (every node NaN). The first replica, fed through 100 kohm, fell so slowly that the dead time at slow only came down to 13.6 ns, and with both replica diodes in the VDDA well the follower kept sinking through the ramp and made it 9.3 ns long at fast. The replica is now fed through 19.4 kohm and its upper diode sits in its own well. A scratch deck of the static macro (LO off) gave these times from the header enable, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10%
+     - 90%
+     - 99%
+     - within 20 mV
+     - 10 to 90%
+   * - slow, before
+     - 18.4
+     - 38.3
+     - 98.0
+     - 102.0
+     - 19.9
+   * - slow, after
+     - 12.3
+     - 32.5
+     - 41.3
+     - 41.4
+     - 20.2
+   * - typ, before
+     - 13.8
+     - 32.6
+     - 84.6
+     - 93.4
+     - 18.8
+   * - typ, after
+     - 8.6
+     - 27.3
+     - 33.6
+     - 33.8
+     - 18.7
+   * - fast, before
+     - 10.1
+     - 27.3
+     - 75.3
+     - 87.8
+     - 17.1
+   * - fast, after
+     - 5.9
+     - 21.7
+     - 27.4
+     - 27.8
+     - 15.7
+
+The slope through the region where the npns are stressed is nearly unchanged. ``chain`` read 1.32 V at fast (LNA Q1 in conversion) and 1.34 V at ss, 2.75 V and 0 C (a buffer follower in conversion, LNA Q2 at 1.33 V on wake-up), as before. The power-down current at fast read 0.036 uA. Because the gate now sits at VSS when EN falls, rather than partway up its RC tail, the gate reaches VDDA - 0.7 V 6.0 ns after the header enable pin falls at slow, against 5.1 ns before.
+
+**Settle wait from the recorded slow samples.** ``make settle-wait`` holds the search at mid code with HALF, raises the header enable where the search would, and reports for each of the ten slow samples of sign-off the time after EN from which the output offset stays within 1 mV of its value 100 ns later. Its first version averaged 2.5 ns windows. At the 9.1 GHz LO they read 42.5 to 52.5 ns, but at 2.9 GHz the settled windows 120 to 180 ns after EN still scattered by 1.0 to 3.1 mV from one window to the next, and five samples read 55 to 82.5 ns from that scatter alone. The scatter repeats every four windows. Both step limits put 0.37 of a step more into every LO period, so the grid's phase against the LO comes round after 27 periods (9.3 ns at 2.9 GHz), and a window of 7 periods keeps that pattern. Every window of the recording and of ``wake`` now spans 27 LO periods. At a wait of 8 cycles sample 6 was still 4.3 mV off when the top-bit compare started at 47.5 ns, and from 52.5 ns every sample at 9.1 GHz was within 1 mV, so the wait is 9 cycles. The compare starts 52.5 ns after EN and CAL_DONE rises 107.5 ns after it, 10 ns sooner than before.
+
+**Fast mismatch samples stopped on the rail ramp.** Run as a new user would, ``make mismatch`` (ten fixed-seed ``wake`` samples at fast) gave no figure for five of the ten samples: their 9.1 GHz halves stopped with "timestep too small" at both steps between 36.5 and 40.4 ns, and the coarse step stopped in every run at 31.7 to 32.8 ns. No solver setting moved the stop (itl4 of 100 and 1000, pivtol, pivrel, trtol up to 1000, KLU, ideal resistors, self-heating off on every npn), and only a run without the LO got through. The stop always came just after the I mixer's current passed about 0.2 mA with its tail still in triode. Saved nodes showed the cause: the VLO mirror (hv nmos at L of 2 um) came up about 10 ns after the mixers' lv tail mirrors, so at 25 ns the VLO drop was 0.27 V where the IF drop was already 0.46 V, and the quads' base-collector junctions reached 0.64 V of forward bias at the LO crest. The VLO mirror is now at L of 1 um with the same widths. Its current needs no tight matching, because both LO bases of a mixer share one VLO node. The quads now stay at or below 0.39 V of forward bias on the ramp at fast, the RF pair peaks at 0.47 V, and all ten samples of ``make mismatch`` ran through at the fine step (residual 0.58 to 6.42 mV, before the settle wait was set to 9 cycles). The faster drop costs margin at ss, 2.75 V and 0 C, where the mixer current is held back by the VRF ramp instead, so the drop leads the tails and a quad sees the drop plus one VBE: ``chain`` read 1.468 V on a Q mixer quad at 35.9 ns on wake-up there, against 1.22 V at L of 2 um and the 1.5 V limit. A shortened deck at L of 1.5 um read 1.29 V there and 0.54 V of forward bias at fast, but it has no mismatch run.
+
 Crossed corners
 ---------------
 
@@ -200,7 +259,7 @@ The drawn core costs time of its own. Every gate finger and every single-emitter
 
 **Coarse step with a fresh fallback.** The ``wake`` bench is now a command (``benches/wake.py``) that runs each LO half in its own ngspice. The 9.1 GHz half, three quarters of a run, tries trtol 14 and ``1/(9.37 f_LO)`` first and runs again at trtol 7 and ``1/(12.37 f_LO)`` in a fresh ngspice when the coarse one stops. At typ a run took 193 s against about 280 s with both halves coarse, and read 1.24 mV before trim and 0.61 mV after at 9.1 GHz against 1.34 and 0.57 mV at the fine step (``signoff sim signoff/mosprism.toml wake --corner typ``). At fast the coarse half stopped at 31.8 ns and its fine run read the old deck's figures to the last digit printed. In a CI run with both halves coarse, the 2.9 GHz half also stopped in every slow run, between 68 and 119 ns during the search, and in one of the 30 typ samples, so the 2.9 GHz half now runs at the fine step alone. That run ended in an error, because the bench had printed ngspice's own message for a stop, and signoff takes that as a failed run. The bench now says in its own words where the coarse half stopped and names its log. The clean-clone ``.ci/run`` with it took 55 minutes and printed 186.8 CPU minutes, against 67 minutes and 232.6 before. Only the 9.1 GHz half at fast fell back. Two figures moved: the worst residual of the slow samples from 3.51 to 3.64 mV (sample 5, at 9.1 GHz) and the greatest offset before trim of the typ samples from 23.8 to 23.1 mV (sample 13).
 
-**Benches timed from CAL_DONE.** With the settle wait at 8 cycles, CAL_DONE rises 102.5 ns after EN. That time is ``t_cal`` in ``benches/rx_harness.inc``, and ``chain``, ``settle`` and ``power`` place their tones, windows and stop times from it. ``chain`` starts its tones 7.5 ns after CAL_DONE and stops 20 ns later, so ``tones.py`` still reads the last 10 ns after 10 ns of tones. ``settle`` stops 22.5 ns after CAL_DONE, and ``power`` averages from 7.5 to 17.5 ns after it and stops 5 ns later. At typ (``signoff sim signoff/mosprism.toml BENCH --corner typ --samples 0 -j 1``) ``settle`` read 74.5 ns in 206 s before and 74.5 ns in 173 s after, and ``power`` read 47.56 mW in 104 s before and 47.61 mW in 89 s after. The windows of ``startup`` (90 to 100 ns, EN at 40 ns) do not depend on CAL_DONE, and the LNA bias still rises through them: in its reference run at typ the LNA collector drop was 0.14 V at 87.5 ns, 0.22 V at 100 ns and 0.256 V from 130 ns. A window ending at 87.5 ns, where the top bit's compare starts, read a reference drop of 0.066 V instead of 0.198 V, although the ratio stayed at 1.00, so ``startup`` keeps its windows and its 100 ns stop.
+**Benches timed from CAL_DONE.** The time from EN to CAL_DONE is ``t_cal`` in ``benches/rx_harness.inc`` (107.5 ns with the settle wait of 9 cycles), and ``chain``, ``settle`` and ``power`` place their tones, windows and stop times from it. A pytest case checks it against the wait in the RTL. The figures below were taken with a wait of 8 cycles (102.5 ns). ``chain`` starts its tones 7.5 ns after CAL_DONE and stops 20 ns later, so ``tones.py`` still reads the last 10 ns after 10 ns of tones. ``settle`` stops 22.5 ns after CAL_DONE, and ``power`` averages from 7.5 to 17.5 ns after it and stops 5 ns later. At typ (``signoff sim signoff/mosprism.toml BENCH --corner typ --samples 0 -j 1``) ``settle`` read 74.5 ns in 206 s before and 74.5 ns in 173 s after, and ``power`` read 47.56 mW in 104 s before and 47.61 mW in 89 s after. The windows of ``startup`` (90 to 100 ns, EN at 40 ns) do not depend on CAL_DONE, and the LNA bias still rises through them: in its reference run at typ the LNA collector drop was 0.14 V at 87.5 ns, 0.22 V at 100 ns and 0.256 V from 130 ns. A window ending at 87.5 ns, where the top bit's compare starts, read a reference drop of 0.066 V instead of 0.198 V, although the ratio stayed at 1.00, so ``startup`` keeps its windows and its 100 ns stop.
 
 **Two step limits in one transient.** ``chain`` runs up to the tones at the LO's own step limit, ``1/(12.37 f_LO)``, and from the tones on at ``1/(12.37 (f_LO + 1 GHz))``. ngspice 45 has no command that changes tmax inside a transient. ``resume`` after ``stop when time`` takes tmax again from the ``tran`` line, a second ``tran`` starts again from zero, which the co-simulation cannot follow, and an XSPICE code model can only set breakpoints, after each of which ngspice drops to first order and cuts the next step to a tenth. The deck therefore holds an idle lossless LTRA line (``nosteplimit``) whose delay is the tones' step limit. Such a line caps the step at its delay whenever its incoming wave changes slope, so a 1 pV tone from the tones' start sets the cap, and before then the line sits at exactly zero and leaves the step alone. With ``rel=1e-6`` every step is held at the cap (``rel=1e-3`` let a few steps through at the LO's limit), and the tone is far below the level at which the line sets breakpoints of its own. Note that an LTRA line crashed ngspice 45 at a ``stop when time`` breakpoint, so the two cannot be combined. In the run at typ every step after the tones started was 20.73 ps at 2.9 GHz and 8.00 ps at 9.1 GHz, as before, and the time points fell from 7642 and 19170 to 5563 and 15934.
 

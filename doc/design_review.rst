@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it against the specification and the locked limits. Each fault below was shown with a failing case and fixed in the plan. No limit was eased. The last column names the run or test that would show the fault again. A run named there is a bench of ``signoff/mosprism.toml``, printed by ``signoff run`` at every corner unless a corner is given.
 
-A second review of the plan added cases 12 and 13. A third, of the plan's Layout and Model sections after the first transistor cut, added cases 14 to 18.
+A second review of the plan added cases 12 and 13. A third, of the plan's Layout and Model sections after the first transistor cut, added cases 14 to 18. A review of the second release's faster wake-up and cheaper benches added cases 24 to 27.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ A second review of the plan added cases 12 and 13. A third, of the plan's Layout
      - The model's offset part took the comparator offset from the spread of the ``wake`` samples, which no model bench can read without a cache, and which does not exist at slow and fast.
      - serious
      - The DAC's LSB, span and DNL come from a DAC sweep inside the model bench, and the comparator offset sigma from the pair's area and the kit's mismatch coefficients, as an estimate.
-     - not built yet: the model
+     - ``model`` bench at every corner; the model's pytest case with a known DAC code
    * - 16
      - The residual offset binds at the worst corner with mismatch, but mismatch ran at typ alone, while slow has the largest LSB and the slowest comparator.
      - serious
@@ -98,9 +98,29 @@ A second review of the plan added cases 12 and 13. A third, of the plan's Layout
      - The cascade noise figure dropped the factor of two on the mixer's double-sideband noise, and with the LO at rest ``.noise`` sees no RF-to-IF gain in the quad.
      - minor
      - F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with F_DSB from ``.noise`` at several held LO states, labelled an estimate.
-     - not built yet: the model's hand case (F_LNA 2, G 10, F_DSB 10 gives 5.8)
+     - the model's pytest hand case (F_LNA 2, G 10, F_DSB 10 gives 5.8)
    * - 18
      - Removing the whole LNA-output wire estimate would leave the wire between the drawn cells and to both mixers in no netlist, about 0.16 dB at 10 GHz for every 100 fF.
      - minor
      - Only the share of a wire inside a drawn cell leaves the estimates. The loop wires between the two LNA leaves stay in ``lna``, and the LNA output, IF, RF and LO wires in ``mosprism_rx``.
      - ``conv`` gain_min_db on the extracted core, every corner
+   * - 24
+     - The savings named for the second release left CI about 40 CPU minutes over its target on the slower machine. A wake-up of 107.5 ns saves about 14 of the ``wake`` bench's 184 minutes, and two fast-corner samples add about 15.
+     - serious
+     - The coarse step is used only where it has run through, the deck starts 1 ns before EN, the residual is averaged over about 2.5 ns of whole LO periods, and each saving is timed once. What stays over after three recorded attempts is printed as unmet in ``signoff/pending``.
+     - the CPU minutes that ``.ci/run`` prints at its end
+   * - 25
+     - A shorter settle wait ignored the header's dead time at slow. The gate first falls about 0.8 V through the soft-start resistor (11 to 17 ns) before the 28 ns ramp, and the rail's last 80 mV follows a slow tail. A top-bit decision taken while the mixer tails still build reads a different offset, and the search can end near 20 mV.
+     - serious
+     - The header gate is taken quickly to a replica pmos diode's level on enable and then released to the soft start. The settle wait is set from a recorded slow run of the mismatch samples with the search held at mid code, where the offset is within 1 mV of its value 100 ns later.
+     - ``wake`` residual_offset_mv, 10 samples at slow; ``make settle-wait``
+   * - 26
+     - A cheaper step was known to be accurate at typ alone, but slow binds, and a change of solver once moved a slow residual by 12.7 mV.
+     - serious
+     - A cheaper setting is adopted at slow and fast only where every sample there ends on the same code and within 0.5 mV of the reference setting.
+     - ``make wake-compare``, and its table in the design notes
+   * - 27
+     - With the shorter wait the first search step falls inside the fixed 50 to 60 ns window of the offset before trim, which adds up to 17 mV at slow to the printed figure.
+     - minor
+     - The offset before trim is averaged over whole LO periods that end at the first comparator edge.
+     - ``wake`` offset_before_trim_mv; ``tests/test_wake.py``

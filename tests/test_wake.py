@@ -88,19 +88,26 @@ def test_done_time_follows_the_clock_count():
     assert wake.done_after_enable(9) - wake.done_after_enable(8) == pytest.approx(5e-9)
 
 
-def test_reference_and_unknown_corners_start_at_the_fine_step():
+def test_reference_and_unknown_corners_start_at_the_reference():
     for corner, reference in (("typ", True), ("slow", True), ("nocorner", False), ("", False)):
         steps = wake.steps_for(corner, reference)
         assert set(steps) == set(wake.LOS)
-        assert all(tries == (wake.FINE, wake.FINER) for tries in steps.values())
+        assert all(tries == (wake.REFERENCE, wake.FINEST) for tries in steps.values())
 
 
 def test_every_ladder_ends_on_the_finest_step_and_refines():
     for corner in wake.STEPS:
         for tries in wake.steps_for(corner, False).values():
-            assert tries[-1] is wake.FINER
+            assert tries[-1] is wake.FINEST
             divisors = [step["divisor"] for step in tries]
             assert divisors == sorted(divisors)
+            assert all(step["t_en"] in (1e-9, 5e-9) for step in tries)
+
+
+def test_reference_is_the_fine_step_from_5_ns():
+    assert wake.REFERENCE["divisor"] == wake.FINE["divisor"]
+    assert wake.REFERENCE["trtol"] == wake.FINE["trtol"]
+    assert (wake.REFERENCE["t_en"], wake.FINE["t_en"]) == (5e-9, 1e-9)
     assert wake.steps_for("typ", False)[9.1e9][0] is wake.COARSE
     assert wake.steps_for("typ", False)[9.1e9][1] is wake.FINE
 
@@ -113,7 +120,7 @@ def test_worst_of_nothing_fails():
 def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    text = wake.deck(9.1e9, wake.COARSE, wake.CHEAP, 8)
+    text = wake.deck(9.1e9, wake.COARSE, 8)
     t_stop = 1e-9 + 102.5e-9 + 2e-9 + 27 / 9.1e9 + 0.1e-9
     assert f"tran 20p {t_stop:.6g} 0 {1 / (9.37 * 9.1e9):.6g}" in text
     assert "set xtrtol=14" in text
@@ -121,7 +128,7 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     assert "f_lo=9.1e+09" in text
     assert ".param t_en=1e-09 " in text
     assert "let periods = 27/9.1e+09" in text
-    reference = wake.deck(2.9e9, wake.FINE, wake.REFERENCE, 10)
+    reference = wake.deck(2.9e9, wake.REFERENCE, 10)
     assert ".param t_en=5e-09 " in reference
     assert "let periods = 27/2.9e+09" in reference
     assert f"tran 20p {5e-9 + 112.5e-9 + 2e-9 + 27 / 2.9e9 + 0.1e-9:.6g} " in reference
@@ -130,18 +137,18 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
 def test_deck_needs_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(wake.WakeError, match="SIGNOFF_HEADER is not set"):
-        wake.deck(2.9e9, wake.FINE, wake.CHEAP, 8)
+        wake.deck(2.9e9, wake.FINE, 8)
 
 
 def test_stop_note_gives_the_time_in_the_bench_own_words():
     log = LOG + ("doAnalyses: TRAN:  Timestep too small; time = 3.17564e-08, timestep = 1.46599e-23: "
                  "trouble with xrx.xbias.xqrf\ntran simulation(s) aborted\n")
-    note = wake.stop_note(log, 9.1e9, wake.COARSE, "wake_lo9100_9.37")
+    note = wake.stop_note(log, 9.1e9, wake.COARSE, "wake_lo9100_9.37_en1")
     assert "stopped at 31.76 ns" in note
     assert "9.37" in note
     for phrase in ("Timestep too small", "aborted", "rror"):
         assert phrase not in note
-    assert wake.stop_note(LOG, 9.1e9, wake.COARSE, "wake_lo9100_9.37") is None
+    assert wake.stop_note(LOG, 9.1e9, wake.COARSE, "wake_lo9100_9.37_en1") is None
 
 
 def test_harness_calibration_time_follows_the_rtl():
