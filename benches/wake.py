@@ -15,7 +15,6 @@ DECK_SECONDS = 1500
 # timing of the search, from EN half a clock period ahead of an edge
 # Two edges synchronise EN, the wait holds mid code for SETTLE_CYCLES edges, the top bit is
 # compared in the next cycle and each later bit takes two, so CAL_DONE rises on edge wait + 13.
-FIRST_COMPARE_EDGE = 2
 DONE_EDGE = 13
 
 # residual taken this long after CAL_DONE, once the last DAC step and HALF have settled
@@ -41,7 +40,7 @@ STEPS = {
 LOS = (2.9e9, 9.1e9)
 
 # averaging window, in LO periods
-# Both step limits put 0.37 of a step more into every LO period, so the grid's phase against the
+# Every step limit puts 0.37 of a step more into each LO period, so the grid's phase against the
 # LO comes round after 27 periods (27 x 0.37 = 9.99). A window of 2.5 ns at 2.9 GHz (7 periods)
 # kept that pattern, about 1 mV from one window to the next at slow.
 WINDOW_PERIODS = 27

@@ -69,7 +69,7 @@ In this release the analog macro (``ip/mosprism_rx.spice``) takes the search's o
 Operation
 ---------
 
-With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail starts to move within about 6 to 12 ns and ramps over about 19 ns (10 to 90%, 20 ns at slow), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops.
+With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail reaches 10% of its value 6 to 12 ns after the header enable and ramps over 16 to 20 ns (10 to 90%), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops.
 
 Timeline from EN rising half a clock period before an edge, as the RTL runs at 200 MHz:
 
@@ -127,7 +127,7 @@ The currents are the design values of the mirrors in the bias block. The node vo
      - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a 96 um by 1.5 um pmos pair, NOR latch
      - 0.2 mA while clocked
    * - ``power_switch``
-     - 2 mm hv pmos header, soft start through rppd, rail pull-down, enable shifter on VDDA
+     - 2 mm hv pmos header, gate pre-pulled to a replica pmos level on enable, soft start through rppd, gate pulled to VSS once the header leaves saturation, rail pull-down, enable shifter on VDDA
      - about 50 mV drop at 17 mA
    * - ``bias``
      - hv mirrors from IBIAS, VCAS divider at 0.78 of the rail, VRF npn follower from 0.9 of the rail, VLO 0.6 V under the rail from 500 ohm rppd carrying 1.2 mA mirrored from a copy of the mixer reference
@@ -211,55 +211,67 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - extracted core
    * - Residual output offset after calibration, 30 mismatch samples at typ
      - at most 15 mV
-     - 5.47 mV
-     - typ sample 4
+     - 6.20 mV
+     - typ sample 29
      - ``wake``
      - extracted core
    * - Residual output offset after calibration, 10 mismatch samples at slow
      - at most 15 mV
-     - 3.64 mV
-     - slow sample 5
+     - 5.29 mV
+     - slow sample 3
+     - ``wake``
+     - extracted core
+   * - Residual output offset after calibration, 2 mismatch samples at fast (own row)
+     - at most 15 mV
+     - 1.31 mV
+     - fast sample 2
      - ``wake``
      - extracted core
    * - Residual output offset after calibration, each corner
      - at most 15 mV
-     - 1.45 mV
+     - 1.48 mV
      - slow
      - ``wake``
      - extracted core
    * - Enable to calibration done
      - at most 150 ns
-     - 117.6 ns
+     - 107.6 ns
+     - slow
+     - ``wake``
+     - extracted core
+   * - Enable to calibration done (own row)
+     - at most 110 ns
+     - 107.6 ns
      - slow
      - ``wake``
      - extracted core
    * - Enable to gain within 1 dB of final
      - at most 150 ns
-     - 99.5 ns
+     - 89.5 ns
      - slow
      - ``settle``
      - extracted core
    * - Active power, both rails
      - at most 50 mW
-     - 47.6 mW
+     - 47.7 mW
      - typ
      - ``power``
      - extracted core
    * - Analog-rail power-down current
      - at most 2 uA
-     - 0.0353 uA
+     - 0.0359 uA
      - fast
      - ``power``
      - extracted core
    * - Highest npn collector-emitter voltage
      - at most 1.5 V
-     - 1.32 V
-     - fast
+     - 1.497 V
+     - slow
      - ``chain``
      - extracted core
    * - Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row)
      - at most 1.5 V
-     - 1.34 V
+     - 1.468 V
      - slow vdd=2.75
      - ``chain``
      - extracted core
@@ -271,7 +283,7 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - extracted core
    * - Closed-loop conversion gain after wake-up and calibration, every corner
      - at least 15 dB
-     - 21.6 dB
+     - 21.5 dB
      - fast
      - ``chain``
      - extracted core
@@ -284,12 +296,12 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
    * - Least bias after either supply order
      - at least 0.9
      - 1.00
-     - fast
+     - typ
      - ``startup``
      - extracted core
    * - Model conversion gain against the transistors
      - at most 1 dB
-     - 0.437 dB
+     - 0.438 dB
      - slow
      - ``model``
      - model against the extracted core
@@ -307,13 +319,13 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - RTL
    * - Routed logic setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - 1.50 ns
+     - 1.54 ns
      -
      - ``flow``
      - routed logic
    * - Routed logic hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.0998 ns
+     - 0.0997 ns
      -
      - ``flow``
      - routed logic
@@ -325,13 +337,13 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - routed logic
    * - Offset before trim (printed only), 30 samples at typ
      - at most 100 mV
-     - 23.1 mV
-     - typ sample 13
+     - 21.9 mV
+     - typ sample 30
      - ``wake``
      - extracted core
    * - Conversion gain ripple (stretch)
      - at most 2 dB
-     - 0.735 dB
+     - 0.734 dB
      - slow
      - ``conv``
      - extracted core
@@ -348,7 +360,7 @@ The run ended SIGNOFF PASS. The drawn blocks' own rows, in ``signoff/lna.toml`` 
 Mismatch spread
 ~~~~~~~~~~~~~~~
 
-The ``wake`` samples of the same run, with fixed seeds:
+The ``wake`` samples of the same run, with fixed seeds. Sigma is the sample standard deviation.
 
 .. list-table::
    :header-rows: 1
@@ -358,15 +370,61 @@ The ``wake`` samples of the same run, with fixed seeds:
      - Residual, sigma
      - Offset before trim, greatest
    * - 30 at typ
-     - 0.81 and 5.47 mV
-     - 1.29 mV
-     - 23.1 mV
+     - 1.03 and 6.20 mV
+     - 1.37 mV
+     - 21.9 mV
    * - 10 at slow
-     - 1.38 and 3.64 mV
-     - 0.71 mV
-     - 12.5 mV
+     - 0.09 and 5.29 mV
+     - 1.51 mV
+     - 18.4 mV
+   * - 2 at fast
+     - 0.66 and 1.31 mV
+     - 0.46 mV
+     - 19.3 mV
 
-The model's estimate of the residual, with the comparator's offset at 3 sigma, is 3.46 mV at typ and 3.61 mV at slow (Model below). The worst samples at typ and at slow are above it. The estimate leaves out the mismatch of the DAC's steps, which the model's sweep on one sample has not got, the offset of the comparator's latch, and any offset that moves between the last comparison and the final reading. Which of them accounts for the difference has not been run.
+``make mismatch`` runs ten samples at fast, the first two of which are the ones that sign-off runs. Its run on this release's circuit measured every sample, each half at the fine step from 1 ns before EN, with calibration done 107.6 ns after EN in every run. Its worst residual was 8.21 mV (sample 3, at 2.9 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 2.9 GHz: code, before trim, residual (mV)
+     - 9.1 GHz: code, before trim, residual (mV)
+   * - nominal
+     - 31, -0.93, 0.80
+     - 32, 1.02, -0.74
+   * - 1
+     - 28, -11.94, 0.66
+     - 29, -9.52, -0.59
+   * - 2
+     - 26, -19.35, -0.31
+     - 27, -16.94, -1.31
+   * - 3
+     - 34, 1.47, -8.21
+     - 34, 3.11, -6.39
+   * - 4
+     - 28, -14.28, -1.39
+     - 29, -12.00, -2.56
+   * - 5
+     - 35, 10.00, -3.20
+     - 36, 11.76, -4.94
+   * - 6
+     - 34, 9.39, 0.26
+     - 35, 11.10, -1.75
+   * - 7
+     - 37, 19.59, -0.41
+     - 38, 21.19, -2.32
+   * - 8
+     - 36, 15.22, -1.54
+     - 36, 17.12, 0.56
+   * - 9
+     - 29, -5.01, 3.22
+     - 30, -2.99, 1.73
+   * - 10
+     - 28, -12.50, 0.07
+     - 28, -10.66, 2.46
+
+The model's estimate of the residual, with the comparator's offset at 3 sigma, is 3.46 mV at typ, 3.61 mV at slow and 3.31 mV at fast (Model below). The worst samples at typ and at slow, and the worst of ``make mismatch`` at fast, are above it. The estimate leaves out the mismatch of the DAC's steps, which the model's sweep on one sample has not got, the offset of the comparator's latch, and any offset that moves between the last comparison and the final reading. Which of them accounts for the difference has not been run.
 
 Crossed corners
 ~~~~~~~~~~~~~~~

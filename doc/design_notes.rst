@@ -291,6 +291,168 @@ The ``chain`` figures at typ (``signoff sim signoff/mosprism.toml chain --corner
 
 Each gain moved by 0.01 dB or less, and at 2.75 V the row read 22.67, 22.68 and 22.68 dB and 1.2983, 1.2982 and 1.2982 V. The buffer's peak moved with the tones, from 1.24563 V at 143.0 ns to 1.24543 V at 133.0 ns.
 
+**Cheaper wake deck against its reference.** The ``wake`` deck now starts 1 ns before EN instead of 5 ns, stops 2 ns plus 27 LO periods after the expected CAL_DONE, and takes its offset before trim over the 27 LO periods up to the first comparator edge. Each LO half runs a ladder of settings in fresh ngspice runs, and the one that ran through is printed with its figures. The reference setting is the fine step from 5 ns before EN (``python3 benches/wake.py --reference``). ``make wake-compare`` runs both on the ten slow and the two fast mismatch samples of sign-off, with the circuit of this release. In the table, the cheaper setting is the fine step from 1 ns at both LOs at fast and at 2.9 GHz at slow, and the coarse step (trtol 14, ``1/(9.37 f_LO)``) from 1 ns at 9.1 GHz at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - LO
+     - Code, cheaper and reference
+     - Residual, cheaper (mV)
+     - Residual, reference (mV)
+     - Difference (mV)
+   * - slow 1
+     - 2.9 GHz
+     - 29, 29
+     - 1.208
+     - 1.332
+     - -0.124
+   * - slow 1
+     - 9.1 GHz
+     - 30, 30
+     - 0.729
+     - 0.187
+     - +0.541
+   * - slow 2
+     - 2.9 GHz
+     - 28, 28
+     - -0.019
+     - 0.440
+     - -0.458
+   * - slow 2
+     - 9.1 GHz
+     - 29, 29
+     - 0.857
+     - -0.088
+     - +0.945
+   * - slow 3
+     - 2.9 GHz
+     - 33, 33
+     - -5.287
+     - -5.123
+     - -0.164
+   * - slow 3
+     - 9.1 GHz
+     - 33, 33
+     - -3.946
+     - -3.287
+     - -0.658
+   * - slow 4
+     - 2.9 GHz
+     - 29, 29
+     - -0.423
+     - -0.292
+     - -0.131
+   * - slow 4
+     - 9.1 GHz
+     - 30, 30
+     - -1.222
+     - -1.589
+     - +0.367
+   * - slow 5
+     - 2.9 GHz
+     - 34, 34
+     - -2.194
+     - -2.275
+     - +0.082
+   * - slow 5
+     - 9.1 GHz
+     - 34, 34
+     - -0.353
+     - -0.134
+     - -0.219
+   * - slow 6
+     - 2.9 GHz
+     - 33, 33
+     - 1.249
+     - 1.130
+     - +0.118
+   * - slow 6
+     - 9.1 GHz
+     - 34, 34
+     - -1.707
+     - -1.422
+     - -0.285
+   * - slow 7
+     - 2.9 GHz
+     - 36, 36
+     - -1.515
+     - -1.584
+     - +0.070
+   * - slow 7
+     - 9.1 GHz
+     - 36, 36
+     - -0.172
+     - 0.249
+     - -0.421
+   * - slow 8
+     - 2.9 GHz
+     - 35, 35
+     - -0.734
+     - -0.782
+     - +0.049
+   * - slow 8
+     - 9.1 GHz
+     - 36, 36
+     - -2.784
+     - -2.710
+     - -0.074
+   * - slow 9
+     - 2.9 GHz
+     - 30, 30
+     - 0.757
+     - 0.743
+     - +0.014
+   * - slow 9
+     - 9.1 GHz
+     - 30, 30
+     - 3.061
+     - 3.138
+     - -0.077
+   * - slow 10
+     - 2.9 GHz
+     - 29, 29
+     - 0.309
+     - 0.707
+     - -0.398
+   * - slow 10
+     - 9.1 GHz
+     - 30, 30
+     - -0.164
+     - -0.211
+     - +0.047
+   * - fast 1
+     - 2.9 GHz
+     - 28, 28
+     - 0.662
+     - 0.802
+     - -0.141
+   * - fast 1
+     - 9.1 GHz
+     - 29, 29
+     - -0.591
+     - -0.797
+     - +0.206
+   * - fast 2
+     - 2.9 GHz
+     - 26, 26
+     - -0.313
+     - -0.192
+     - -0.121
+   * - fast 2
+     - 9.1 GHz
+     - 27, 27
+     - -1.312
+     - -1.540
+     - +0.228
+
+Every sample ended on the same code. At 9.1 GHz at slow the coarse step moved three residuals by more than 0.5 mV (0.945 mV in sample 2), so that half runs at the reference setting. The fine step from 1 ns is used at 2.9 GHz at slow and at both LOs at fast, where the largest difference was 0.458 mV. Typ keeps the coarse step from 1 ns at both LOs, with the fine step as its fallback, because the coarse step moved the typ offsets by under 0.1 mV when it was adopted. Every ladder ends on ``1/(16.37 f_LO)`` from 5 ns, which no run of this release needed. In iteration counts at typ, which do not depend on what else runs on the machine, the cheaper setting took 15121 and 42634 Newton iterations for the two halves against 19118 and 54287 for the reference, 21% fewer.
+
+**Solver options.** ``.options vntol=1e-5`` and ``.options reltol=2e-3`` on the 9.1 GHz half at typ cut its Newton iterations by 1.6% and 2.4% (41952 and 41591 against 42634, with 9642 and 9592 time points against 9642), and moved the residual by 2 and 2.4 uV. A run of 40 ns with ``rusage all`` put 75% of the time into loading the devices, 16.5% into factoring and 3.5% into solving, at 3.5 Newton iterations a time point. Neither option is used, because the saving is within what a busy machine changes.
+
+**CI still over its CPU time.** The clean-clone ``.ci/run`` of this release (commit ce4ff3b) printed 253.5 CPU minutes in 70 minutes of wall time, against 150. By its run folders ``wake`` took 184.2 minutes in 45 runs (about 210 s a typ sample), ``chain`` 24.7 in four runs (31 before), ``settle`` 9.8 (14), ``conv`` 8.2, ``startup`` 7.0, ``model`` 4.8 and ``power`` 2.9. The shorter wake-up and the deck's later start cut the Newton iterations of a typ run by about a fifth, but the 27-period windows, the reference setting of the 9.1 GHz half at slow and the two fast samples added most of that back. The item stays in ``signoff/pending`` with these attempts.
+
 Scripts
 -------
 
@@ -300,6 +462,10 @@ Scripts
 
 Open
 ----
+
+**Quad collector-emitter voltage at slow.** In the CI run of this release ``chain`` read 1.497 V at slow on a Q mixer quad at 46.6 ns, on wake-up, 3 mV under the limit, and 1.468 V at ss, 2.75 V and 0 C. Before the VLO mirror was shortened, the same run at slow read 1.25 V. At slow the mixer current is held back by the VRF ramp, so the faster VLO drop leads the tails. A VLO drop that follows the tails' own current rather than their reference would serve both corners, and it has not been tried.
+
+**Comparator offset in the fast samples.** In ``make mismatch`` fast sample 3 read 1.5 mV before trim and ended on code 34, two codes above the null, with a residual of -8.2 mV at 2.9 GHz. That points to the comparator's offset, whose sigma was 2.2 mV in the first cut. It has not been run on the comparator alone.
 
 **Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of this release the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.4 mV and 2.6 mV at 9.1 GHz, and no slow sample read more than 3.7 mV. The solver dependence has not been rerun, so its cause is not known.
 
