@@ -95,7 +95,7 @@ Timeline from EN rising half a clock period before an edge, as the RTL runs at 2
      - 22
      - 107.5 ns
 
-The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of every slow mismatch sample of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN.
+The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of eight of the ten slow mismatch samples of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN, and the other two are 1.25 mV from it there and within 1 mV from 55 ns (design notes, Faster wake-up).
 
 Blocks
 ------

@@ -129,7 +129,57 @@ CAL_DONE comes 55 ns after the search starts its top bit, and no bit cycle can b
 
 The slope through the region where the npns are stressed is nearly unchanged. ``chain`` read 1.32 V at fast (LNA Q1 in conversion) and 1.34 V at ss, 2.75 V and 0 C (a buffer follower in conversion, LNA Q2 at 1.33 V on wake-up), as before. The power-down current at fast read 0.036 uA. Because the gate now sits at VSS when EN falls, rather than partway up its RC tail, the gate reaches VDDA - 0.7 V 6.0 ns after the header enable pin falls at slow, against 5.1 ns before.
 
-**Settle wait from the recorded slow samples.** ``make settle-wait`` holds the search at mid code with HALF, raises the header enable where the search would, and reports for each of the ten slow samples of sign-off the time after EN from which the output offset stays within 1 mV of its value 100 ns later. Its first version averaged 2.5 ns windows. At the 9.1 GHz LO they read 42.5 to 52.5 ns, but at 2.9 GHz the settled windows 120 to 180 ns after EN still scattered by 1.0 to 3.1 mV from one window to the next, and five samples read 55 to 82.5 ns from that scatter alone. The scatter repeats every four windows. Both step limits put 0.37 of a step more into every LO period, so the grid's phase against the LO comes round after 27 periods (9.3 ns at 2.9 GHz), and a window of 7 periods keeps that pattern. Every window of the recording and of ``wake`` now spans 27 LO periods. At a wait of 8 cycles sample 6 was still 4.3 mV off when the top-bit compare started at 47.5 ns, and from 52.5 ns every sample at 9.1 GHz was within 1 mV, so the wait is 9 cycles. The compare starts 52.5 ns after EN and CAL_DONE rises 107.5 ns after it, 10 ns sooner than before.
+**Settle wait from the recorded slow samples.** ``make settle-wait`` holds the search at mid code with HALF, raises the header enable where the search would, and reports for each of the ten slow samples of sign-off the time after EN from which the output offset stays within 1 mV of its value 100 ns later, on a grid of 2.5 ns. Its first version averaged 2.5 ns windows. At the 9.1 GHz LO they read 42.5 to 52.5 ns, but at 2.9 GHz the settled windows 120 to 180 ns after EN still scattered by 1.0 to 3.1 mV from one window to the next, and five samples read 55 to 82.5 ns from that scatter alone. The scatter repeats every four windows. Every step limit puts 0.37 of a step more into each LO period, so the grid's phase against the LO comes round after 27 periods (9.3 ns at 2.9 GHz), and a window of 7 periods keeps that pattern. Every window of the recording and of ``wake`` now spans 27 LO periods. A second version ended each window at its grid time and read up to 60 ns, late by half the window, so the windows are now centred on their grid times. At a wait of 8 cycles sample 6 was still 4.3 mV off when the top-bit compare started at 47.5 ns, so the wait is 9 cycles: the compare starts 52.5 ns after EN and CAL_DONE rises 107.5 ns after it, 10 ns sooner than before. The run of the final deck (the command of ``make settle-wait`` at -j 8, on commit fe8810d) read, in ns after EN:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 2.9 GHz
+     - 9.1 GHz
+     - Final offset, 2.9 and 9.1 GHz (mV)
+   * - 1
+     - 47.5
+     - 47.5
+     - -8.5 and -5.5
+   * - 2
+     - 52.5
+     - 50
+     - -13.0 and -9.5
+   * - 3
+     - 52.5
+     - 40
+     - 1.2 and 2.9
+   * - 4
+     - 55
+     - 52.5
+     - -11.4 and -8.5
+   * - 5
+     - 50
+     - 50
+     - 8.2 and 10.4
+   * - 6
+     - 52.5
+     - 55
+     - 7.2 and 9.1
+   * - 7
+     - 52.5
+     - 50
+     - 16.8 and 18.6
+   * - 8
+     - 50
+     - 50
+     - 13.9 and 16.2
+   * - 9
+     - 42.5
+     - 47.5
+     - -4.5 and -2.1
+   * - 10
+     - 47.5
+     - 45
+     - -10.4 and -7.6
+
+Two samples read 55 ns. At 52.5 ns, where the top-bit compare starts, sample 4 was 1.25 mV from its final offset at 2.9 GHz and sample 6 was 1.22 mV from it at 9.1 GHz. A wait of 10 cycles would put CAL_DONE at 112.5 ns, past the 110 ns of the project's own row, so the wait stays at 9 cycles and the row ``offset_settle_slow`` of ``scripts/settle_wait.toml`` stands in ``signoff/pending``. A top-bit decision taken 1.25 mV off can move the result only where the final offset lies within 1.25 mV of the mid-code threshold, and then by about that much.
 
 **Fast mismatch samples stopped on the rail ramp.** Run as a new user would, ``make mismatch`` (ten fixed-seed ``wake`` samples at fast) gave no figure for five of the ten samples: their 9.1 GHz halves stopped with "timestep too small" at both steps between 36.5 and 40.4 ns, and the coarse step stopped in every run at 31.7 to 32.8 ns. No solver setting moved the stop (itl4 of 100 and 1000, pivtol, pivrel, trtol up to 1000, KLU, ideal resistors, self-heating off on every npn), and only a run without the LO got through. The stop always came just after the I mixer's current passed about 0.2 mA with its tail still in triode. Saved nodes showed the cause: the VLO mirror (hv nmos at L of 2 um) came up about 10 ns after the mixers' lv tail mirrors, so at 25 ns the VLO drop was 0.27 V where the IF drop was already 0.46 V, and the quads' base-collector junctions reached 0.64 V of forward bias at the LO crest. The VLO mirror is now at L of 1 um with the same widths. Its current needs no tight matching, because both LO bases of a mixer share one VLO node. The quads now stay at or below 0.39 V of forward bias on the ramp at fast, the RF pair peaks at 0.47 V, and all ten samples of ``make mismatch`` ran through at the fine step (residual 0.58 to 6.42 mV, before the settle wait was set to 9 cycles). The faster drop costs margin at ss, 2.75 V and 0 C, where the mixer current is held back by the VRF ramp instead, so the drop leads the tails and a quad sees the drop plus one VBE: ``chain`` read 1.468 V on a Q mixer quad at 35.9 ns on wake-up there, against 1.22 V at L of 2 um and the 1.5 V limit. A shortened deck at L of 1.5 um read 1.29 V there and 0.54 V of forward bias at fast, but it has no mismatch run.
 

@@ -14,8 +14,8 @@ module offset_search (
 );
 
     // Settle wait at mid code, from the slow mismatch samples held at mid code (make settle-wait):
-    // the output offset stays within 1 mV of its value 100 ns later from 52.5 ns after EN, where
-    // the top-bit compare cycle starts.
+    // the top-bit compare starts 52.5 ns after EN, where eight of ten samples are within 1 mV of
+    // their final offset and two within 1.25 mV. One cycle more would pass 110 ns to CAL_DONE.
     localparam int SETTLE_CYCLES = 9;
 
     typedef enum logic [1:0] {
