@@ -127,7 +127,7 @@ CAL_DONE comes 55 ns after the search starts its top bit, and no bit cycle can b
      - 27.8
      - 15.7
 
-The slope through the region where the npns are stressed is nearly unchanged. ``chain`` read 1.32 V at fast (LNA Q1 in conversion) and 1.34 V at ss, 2.75 V and 0 C (a buffer follower in conversion, LNA Q2 at 1.33 V on wake-up), as before. The power-down current at fast read 0.036 uA. Because the gate now sits at VSS when EN falls, rather than partway up its RC tail, the gate reaches VDDA - 0.7 V 6.0 ns after the header enable pin falls at slow, against 5.1 ns before.
+The slope through the region where the npns are stressed is nearly unchanged. With the header alone changed, ``chain`` read 1.32 V at fast (LNA Q1 in conversion) and 1.34 V at ss, 2.75 V and 0 C (a buffer follower in conversion, LNA Q2 at 1.33 V on wake-up), as before. The power-down current at fast read 0.036 uA. Because the gate now sits at VSS when EN falls, rather than partway up its RC tail, the gate reaches VDDA - 0.7 V 6.0 ns after the header enable pin falls at slow, against 5.1 ns before.
 
 **Settle wait from the recorded slow samples.** ``make settle-wait`` holds the search at mid code with HALF, raises the header enable where the search would, and reports for each of the ten slow samples of sign-off the time after EN from which the output offset stays within 1 mV of its value 100 ns later, on a grid of 2.5 ns. Its first version averaged 2.5 ns windows. At the 9.1 GHz LO they read 42.5 to 52.5 ns, but at 2.9 GHz the settled windows 120 to 180 ns after EN still scattered by 1.0 to 3.1 mV from one window to the next, and five samples read 55 to 82.5 ns from that scatter alone. The scatter repeats every four windows. Every step limit puts 0.37 of a step more into each LO period, so the grid's phase against the LO comes round after 27 periods (9.3 ns at 2.9 GHz), and a window of 7 periods keeps that pattern. Every window of the recording and of ``wake`` now spans 27 LO periods. A second version ended each window at its grid time and read up to 60 ns, late by half the window, so the windows are now centred on their grid times. At a wait of 8 cycles sample 6 was still 4.3 mV off when the top-bit compare started at 47.5 ns, so the wait is 9 cycles: the compare starts 52.5 ns after EN and CAL_DONE rises 107.5 ns after it, 10 ns sooner than before. The run of the final deck (the command of ``make settle-wait`` at -j 8, on commit fe8810d) read, in ns after EN:
 
