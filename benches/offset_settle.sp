@@ -1,6 +1,7 @@
 * Output offset settling on wake-up, search held at mid code
 
 .param t_en=1n f_lo=2.9e9 lo_amp=0.6
+.csparam t_en={t_en}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -43,8 +44,6 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .control
-* EN time of the .param line, in seconds
-let t_en = 1e-9
 set worst_settle = 0
 set worst_lo = none
 foreach lo 2.9e9 9.1e9
