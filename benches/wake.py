@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+import npn_stress
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "offset_search.sv")
 CLOCK_PERIOD = 5e-9
@@ -58,6 +60,7 @@ vrf rf_src 0 0
 * Restore the default trtol, which XSPICE lowers to 1 because of the bridges.
 set xtrtol={trtol}
 save v(outp) v(outn) v(vddd) v(cal_done) v(cmp_en) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save {stress_nodes}
 tran 20p {t_stop:.6g} 0 {step:.6g}
 rusage traniter tranpoints
 let vout = v(outp) - v(outn)
@@ -82,6 +85,9 @@ meas tran code2 find v(trim2) at=$&residual_from
 meas tran code3 find v(trim3) at=$&residual_from
 meas tran code4 find v(trim4) at=$&residual_from
 meas tran code5 find v(trim5) at=$&residual_from
+
+* collector-emitter voltage of every npn through the whole run
+{stress_lines}
 .endc
 .end
 """
@@ -129,7 +135,8 @@ def deck(lo, setting, cycles):
     return DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                        t_en=setting["t_en"], lo=lo, harness=harness(), trtol=setting["trtol"],
                        step=1.0 / (setting["divisor"] * lo), t_stop=t_stop, periods=WINDOW_PERIODS,
-                       delay=RESIDUAL_DELAY)
+                       delay=RESIDUAL_DELAY, stress_nodes=" ".join(npn_stress.nodes()),
+                       stress_lines=npn_stress.control_lines())
 
 
 def read_measures(log):
@@ -191,9 +198,11 @@ def run_half(folder, lo, setting, cycles):
         raise WakeError(f"{name}: ngspice failed ({faults[0] if faults else result.returncode}), see {name}.log")
     try:
         half = read_measures(log)
-    except WakeError as error:
+        device, volts, seconds = npn_stress.highest(npn_stress.peaks(log))
+    except (WakeError, npn_stress.StressError) as error:
         raise WakeError(f"{name}: {error}") from None
     half["done_at"] -= setting["t_en"]
+    half["vce"] = (volts, device, seconds - setting["t_en"], lo)
     return half
 
 
@@ -205,7 +214,14 @@ def worst(halves):
         "cal_done_ns": max(half["done_at"] * 1e9 for half in halves),
         "residual_offset_mv": max(abs(half["residual"]) * 1e3 for half in halves),
         "offset_before_trim_mv": max(abs(half["before"]) * 1e3 for half in halves),
+        "vce_max_v": max(half["vce"][0] for half in halves),
     }
+
+
+def stress_note(halves):
+    """Where the highest collector-emitter voltage of the halves came."""
+    volts, device, after_enable, lo = max(half["vce"] for half in halves)
+    return f"highest npn VCE: {volts:.4g} V, {device} at {after_enable * 1e9:.2f} ns after EN, f_lo {lo:g}"
 
 
 def steps_for(corner, reference):
@@ -236,10 +252,12 @@ def main(argv=None):
             if half is None:
                 raise WakeError(f"LO {lo:g} Hz stopped at every step")
             print(f"LO {lo:g} Hz: code {half['code']}, before {half['before'] * 1e3:.4f} mV, residual "
-                  f"{half['residual'] * 1e3:.4f} mV, done at {half['done_at'] * 1e9:.3f} ns "
+                  f"{half['residual'] * 1e3:.4f} mV, done at {half['done_at'] * 1e9:.3f} ns, "
+                  f"highest npn VCE {half['vce'][0]:.4g} V on {half['vce'][1]} "
                   f"(step 1/({setting['divisor']:g} f_LO), EN at {setting['t_en'] * 1e9:g} ns)", flush=True)
             halves.append(half)
         figures = worst(halves)
+        print(stress_note(halves))
     except (WakeError, OSError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1

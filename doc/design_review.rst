@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it against the specification and the locked limits. Each fault below was shown with a failing case and fixed in the plan. No limit was eased. The last column names the run or test that would show the fault again. A run named there is a bench of ``signoff/mosprism.toml``, printed by ``signoff run`` at every corner unless a corner is given.
 
-A second review of the plan added cases 12 and 13. A third, of the plan's Layout and Model sections after the first transistor cut, added cases 14 to 18. A review of the second release's faster wake-up and cheaper benches added cases 24 to 27.
+A second review of the plan added cases 12 and 13. A third, of the plan's Layout and Model sections after the first transistor cut, added cases 14 to 18. A review of the second release's plan for large signal, power, offset budget and noise added cases 19 to 23, and a review of its faster wake-up and cheaper benches added cases 24 to 27.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +104,31 @@ A second review of the plan added cases 12 and 13. A third, of the plan's Layout
      - minor
      - Only the share of a wire inside a drawn cell leaves the estimates. The loop wires between the two LNA leaves stay in ``lna``, and the LNA output, IF, RF and LO wires in ``mosprism_rx``.
      - ``conv`` gain_min_db on the extracted core, every corner
+   * - 19
+     - A follower cannot set VLO. VLO sits 0.6 V under the rail, so a follower's base would have to sit above it, and at ss, 2.75 V and 0 C a quad would see about 1.72 V on the wake-up ramp. A plain resistor of a tenth of the current against 3.5 pF of LO coupling lags the rail by 15 to 20 ns, the lag that put 2.44 V on the quads in the first cut.
+     - serious
+     - VLO stays a resistive drop of at least 0.9 mA a mixer, so 0.6 V charges the LO coupling within 2 ns. The power saving comes from the LNA's mirror overhead, the dividers and the VLO current.
+     - ``chain`` vce_max_v at ss, 2.75 V and 0 C (row npn_collector_emitter_high_rail); ``wake`` vce_max_v with the samples of the residual rows
+   * - 20
+     - Signal swing was left out of the buffer followers' headroom. At ss, 2.75 V and 0 C a -22 dBm tone at 23 dB of gain swings each output by about 158 mV, so the followers reach about 1.5 V at 2 mA a side, and a buffer cut to 1.5 mA a side would both reach 1.59 V and compress at the trough of a 1.2 mA peak load.
+     - serious
+     - The buffer keeps 2 mA a side, and its shared collector drop gives the followers their headroom. A ``linearity`` bench prints the highest npn collector-emitter voltage over every input step up to -22 dBm.
+     - ``linearity`` vce_max_v at every corner and at ss, 2.75 V and 0 C
+   * - 21
+     - The drawn offset path did not fit in CI's time. A DAC of 84 separately drawn unit fingers adds about 76 extracted MOS, 38 to 60 s to every ``wake`` run, and buffer sinks in 5 um fingers add 169 MOS. A compression sweep of 12 steps of 13 ns costs more than a ``wake`` half.
+     - serious
+     - The DAC bits are split into two multi-finger halves, the sinks and the DAC reference are drawn in wide fingers, every leaf's extracted device count is tallied and one ``wake`` run timed before it is finished. The linearity bench keeps a few short steps, and ``make linearity`` runs the finer sweep.
+     - the wall time that ``.ci/run`` prints at its end
+   * - 22
+     - The noise and compression targets excluded each other. More LNA gain for a lower noise figure lowers every later stage's compression point by as much, and at -22 dBm the RF pair would need about 92 ohm of degeneration, whose noise alone exceeds what an 8.5 dB chain target leaves the pair.
+     - serious
+     - Compression is held at -27 dBm or better, 3 dB over the largest received signal of the reference design's budget. The chain noise figure is printed and aimed at 9.5 dB, with tail current, degeneration and LNA gain taken from one worst-corner budget.
+     - ``linearity`` p1db_min_dbm at every corner; ``model`` chain_nf_db, a stretch row
+   * - 23
+     - The comparator's offset row failed as built. 2.2 mV sigma is 6.6 mV at 3 sigma against the 4.5 mV of the residual budget, and the input pair accounts for 0.53 mV of it. The model read the offset from the pair's area, and one nominal draw of a symmetric StrongARM trips at about 0 mV.
+     - minor
+     - The latch and its loads are resized. The model takes its comparator offset from a trip-point search on the comparator alone over a few fixed mismatch seeds.
+     - ``comparator_offset`` over 20 samples at typ and at fast; ``model`` cmp_sigma_mv
    * - 24
      - The savings named for the second release left CI about 40 CPU minutes over its target on the slower machine. A wake-up of 107.5 ns saves about 14 of the ``wake`` bench's 184 minutes, and two fast-corner samples add about 15.
      - serious

@@ -58,13 +58,17 @@ def test_read_measures_refuses_a_missing_or_garbled_measure():
 
 
 def test_worst_takes_magnitudes_and_enable_time_in_either_order():
-    early = {"before": -4.0e-3, "residual": 0.5e-3, "done_at": 102.5e-9}
-    late = {"before": 1.0e-3, "residual": -2.0e-3, "done_at": 102.6e-9}
+    early = {"before": -4.0e-3, "residual": 0.5e-3, "done_at": 102.5e-9,
+             "vce": (1.31, "mixer_q_quad_1", 45e-9, 2.9e9)}
+    late = {"before": 1.0e-3, "residual": -2.0e-3, "done_at": 102.6e-9,
+            "vce": (1.42, "buffer_p", 60e-9, 9.1e9)}
     for halves in ([early, late], [late, early]):
         figures = wake.worst(halves)
         assert figures["offset_before_trim_mv"] == pytest.approx(4.0)
         assert figures["residual_offset_mv"] == pytest.approx(2.0)
         assert figures["cal_done_ns"] == pytest.approx(102.6)
+        assert figures["vce_max_v"] == pytest.approx(1.42)
+        assert wake.stress_note(halves) == "highest npn VCE: 1.42 V, buffer_p at 60.00 ns after EN, f_lo 9.1e+09"
 
 
 def test_settle_cycles_come_from_the_rtl():
@@ -128,6 +132,8 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     assert "f_lo=9.1e+09" in text
     assert ".param t_en=1e-09 " in text
     assert "let periods = 27/9.1e+09" in text
+    assert "echo npn mixer_q_quad_4: $&npn_vce V at $&peak_ns ns" in text
+    assert "save v(xrx.xlna.xamp.emit2) v(xrx.xlna.xamp.coll)" in text
     reference = wake.deck(2.9e9, wake.REFERENCE, 10)
     assert ".param t_en=5e-09 " in reference
     assert "let periods = 27/2.9e+09" in reference

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Collector-emitter voltage of every npn in the macro."""
+
+import re
+
+# every npn of the macro as a collector-emitter expression on the macro's nets
+# The list is the one benches/chain.sp holds in its control block, and a test keeps the two alike.
+DEVICES = (
+    ("lna_q1", "v(xrx.xlna.xamp.emit2)"),
+    ("lna_q2", "v(xrx.xlna.xamp.coll) - v(xrx.xlna.xamp.emit2)"),
+    ("lna_q3", "v(xrx.vdda_sw) - v(xrx.lnaout)"),
+    ("lna_replica", "v(xrx.xlna.xamp.rep)"),
+    ("bias_rf_follower", "v(xrx.vdda_sw) - v(xrx.vrf)"),
+    ("buffer_p", "v(xrx.xbuf.col) - v(outp)"),
+    ("buffer_n", "v(xrx.xbuf.col) - v(outn)"),
+    ("mixer_i_rf_p", "v(xrx.xmixi.comp) - v(xrx.xmixi.emp)"),
+    ("mixer_i_rf_n", "v(xrx.xmixi.comn) - v(xrx.xmixi.emn)"),
+    ("mixer_i_quad_1", "v(xrx.ifp) - v(xrx.xmixi.comp)"),
+    ("mixer_i_quad_2", "v(xrx.ifn) - v(xrx.xmixi.comp)"),
+    ("mixer_i_quad_3", "v(xrx.ifn) - v(xrx.xmixi.comn)"),
+    ("mixer_i_quad_4", "v(xrx.ifp) - v(xrx.xmixi.comn)"),
+    ("mixer_q_rf_p", "v(xrx.xmixq.comp) - v(xrx.xmixq.emp)"),
+    ("mixer_q_rf_n", "v(xrx.xmixq.comn) - v(xrx.xmixq.emn)"),
+    ("mixer_q_quad_1", "v(xrx.ifqp) - v(xrx.xmixq.comp)"),
+    ("mixer_q_quad_2", "v(xrx.ifqn) - v(xrx.xmixq.comp)"),
+    ("mixer_q_quad_3", "v(xrx.ifqn) - v(xrx.xmixq.comn)"),
+    ("mixer_q_quad_4", "v(xrx.ifqp) - v(xrx.xmixq.comn)"),
+)
+
+NODE = re.compile(r"v\([^)]+\)")
+PEAK = re.compile(r"^npn (\w+): (\S+) V at (\S+) ns$", re.MULTILINE)
+
+
+class StressError(Exception):
+    pass
+
+
+def nodes():
+    """Every net that the expressions read, once each, in order."""
+    found = []
+    for _, expression in DEVICES:
+        for node in NODE.findall(expression):
+            if node not in found:
+                found.append(node)
+    return found
+
+
+def control_lines():
+    """ngspice control lines that print each device's peak and its time, after a transient."""
+    lines = []
+    for name, expression in DEVICES:
+        lines.append(f"let {name} = {expression}")
+        lines.append(f"meas tran npn_vce max {name}")
+        lines.append(f"meas tran npn_vce_at max_at {name}")
+        lines.append("let peak_ns = npn_vce_at*1e9")
+        lines.append(f"echo npn {name}: $&npn_vce V at $&peak_ns ns")
+    return "\n".join(lines)
+
+
+def peaks(log):
+    """Peak collector-emitter voltage and its time in s of every device, from a log."""
+    found = {}
+    for name, volts, ns in PEAK.findall(log):
+        try:
+            found[name] = (float(volts), float(ns) * 1e-9)
+        except ValueError:
+            raise StressError(f"npn {name}: {volts} V at {ns} ns is not a number") from None
+    missing = [name for name, _ in DEVICES if name not in found]
+    if missing:
+        raise StressError(f"no peak of {', '.join(missing)} in the log")
+    return found
+
+
+def highest(found):
+    """The device with the highest peak, as (name, volts, seconds)."""
+    if not found:
+        raise StressError("no device")
+    name = max(found, key=lambda device: found[device][0])
+    return name, found[name][0], found[name][1]
