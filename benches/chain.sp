@@ -33,7 +33,8 @@ rpace_out pace_out 0 50
 set xtrtol=7
 set worst_vce = 0
 set worst_device = none
-set npn_devices = ( lna_q1 lna_q2 lna_q3 lna_replica bias_rf_follower buffer_p buffer_n
+set npn_devices = ( lna_q1 lna_q2 lna_q3 lna_replica bias_rf_follower
++ bias_lo_i_diode bias_lo_i_rf bias_lo_q_diode bias_lo_q_rf buffer_p buffer_n
 + mixer_i_rf_p mixer_i_rf_n mixer_i_quad_1 mixer_i_quad_2 mixer_i_quad_3 mixer_i_quad_4
 + mixer_q_rf_p mixer_q_rf_n mixer_q_quad_1 mixer_q_quad_2 mixer_q_quad_3 mixer_q_quad_4 )
 foreach lo 2.9e9 9.1e9
@@ -41,6 +42,7 @@ foreach lo 2.9e9 9.1e9
   reset
   save v(outp) v(outn) v(xrx.vdda_sw) v(xrx.lnaout) v(xrx.xlna.xamp.emit2) v(xrx.xlna.xamp.coll)
   + v(xrx.xlna.xamp.rep) v(xrx.xbuf.col) v(xrx.vrf)
+  + v(xrx.vloi) v(xrx.xbias.rcoli) v(xrx.xbias.remi) v(xrx.vloq) v(xrx.xbias.rcolq) v(xrx.xbias.remq)
   + v(xrx.xmixi.comp) v(xrx.xmixi.comn) v(xrx.xmixi.emp) v(xrx.xmixi.emn) v(xrx.ifp) v(xrx.ifn)
   + v(xrx.xmixq.comp) v(xrx.xmixq.comn) v(xrx.xmixq.emp) v(xrx.xmixq.emn) v(xrx.ifqp) v(xrx.ifqn)
   + v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
@@ -57,6 +59,10 @@ foreach lo 2.9e9 9.1e9
   let lna_q3 = v(xrx.vdda_sw) - v(xrx.lnaout)
   let lna_replica = v(xrx.xlna.xamp.rep)
   let bias_rf_follower = v(xrx.vdda_sw) - v(xrx.vrf)
+  let bias_lo_i_diode = v(xrx.vloi) - v(xrx.xbias.rcoli)
+  let bias_lo_i_rf = v(xrx.xbias.rcoli) - v(xrx.xbias.remi)
+  let bias_lo_q_diode = v(xrx.vloq) - v(xrx.xbias.rcolq)
+  let bias_lo_q_rf = v(xrx.xbias.rcolq) - v(xrx.xbias.remq)
   let buffer_p = v(xrx.xbuf.col) - v(outp)
   let buffer_n = v(xrx.xbuf.col) - v(outn)
   let mixer_i_rf_p = v(xrx.xmixi.comp) - v(xrx.xmixi.emp)
