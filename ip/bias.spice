@@ -35,22 +35,24 @@ xcc VCAS VSS cap_cmim w=10u l=10u
 * 42 kohm, 60 uA, because the tap feeds one base
 xrr1 VDD rftap VSS rppd w=0.5u l=7.5u b=0
 xrr2 rftap VSS VSS rppd w=0.5u l=75u b=0
-* The MIM at the tap keeps the rail's LO-rate ripple off the follower's base. Without it the
-* follower, whose emitter is held by the bias networks, stopped the transient at ss, 2.75 V and
-* 0 C on the ramp. 3.6 kohm and 0.3 pF lag the rail by about 1 ns.
+* The MIM holds the follower's base at RF, because 3.6 kohm behind it would make the follower's
+* output inductive in band. Its 1 ns lag on the ramp keeps VRF from running ahead of the LO bases.
+* Without it the RF pair's base-collector junction reached 0.64 V forward at ss, 2.75 V and 0 C,
+* against 0.59 V with it.
 xcrt rftap VSS cap_cmim w=14u l=14u
 xqrf VDD rftap VRF VSS npn13G2 Nx=1
 * 100 uA sink
 xmn4 VRF IBIAS VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xcr VRF VSS cap_cmim w=10u l=10u
 
-* LO bases, about 0.6 V under the rail
+* LO bases, about 0.7 V under the rail
 * The drop carries the current of a replica of one RF-pair half, with its base on VRF and its
 * tail on the mixer's own mirror gate, so it tracks the IF nodes' drop over process and through the
 * whole wake-up ramp, including the VRF ramp that holds the tails back at slow. A quad then sees
-* about one VBE. A drop mirrored from the mixers' reference led the tails at slow and put 1.5 V
-* across the quads, and one that lagged them saturated the quads at fast.
-* 690 ohm at 0.9 mA, 4 um wide, so the LO bases follow within about 2.4 ns
+* about one VBE and the LO swing. A drop mirrored from the mixers' reference led the tails at slow
+* and put 1.5 V across the quads, and one that lagged them saturated the quads at fast.
+* 690 ohm, 4 um wide, at 0.9 mA by the tail ratio (1.0 mA at typ), so the LO bases follow
+* within about 2.4 ns
 xrlo VDD VLOI VSS rppd w=4u l=10.35u b=0
 xrlq VDD VLOQ VSS rppd w=4u l=10.35u b=0
 * diode in place of the quad, so the replica pair sees the mixer pair's collector-emitter voltage
