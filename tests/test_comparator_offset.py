@@ -1,0 +1,185 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import comparator_offset as bench  # noqa: E402
+
+LOG = """\
+Circuit: * Comparator decision at one differential input
+logic_rail          =  1.200000e+00
+enabled_at          =  2.250000e-10
+decision            =  {decision}
+decided_at          =  2.575000e-09
+"""
+
+
+def synthetic(offset, polarity=1, history=0.0, delay=2e-9):
+    """A comparator that decides 1 above its trip point, shifted by history when it holds a 1."""
+    calls = []
+
+    def decide(differential, held):
+        calls.append((differential, held))
+        trip = offset + (history if held else 0.0)
+        return (1 if polarity * (differential - trip) > 0 else 0), delay
+    decide.calls = calls
+    return decide
+
+
+def quiet(line):
+    pass
+
+
+# search against comparators of known offset
+
+@pytest.mark.parametrize("offset", [2.37e-3, -3.81e-3, 0.4e-3, -11.2e-3])
+def test_search_finds_a_known_offset_of_either_sign(offset):
+    found, delay = bench.trip_point(synthetic(offset), report=quiet)
+    assert found == pytest.approx(offset, abs=bench.SPAN / 2**bench.STEPS)
+    assert delay == pytest.approx(2e-9)
+
+
+def test_search_holds_the_previous_decision_and_closes_against_the_opposite_one():
+    decide = synthetic(1.1e-3)
+    bench.trip_point(decide, report=quiet)
+    steps = decide.calls[:bench.STEPS]
+    assert steps[0][1] == 0
+    for (before, _), (_, held) in zip(steps, steps[1:]):
+        assert held == (1 if before > 1.1e-3 else 0)
+    closing = decide.calls[bench.STEPS:]
+    assert [held for _, held in closing] == [0, 1, 0, 1]
+    assert all(level < 1.1e-3 for level, _ in closing[:2]) and all(level > 1.1e-3 for level, _ in closing[2:])
+
+
+def test_search_reports_the_slower_closing_decision():
+    times = iter([1e-9] * bench.STEPS + [None, 2.9e-9, 1.7e-9, None])
+
+    def decide(differential, held):
+        return (1 if differential > -2e-3 else 0), next(times)
+    assert bench.trip_point(decide, report=quiet)[1] == pytest.approx(2.9e-9)
+
+
+def test_search_refuses_a_decision_of_the_wrong_sign():
+    with pytest.raises(bench.OffsetError):
+        bench.trip_point(synthetic(1.5e-3, polarity=-1), report=quiet)
+
+
+def test_search_refuses_a_trip_point_outside_its_span():
+    with pytest.raises(bench.OffsetError, match="outside"):
+        bench.trip_point(synthetic(20e-3), report=quiet)
+    with pytest.raises(bench.OffsetError, match="outside"):
+        bench.trip_point(synthetic(-20e-3), report=quiet)
+
+
+@pytest.mark.parametrize("history", [2.5e-3, -2.5e-3])
+def test_search_refuses_a_decision_that_follows_the_held_one(history):
+    with pytest.raises(bench.OffsetError, match="held"):
+        bench.trip_point(synthetic(0.3e-3, history=history), report=quiet)
+
+
+def test_search_refuses_an_undecided_closing_decision():
+    def decide(differential, held):
+        return (None if abs(differential - 1e-3) > 0.9e-3 else 1 if differential > 1e-3 else 0), 2e-9
+    with pytest.raises(bench.OffsetError):
+        bench.trip_point(decide, report=quiet)
+
+
+# decks and logs
+
+def test_deck_puts_the_positive_input_on_inp_and_holds_the_latch():
+    text = bench.deck("head.spice", "cells.spice", 0.9, 2e-3, 1)
+    assert "vinp inp_src 0 0.901\n" in text
+    assert "vinn inn_src 0 0.899\n" in text
+    assert ".ic v(xcmp.q)={vdd}" in text
+    assert ".ic v(xcmp.q)=0" in bench.deck("head.spice", "cells.spice", 0.9, -2e-3, 0)
+
+
+@pytest.mark.parametrize("level,decision", [(1.19, 1), (0.01, 0), (0.6, None)])
+def test_decision_is_read_against_the_logic_rail(level, decision):
+    found, delay = bench.read_decision(LOG.format(decision=f"{level:e}"))
+    assert found == decision
+    assert delay == pytest.approx(2.35e-9)
+
+
+def test_a_decision_without_a_moving_output_has_no_delay():
+    log = LOG.format(decision="1.0e-03").replace("decided_at          =  2.575000e-09\n",
+                                               " meas tran decided_at when v(dec)=0.6 cross=1 failed!\n")
+    assert bench.read_decision(log) == (0, None)
+
+
+def test_a_garbled_or_missing_decision_fails():
+    with pytest.raises(bench.OffsetError):
+        bench.read_decision(LOG.format(decision="1.2O0e+00"))
+    with pytest.raises(bench.OffsetError):
+        bench.read_decision(LOG.format(decision="1.0").replace("logic_rail", "logic"))
+    with pytest.raises(bench.OffsetError):
+        bench.read_decision("")
+    with pytest.raises(bench.OffsetError):
+        bench.read_decision(LOG.format(decision="1.0") + " meas tran decision find v(dec) at=5.19e-09 failed!\n")
+
+
+def fake_ngspice(tmp_path, monkeypatch, log):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(f"#!/bin/sh\ncat <<'END'\n{log}END\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    return bench.Comparator(str(tmp_path), "head.spice", "cells.spice", 0.9)
+
+
+def test_a_run_reads_its_log_and_keeps_it(tmp_path, monkeypatch):
+    comparator = fake_ngspice(tmp_path, monkeypatch, LOG.format(decision="1.2"))
+    assert comparator(1e-3) == (1, pytest.approx(2.35e-9))
+    assert (tmp_path / "cmp_01.log").read_text().startswith("Circuit")
+    assert "vinp inp_src 0 0.9005" in (tmp_path / "cmp_01.sp").read_text()
+
+
+def test_a_run_whose_ngspice_complains_fails(tmp_path, monkeypatch):
+    log = LOG.format(decision="1.2") + "doAnalyses: TRAN:  Timestep too small\n"
+    with pytest.raises(bench.OffsetError, match="ngspice failed"):
+        fake_ngspice(tmp_path, monkeypatch, log)(1e-3)
+
+
+def test_a_run_with_an_empty_log_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.OffsetError):
+        fake_ngspice(tmp_path, monkeypatch, "")(1e-3)
+
+
+# mismatch samples
+
+HEADER = """\
+* typ
+.lib /pdk/models/cornerMOSlv.lib mos_tt
+.lib /pdk/models/cornerMOShv.lib mos_tt
+.lib /pdk/models/cornerRES.lib res_typ
+.lib /pdk/models/cornerCAP.lib cap_typ
+.lib /pdk/models/cornerHBT.lib hbt_typ
+.lib /pdk/models/cornerDIO.lib dio_tt
+.option seed=1 method=gear
+.temp 27
+"""
+
+
+def test_mismatch_header_draws_every_corner_library_at_the_seed():
+    text = bench.mismatch_header(HEADER, 4)
+    for section in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch"):
+        assert section in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    assert text.count("mos_tt_mismatch") == 2
+    assert ".option seed=4 method=gear" in text
+    assert bench.mismatch_header(text, 4) == text
+
+
+def test_mismatch_header_without_corner_libraries_fails():
+    with pytest.raises(bench.OffsetError):
+        bench.mismatch_header(".option seed=1\n.temp 27\n", 2)
+
+
+def test_common_mode_of_an_unknown_corner_fails():
+    assert bench.common_mode("fast") > bench.common_mode("typ") > bench.common_mode("slow")
+    with pytest.raises(bench.OffsetError):
+        bench.common_mode("hot")
