@@ -17,6 +17,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from model import debye, params as model_params, receiver  # noqa: E402
+import comparator_offset  # noqa: E402
 import tones  # noqa: E402
 
 LIQUID = debye.WATER_25C
@@ -47,6 +48,9 @@ REST_NODES = ("ibias", "ibmix", "ibmixq", "iblna", "ibbuf", "ibdac", "vcas", "vr
 HELD_NODES = ("xmix.lobp", "xmix.lobn")
 CODE_NODES = ("xdac.halfb", "xdac.sh", "xdac.cp", "xdac.cn") + tuple(
     name for bit in range(6) for name in (f"xdac.d{bit}b", f"xdac.s{bit}"))
+
+# fixed mismatch seeds of the comparator's trip-point search, the first samples of its own rows
+COMPARATOR_SEEDS = (1, 2, 3, 4, 5)
 
 # 16 states moved the DSB factor by 0.4 dB against 64, and 32 came within 0.01 dB
 LO_STATES = 32
@@ -784,6 +788,35 @@ def comparator_pair(setting):
             "device_avt_mv_um": device_avt, "library": os.path.basename(library), "parameter": name}
 
 
+def comparator_search(setting, seeds=COMPARATOR_SEEDS):
+    """Offsets of the comparator alone from the trip-point search, one for each fixed mismatch seed."""
+    with open(setting.header) as handle:
+        nominal = handle.read()
+    offsets = []
+    runs = 0
+    seconds = 0.0
+    try:
+        common_mode = comparator_offset.common_mode(setting.corner)
+        for seed in seeds:
+            header = setting.path(f"cmp_seed{seed}_header.spice")
+            with open(header, "w") as handle:
+                handle.write(comparator_offset.mismatch_header(nominal, seed))
+            decide = comparator_offset.Comparator(setting.folder, header, setting.netlist, common_mode,
+                                                  name=f"cmp_seed{seed}")
+            offset, delay = comparator_offset.trip_point(decide, report=lambda line: None)
+            runs += decide.runs
+            seconds += decide.seconds
+            print(f"  seed {seed}: offset {offset * 1e3:+.3f} mV, decision {delay * 1e9:.2f} ns "
+                  f"after CMP_EN, {decide.runs} runs", flush=True)
+            offsets.append(offset)
+    except comparator_offset.OffsetError as error:
+        raise BenchError(f"comparator search: {error}") from None
+    if len(offsets) < 2:
+        raise BenchError("comparator search: a sigma needs at least two seeds")
+    print(f"  comparator search: {runs} runs in {seconds:.1f} CPU s", flush=True)
+    return np.array(offsets)
+
+
 def conversion(setting, lo):
     """Conversion gain of the transistor macro at each IF tone, in dB and complex."""
     text = setting.fill(CONV_DECK, f_lo=f"{lo:g}", tone_sources=tone_sources(lo, CONV_EMF),
@@ -892,9 +925,15 @@ def run():
 
     print("block: comparator input pair", flush=True)
     comparator = comparator_pair(setting)
+    pair_sigma = receiver.comparator_sigma_v(comparator["w_um"], comparator["l_um"], comparator["avt_mv_um"])
     print(f"  W {comparator['w_um']:g} um, L {comparator['l_um']:g} um, {comparator['parameter']} "
           f"{comparator['device_avt_mv_um']:g} mV um in {comparator['library']}, pair "
-          f"{comparator['avt_mv_um']:.3g} mV um", flush=True)
+          f"{comparator['avt_mv_um']:.3g} mV um, {pair_sigma * 1e3:.3f} mV sigma from its area alone",
+          flush=True)
+
+    print(f"block: comparator trip-point search over mismatch seeds {', '.join(map(str, COMPARATOR_SEEDS))}",
+          flush=True)
+    offsets = comparator_search(setting)
 
     conv_db = {}
     conv_gain = {}
@@ -929,7 +968,7 @@ def run():
 
     noise_db = max(float(np.max(receiver.chain_noise_figure_db(IF_HZ, lo, params))) for lo in LO_HZ)
     lsb = receiver.dac_lsb(params)
-    sigma = receiver.comparator_sigma_v(**params["comparator"])
+    sigma = float(np.std(offsets, ddof=1))
     sensor = debye.case(LO_HZ, LIQUID["eps_static"], LIQUID["eps_inf"], LIQUID["tau"],
                         as_simulated(params, conv_gain), calibration_params=params)
     sensor_db, sensor_deg = debye.errors(sensor["recovered"], sensor["true"])
@@ -948,8 +987,8 @@ def run():
     figure("model bench DAC sweep: half the full swing of the differential output", "dac_span_mv",
            receiver.dac_span(params) * 1e3)
     figure("model bench DAC sweep: largest DNL", "dac_dnl_lsb", receiver.dac_dnl_lsb(params))
-    figure("model, from the pair's area and the kit's mismatch: comparator offset sigma, an estimate",
-           "cmp_sigma_mv", sigma * 1e3)
+    figure(f"model bench, comparator alone: sigma of the trip-point search's offsets over "
+           f"{len(offsets)} fixed mismatch seeds, an estimate from that few", "cmp_sigma_mv", sigma * 1e3)
     limit = receiver.residual_bound(params, 3.0 * sigma)
     figure("model: largest residual that the search leaves, the comparator 3 sigma off, an estimate",
            "residual_bound_mv", limit * 1e3)
