@@ -55,7 +55,7 @@ wake-compare: rtl layout
 
 # wake-up calibration at fast with mismatch, outside CI
 mismatch: rtl layout
-	$(SIGNOFF) sim scripts/mismatch.toml wake --corner fast --samples 10 -j 2 --out build/mismatch; \
+	$(SIGNOFF) sim scripts/mismatch.toml wake comparator_offset_macro --corner fast --samples 10 -j 2 --out build/mismatch; \
 		status=$$?; cat build/mismatch/spec/table.md; exit $$status
 
 # datasheet curves at one corner

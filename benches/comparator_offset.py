@@ -8,6 +8,8 @@ import resource
 import subprocess
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MACRO = os.path.join(ROOT, "ip", "mosprism_rx.spice")
 DECK_SECONDS = 120
 
 # input common mode at each corner
@@ -43,14 +45,15 @@ vddd vddd 0 {{vddd}}
 ven en_src 0 pwl(0 0 {enable:g} 0 {enable_end:g} {{vddd}})
 ren en_src cmp_en 50
 
-* clock and decision paths as in the macro, with its wire estimates
+{ahead}
+* comparator, clock and decision paths in the macro's order, with its wire estimates
+xcmp inp inn cmpclk_hv dec_hv vdda 0 comparator
 xbck cmpclk cmp_en vddd 0 sg13g2_buf_2
 xlsu cmpclk cmpclk_hv vddd vdda 0 ls_up
-cwclk cmpclk_hv 0 15f
-xcmp inp inn cmpclk_hv dec_hv vdda 0 comparator
-cwdec dec_hv 0 10f
 xlsd dec_hv dec_n vddd 0 ls_down
 xdeci dec dec_n vddd 0 sg13g2_inv_1
+cwclk cmpclk_hv 0 15f
+cwdec dec_hv 0 10f
 
 * input from 50 ohm into the macro's output load and wires
 vinp inp_src 0 {inp:.9g}
@@ -101,11 +104,35 @@ def common_mode(corner):
     return COMMON_MODE[corner]
 
 
-def deck(header, netlist, cm, differential, held):
+def deck(header, netlist, cm, differential, held, ahead=""):
     """One decision's deck; held is the latch's previous decision, 0 or 1."""
     return DECK.format(header=header, netlist=netlist, enable=ENABLE_AT, enable_end=ENABLE_AT + 50e-12,
                        inp=cm + differential / 2.0, inn=cm - differential / 2.0,
-                       held="{vdd}" if held else "0", stop=SAMPLE_AT + 0.1e-9, sample=SAMPLE_AT)
+                       held="{vdd}" if held else "0", stop=SAMPLE_AT + 0.1e-9, sample=SAMPLE_AT,
+                       ahead=ahead)
+
+
+def macro_ahead(text, root=ROOT):
+    """Every instance ahead of the comparator in the macro, each with its pins on ground.
+
+    ngspice draws mismatch in the order that it expands the instances, so with these ahead of
+    it the comparator draws what it draws in a macro deck of the same seed, such as a wake sample.
+    """
+    body = re.search(r"^\.subckt\s+mosprism_rx\b.*?$(.*?)^\.ends", text.replace("\n+", " "),
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise OffsetError("no mosprism_rx subcircuit in the macro")
+    lines = [f".include {root}/ip/lna.spice", "* instances ahead of the comparator, pins on ground"]
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words if "=" not in word]
+        sizes = [word for word in words if "=" in word]
+        if plain[-1].lower() == "comparator":
+            return "\n".join(lines) + "\n"
+        lines.append(" ".join([plain[0], *["0"] * (len(plain) - 2), plain[-1], *sizes]))
+    raise OffsetError("no comparator instance in the macro")
 
 
 def read_decision(log):
@@ -134,12 +161,13 @@ def read_decision(log):
 class Comparator:
     """Decisions of the comparator in ngspice, one run each."""
 
-    def __init__(self, folder, header, netlist, cm, name="cmp"):
+    def __init__(self, folder, header, netlist, cm, name="cmp", ahead=""):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.cm = cm
         self.name = name
+        self.ahead = ahead
         self.runs = 0
         self.seconds = 0.0
 
@@ -148,7 +176,7 @@ class Comparator:
         name = f"{self.name}_{self.runs:02d}"
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as handle:
-            handle.write(deck(self.header, self.netlist, self.cm, differential, held))
+            handle.write(deck(self.header, self.netlist, self.cm, differential, held, self.ahead))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         try:
             result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True,
@@ -234,12 +262,18 @@ def mismatch_header(text, seed):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--macro-draws", action="store_true",
+                        help="draw the comparator's mismatch as the macro does, for a wake sample's seed")
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
         corner = environment("SIGNOFF_CORNER")
+        ahead = ""
+        if args.macro_draws:
+            with open(MACRO) as handle:
+                ahead = macro_ahead(handle.read())
         comparator = Comparator(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                                common_mode(corner))
+                                common_mode(corner), ahead=ahead)
         seed = os.environ.get("SIGNOFF_SEED") or "none"
         print(f"comparator offset at {corner}, sample {seed}, common mode {comparator.cm:g} V", flush=True)
         offset, delay = trip_point(comparator, report=lambda line: print(line, flush=True))

@@ -183,3 +183,43 @@ def test_common_mode_of_an_unknown_corner_fails():
     assert bench.common_mode("fast") > bench.common_mode("typ") > bench.common_mode("slow")
     with pytest.raises(bench.OffsetError):
         bench.common_mode("hot")
+
+
+# mismatch drawn as the macro draws it
+
+MACRO = """\
+.subckt mosprism_rx VDDA VSS INP INN OUT
++ CLK
+xsw en VDDA VDDA sw VSS power_switch
+xcap sw VSS cap_cmim w=58u
++ l=58u
+rwire sw VSS 1k
+xcmp INP INN CLK dec sw VSS comparator
+xlsd dec OUT VDDA VSS ls_down
+.ends mosprism_rx
+"""
+
+
+def test_macro_ahead_grounds_every_instance_before_the_comparator_in_order():
+    text = bench.macro_ahead(MACRO, root="/project")
+    lines = [line for line in text.splitlines() if line.startswith("x")]
+    assert lines == ["xsw 0 0 0 0 0 power_switch", "xcap 0 0 cap_cmim w=58u l=58u"]
+    assert ".include /project/ip/lna.spice" in text
+
+
+def test_macro_ahead_refuses_a_macro_without_its_comparator():
+    with pytest.raises(bench.OffsetError):
+        bench.macro_ahead(MACRO.replace("comparator", "buffer"))
+    with pytest.raises(bench.OffsetError):
+        bench.macro_ahead("* empty\n")
+
+
+def test_macro_ahead_matches_the_macro_of_this_project():
+    text = bench.macro_ahead(Path(bench.MACRO).read_text())
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    assert names[0] == "xsw" and "xbuf" in names and "xcmp" not in names
+
+
+def test_deck_puts_the_comparator_first_and_the_macro_ahead_of_it():
+    text = bench.deck("head.spice", "cells.spice", 0.9, 0.0, 0, ahead="xsw 0 0 0 0 0 power_switch\n")
+    assert text.index("xsw 0") < text.index("xcmp ") < text.index("xbck ") < text.index("xlsu ")
