@@ -494,7 +494,7 @@ The ``model`` bench builds the model at each corner from runs of its own on the 
      - 22.61 dB
      - 22.56 dB
      - 21.83 dB
-   * - ``model_nf_db``, worst SSB noise figure of LNA and mixer, an estimate
+   * - ``chain_nf_db``, worst SSB noise figure of LNA and mixer, an estimate
      - 10.83 dB
      - 11.3 dB
      - 11.38 dB

@@ -982,7 +982,7 @@ def run():
     figure("model, from the block runs: least conversion gain over the ten tones",
            "model_cg_min_db", min(model_db))
     figure("model, from the block runs: worst SSB noise figure of LNA and mixer over the tones, "
-           "an estimate", "model_nf_db", noise_db)
+           "an estimate", "chain_nf_db", noise_db)
     figure("model bench DAC sweep: mean step of the differential output", "dac_lsb_mv", lsb * 1e3)
     figure("model bench DAC sweep: half the full swing of the differential output", "dac_span_mv",
            receiver.dac_span(params) * 1e3)
