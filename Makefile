@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typ
 DRAWN := lna_amp lna_feedback mixer
 
-.PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model settle-wait test logic wake-compare clean
+.PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model settle-wait test logic wake-compare linearity clean
 
 all: rtl
 
@@ -81,6 +81,12 @@ model: setup layout
 	$(PYTHON) scripts/follow.py build/model/spec -- \
 		$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
 	$(PYTHON) scripts/plot_model.py build/model/spec/model/$(CORNER) doc/plots --corner $(CORNER)
+
+# compression sweep at every corner and at the high-rail crossing, with the datasheet plot
+linearity: setup layout
+	$(SIGNOFF) sim scripts/linearity.toml linearity_fine --corner typ,slow,fast -j 2 --out build/linearity/corners
+	$(SIGNOFF) sim scripts/linearity.toml linearity_fine --corner slow --at vdd=2.75 --out build/linearity/high_rail
+	$(PYTHON) scripts/plot_linearity.py build/linearity doc/plots/linearity.png
 
 # output offset settling on wake-up at slow, for the search's settle wait
 settle-wait: layout
