@@ -30,12 +30,12 @@ STRESS_UP_TO_DBM = -22.0
 SWEEPS = {
     "ci": {
         "window": FULL_PERIOD,
-        "steps": [(1, -40, 15e-9), (2, -30, 6e-9)] + [(1, power, 4e-9) for power in (-28, -24, -22, -20, -18, -16)],
+        "steps": [(1, -40, 10e-9), (2, -30, 6e-9)] + [(1, power, 4e-9) for power in (-24, -22, -20, -18, -16)],
     },
     "fine": {
         "window": FULL_PERIOD,
-        "steps": [(1, -40, 25e-9), (2, -36, 6e-9), (2, -32, 6e-9), (2, -28, 6e-9)]
-        + [(1, power, 6e-9) for power in range(-34, -12, 2)],
+        "steps": [(1, -40, 15e-9), (2, -34, 6e-9), (2, -30, 6e-9), (2, -26, 6e-9)]
+        + [(1, power, 4e-9) for power in (-34, -30, -27, -25, -24, -23, -22, -21, -20, -19, -18, -16, -14)],
     },
     "long": {
         "window": FULL_PERIOD,
@@ -115,6 +115,10 @@ crfwire rfin 0 30f
 rload outp outn 1k
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
+
+* Tighten reltol, because at the default the products of a -30 dBm pair moved by 2 dB from
+* one 10 ns window to the next in steady state; at 1e-4 they hold within 0.5 dB.
+.option reltol=1e-4
 
 .control
 save {saves}
@@ -219,7 +223,8 @@ def deck(sweep, lo, header, netlist):
     for expression in list(NPN_DEVICES.values()) + list(RECORDS.values()):
         nodes.update(re.findall(r"v\([^)]*\)", expression))
     saves = " ".join(sorted(nodes))
-    # step limit from the tone, off a whole fraction of the LO period, as in the conversion deck
+    # step limit off a whole fraction of the LO period, as in the conversion deck
+    # A coarser 1/(12.37 (f_LO + 500 MHz)) saved nothing, because reltol sets the step here.
     step = 1 / (16.37 * (lo + 1e9))
     text = DECK.format(header=header, netlist=netlist, root=ROOT, lo=lo, sources=sources, saves=saves,
                        t_stop=steps[-1]["end"] + 50e-12, step=step, stress=STRESS_UP_TO_DBM,
@@ -261,17 +266,24 @@ def step_figures(time, value, steps, lo):
 
 
 def compression_point(powers, gains, drop=1.0):
-    """Input power where the gain has fallen by drop from the first step's, by linear interpolation."""
+    """Input power where the gain has fallen by drop from the first step's.
+
+    The loss is interpolated against input power in mW, in which a third-order term makes it a
+    straight line, so a wide gap between the small-signal step and the next one still reads close.
+    A loss that grows faster than that reads low, never high.
+    """
     if len(powers) < 2 or len(powers) != len(gains):
         raise LinearityError("compression needs at least two one-tone steps")
     order = np.argsort(powers)
     powers = np.asarray(powers, dtype=float)[order]
     gains = np.asarray(gains, dtype=float)[order]
     loss = gains[0] - gains
+    linear = 10 ** (powers / 10)
     for index in range(1, len(powers)):
         if loss[index] >= drop:
             below, above = loss[index - 1], loss[index]
-            return float(powers[index - 1] + (drop - below) / (above - below) * (powers[index] - powers[index - 1]))
+            at = linear[index - 1] + (drop - below) / (above - below) * (linear[index] - linear[index - 1])
+            return float(10 * np.log10(at))
     raise LinearityError(f"gain fell by {loss.max():.2f} dB at most, short of {drop:g} dB by {powers[-1]:g} dBm")
 
 

@@ -70,8 +70,10 @@ def test_every_source_starts_on_a_whole_period_and_sums_to_the_step(sweep, lo):
 def test_compression_point_by_interpolation_in_either_order():
     powers = [-40, -28, -24, -22, -20, -18]
     gains = [20.0, 19.9, 19.7, 19.5, 18.5, 17.0]
-    assert linearity.compression_point(powers, gains) == pytest.approx(-21.0, abs=1e-9)
-    assert linearity.compression_point(powers[::-1], gains[::-1]) == pytest.approx(-21.0, abs=1e-9)
+    # half way in mW between -22 and -20 dBm
+    expected = 10 * math.log10((10 ** -2.2 + 10 ** -2.0) / 2)
+    assert linearity.compression_point(powers, gains) == pytest.approx(expected, abs=1e-9)
+    assert linearity.compression_point(powers[::-1], gains[::-1]) == pytest.approx(expected, abs=1e-9)
 
 
 def test_compression_point_missing_fails():
@@ -102,11 +104,19 @@ def test_cubic_stage_gives_its_known_compression_and_intercept(tmp_path):
 
 def test_gain_scale_moves_the_points(tmp_path):
     steps, _ = linearity.plan("ci", LO)
+    write_records(tmp_path, steps, iip3_dbm=-13.0)
+    result = linearity.measure_lo(str(tmp_path), LO, steps, stress_log(plain_stress()))
+    assert result["p1db"] == pytest.approx(-22.64, abs=0.25)
+    assert result["iip3"] == pytest.approx(-13.0, abs=0.3)
+
+
+def test_compression_between_distant_steps(tmp_path):
+    # no step between -40 and -24 dBm, and the point falls there
+    steps, _ = linearity.plan("ci", LO)
     write_records(tmp_path, steps, iip3_dbm=-16.0)
     result = linearity.measure_lo(str(tmp_path), LO, steps, stress_log(plain_stress()))
-    # the steps are 4 dB apart here, so the interpolation reads about 0.35 dB low
-    assert result["p1db"] == pytest.approx(-25.64, abs=0.5)
-    assert result["iip3"] == pytest.approx(-16.0, abs=0.3)
+    assert result["p1db"] == pytest.approx(-25.64, abs=0.4)
+    assert result["p1db"] < -25.64 + 0.1
 
 
 def test_stage_levels_of_the_fine_sweep(tmp_path):
