@@ -24,9 +24,10 @@ IF_PERIOD = 2e-9
 FULL_PERIOD = 10e-9
 STRESS_UP_TO_DBM = -22.0
 
-# sweeps, each a list of (tones, dBm a tone, settle s, window s)
-# The first step also covers the output's dc drift after the LO starts. Its window is the
-# small-signal gain. A two-tone window is 10 ns, whole periods of every tone and product.
+# sweeps, each a one-tone window and a list of steps (tones, dBm a tone, settle s)
+# The first step also covers the output's dc drift after the LO starts, and its window gives the
+# small-signal gain. A two-tone window is 10 ns, whole periods of every tone and product. Two tones
+# peak 6 dB over one of the same power, so the pairs stay under the stress window's -22 dBm.
 SWEEPS = {
     "ci": {
         "window": FULL_PERIOD,
@@ -34,7 +35,7 @@ SWEEPS = {
     },
     "fine": {
         "window": FULL_PERIOD,
-        "steps": [(1, -40, 15e-9), (2, -34, 6e-9), (2, -30, 6e-9), (2, -26, 6e-9)]
+        "steps": [(1, -40, 15e-9), (2, -36, 6e-9), (2, -33, 6e-9), (2, -30, 6e-9)]
         + [(1, power, 4e-9) for power in (-34, -30, -27, -25, -24, -23, -22, -21, -20, -19, -18, -16, -14)],
     },
     "long": {
@@ -151,10 +152,9 @@ def tag(lo):
     return f"lo{lo / 1e6:.0f}"
 
 
-def whole_period(time, frequency):
-    """The first whole period of a tone at or after a time."""
-    cycles = math.ceil(time * frequency - 1e-6)
-    return cycles / frequency
+def next_whole_period(time, period):
+    """The first whole multiple of a period at or after a time."""
+    return math.ceil(time / period - 1e-6) * period
 
 
 def plan(sweep, lo):
@@ -171,8 +171,8 @@ def plan(sweep, lo):
         offsets = (ONE_TONE,) if count == 1 else TWO_TONES
         own_window = window if count == 1 else FULL_PERIOD
         # start every step on a common period of its tones and of the step before
-        grid = FULL_PERIOD if count == 2 or (steps and len(steps[-1]["tones"]) == 2) else 1 / (lo + ONE_TONE)
-        start = whole_period(start, 1 / grid) if start > 0 else 0.0
+        pair = count == 2 or (steps and len(steps[-1]["tones"]) == 2)
+        start = next_whole_period(start, FULL_PERIOD if pair else 1 / (lo + ONE_TONE))
         # the step before holds until this one starts
         if steps:
             steps[-1]["window_from"] += start - steps[-1]["end"]
@@ -202,10 +202,16 @@ def plan(sweep, lo):
 
 
 def stress_end(steps):
-    ends = [step["end"] for step in steps if step["power"] <= STRESS_UP_TO_DBM]
-    if not ends:
+    """End of the last step whose peak is no more than one tone at STRESS_UP_TO_DBM."""
+    end = None
+    for step in steps:
+        peak = step["power"] + 20 * math.log10(len(step["tones"]))
+        if peak > STRESS_UP_TO_DBM + 1e-9:
+            break
+        end = step["end"]
+    if end is None:
         raise LinearityError(f"no step at or below {STRESS_UP_TO_DBM:g} dBm")
-    return max(ends)
+    return end
 
 
 def deck(sweep, lo, header, netlist):

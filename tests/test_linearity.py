@@ -185,3 +185,13 @@ def test_without_signoff_environment_the_bench_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert linearity.main([]) == 1
+
+
+def test_a_pair_counts_at_its_peak_in_the_stress_window():
+    steps = [{"tones": (500e6,), "power": -40.0, "end": 20e-9},
+             {"tones": (400e6, 500e6), "power": -30.0, "end": 40e-9},
+             {"tones": (400e6, 500e6), "power": -26.0, "end": 60e-9},
+             {"tones": (500e6,), "power": -22.0, "end": 70e-9}]
+    assert linearity.stress_end(steps) == 40e-9
+    steps[2]["power"] = -28.0
+    assert linearity.stress_end(steps) == 70e-9
