@@ -193,5 +193,5 @@ def test_a_pair_counts_at_its_peak_in_the_stress_window():
              {"tones": (400e6, 500e6), "power": -26.0, "end": 60e-9},
              {"tones": (500e6,), "power": -22.0, "end": 70e-9}]
     assert linearity.stress_end(steps) == 40e-9
-    steps[2]["power"] = -28.0
+    steps[2]["power"] = -29.0
     assert linearity.stress_end(steps) == 70e-9
