@@ -33,9 +33,9 @@ def find_results(folder):
 
 
 def label(relative):
-    """Corner name of a run folder, with its folder above where a sweep made one per setting."""
-    parts = relative.split(os.sep)
-    return parts[-1] if len(parts) < 3 else f"{parts[0]} {parts[-1]}"
+    """Corner of a run folder, with its supply where the run set one (slow_vdd_2.75)."""
+    corner, _, vdd = os.path.basename(relative).partition("_vdd_")
+    return f"{corner}, {vdd} V" if vdd else corner
 
 
 def read_curves(path):

@@ -23,12 +23,12 @@ def write(folder, relative, data):
 
 def test_every_corner_is_plotted(tmp_path):
     write(tmp_path, "corners/spec/linearity_fine/typ", result())
-    write(tmp_path, "corners/spec/linearity_fine/slow", result(-20.6))
+    write(tmp_path, "high_rail/spec/linearity_fine/slow_vdd_2.75", result(-20.6))
     output = tmp_path / "plot.png"
     assert plot_linearity.main([str(tmp_path), str(output)]) == 0
     assert output.read_bytes()[:4] == b"\x89PNG"
     found = plot_linearity.find_results(str(tmp_path))
-    assert [plot_linearity.label(name) for name in found] == ["corners slow", "corners typ"]
+    assert [plot_linearity.label(name) for name in found] == ["typ", "slow, 2.75 V"]
 
 
 def test_one_tone_rows_only_in_the_curve(tmp_path):
