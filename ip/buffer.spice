@@ -2,10 +2,11 @@
 .subckt buffer INP INN OUTP OUTN IB VDD VSS
 
 * shared collector drop
-* 129 ohm carries both followers, 0.52 V at 4 mA; the two signal currents cancel on the shared node
+* 132 ohm carries both followers, 0.53 V at 4 mA; the two signal currents cancel on the shared node
 * 100 ohm put 1.51 V across a follower at ss, 2.75 V and 0 C under a -22 dBm tone, because the
 * output's falling half adds about 0.17 V to the quiescent 1.34 V
-xrd VDD col VSS rppd w=8u l=3.7u b=0
+* At 3.7 um the chain deck stopped on its step at ss, 2.75 V and 0 C; 3.6 and 3.8 um ran through.
+xrd VDD col VSS rppd w=8u l=3.8u b=0
 xcd col VSS cap_cmim w=25u l=25u
 
 * followers
