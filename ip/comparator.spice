@@ -71,12 +71,12 @@ xm6a o2 o1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xm6b o2 o1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset to ground while CLK is low
-* x1 and x2 also reset through the pmos latch, and their switches are narrow because a
-* switch's threshold reaches the trip point (5 mV moved it 0.17 mV)
+* A switch's threshold reaches the trip point (5 mV moved it 0.17 mV at 1 um), but the x1 and x2
+* switches stay at 2 um, because at 1 and 1.5 um the whole macro's operating point failed at typ.
 xmr1 o1 clkb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr2 o2 clkb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr3 x1 clkb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr4 x2 clkb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr3 x1 clkb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr4 x2 clkb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * matched inverters
 * o1 and o2 drive only these, so their loads do not depend on the held decision. A latch
