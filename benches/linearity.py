@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import npn_stress  # noqa: E402
 import tones  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -42,29 +43,6 @@ SWEEPS = {
         "window": FULL_PERIOD,
         "steps": [(1, -40, 40e-9), (2, -30, 16e-9)] + [(1, power, 16e-9) for power in (-28, -24, -22, -20, -18, -16)],
     },
-}
-
-# npn collector-emitter voltages, as the chain bench reads them
-NPN_DEVICES = {
-    "lna_q1": "v(xrx.xlna.xamp.emit2)",
-    "lna_q2": "v(xrx.xlna.xamp.coll) - v(xrx.xlna.xamp.emit2)",
-    "lna_q3": "v(xrx.vdda_sw) - v(xrx.lnaout)",
-    "lna_replica": "v(xrx.xlna.xamp.rep)",
-    "bias_rf_follower": "v(xrx.vdda_sw) - v(xrx.vrf)",
-    "buffer_p": "v(xrx.xbuf.col) - v(outp)",
-    "buffer_n": "v(xrx.xbuf.col) - v(outn)",
-    "mixer_i_rf_p": "v(xrx.xmixi.comp) - v(xrx.xmixi.emp)",
-    "mixer_i_rf_n": "v(xrx.xmixi.comn) - v(xrx.xmixi.emn)",
-    "mixer_i_quad_1": "v(xrx.ifp) - v(xrx.xmixi.comp)",
-    "mixer_i_quad_2": "v(xrx.ifn) - v(xrx.xmixi.comp)",
-    "mixer_i_quad_3": "v(xrx.ifn) - v(xrx.xmixi.comn)",
-    "mixer_i_quad_4": "v(xrx.ifp) - v(xrx.xmixi.comn)",
-    "mixer_q_rf_p": "v(xrx.xmixq.comp) - v(xrx.xmixq.emp)",
-    "mixer_q_rf_n": "v(xrx.xmixq.comn) - v(xrx.xmixq.emn)",
-    "mixer_q_quad_1": "v(xrx.ifqp) - v(xrx.xmixq.comp)",
-    "mixer_q_quad_2": "v(xrx.ifqn) - v(xrx.xmixq.comp)",
-    "mixer_q_quad_3": "v(xrx.ifqn) - v(xrx.xmixq.comn)",
-    "mixer_q_quad_4": "v(xrx.ifqp) - v(xrx.xmixq.comn)",
 }
 
 # node records, each a file of its own
@@ -136,7 +114,6 @@ rusage traniter tranpoints
 """
 
 FAULTS = re.compile(r"error|can't find|cannot|not found|no convergence|timestep too small|aborted", re.IGNORECASE)
-VCE_LINE = re.compile(r"^npn (\w+): (\S+) V at (\S+) ns$", re.MULTILINE)
 
 
 class LinearityError(Exception):
@@ -217,16 +194,9 @@ def stress_end(steps):
 def deck(sweep, lo, header, netlist):
     steps, sources = plan(sweep, lo)
     until = stress_end(steps)
-    stress = []
-    for name, expression in NPN_DEVICES.items():
-        stress += [f"let {name} = {expression}",
-                   f"meas tran {name}_max max {name} from=0 to={until:.6e}",
-                   f"meas tran {name}_at max_at {name} from=0 to={until:.6e}",
-                   f"let {name}_ns = {name}_at*1e9",
-                   f"echo npn {name}: $&{name}_max V at $&{name}_ns ns"]
     records = [f"wrdata linearity_{key}_{tag(lo)}.txt {vector}" for key, vector in RECORDS.items()]
-    nodes = set()
-    for expression in list(NPN_DEVICES.values()) + list(RECORDS.values()):
+    nodes = set(npn_stress.nodes())
+    for expression in RECORDS.values():
         nodes.update(re.findall(r"v\([^)]*\)", expression))
     saves = " ".join(sorted(nodes))
     # step limit off a whole fraction of the LO period, as in the conversion deck
@@ -234,7 +204,7 @@ def deck(sweep, lo, header, netlist):
     step = 1 / (16.37 * (lo + 1e9))
     text = DECK.format(header=header, netlist=netlist, root=ROOT, lo=lo, sources=sources, saves=saves,
                        t_stop=steps[-1]["end"] + 50e-12, step=step, stress=STRESS_UP_TO_DBM,
-                       stress_lines="\n".join(stress), records="\n".join(records))
+                       stress_lines=npn_stress.control_lines(until), records="\n".join(records))
     return steps, text
 
 
@@ -303,16 +273,11 @@ def intercept(row, small_gain):
 
 
 def read_stress(log):
-    found = {}
-    for name, value, at in VCE_LINE.findall(log):
-        try:
-            found[name] = (float(value), float(at))
-        except ValueError:
-            raise LinearityError(f"npn {name}: {value} V at {at} ns is not a number") from None
-    missing = [name for name in NPN_DEVICES if name not in found]
-    if missing:
-        raise LinearityError(f"no collector-emitter voltage of {', '.join(missing)} in the log")
-    return found
+    """Peak collector-emitter voltage and its time in ns of every npn, from a log."""
+    try:
+        return {name: (volts, seconds * 1e9) for name, (volts, seconds) in npn_stress.peaks(log).items()}
+    except npn_stress.StressError as error:
+        raise LinearityError(str(error)) from None
 
 
 def summarise(results):

@@ -49,13 +49,17 @@ def nodes():
     return found
 
 
-def control_lines():
-    """ngspice control lines that print each device's peak and its time, after a transient."""
+def control_lines(until=None):
+    """ngspice control lines that print each device's peak and its time, after a transient.
+
+    With until, the peaks are taken from the start up to that time in s.
+    """
+    window = f" from=0 to={until:.6e}" if until is not None else ""
     lines = []
     for name, expression in DEVICES:
         lines.append(f"let {name} = {expression}")
-        lines.append(f"meas tran npn_vce max {name}")
-        lines.append(f"meas tran npn_vce_at max_at {name}")
+        lines.append(f"meas tran npn_vce max {name}{window}")
+        lines.append(f"meas tran npn_vce_at max_at {name}{window}")
         lines.append("let peak_ns = npn_vce_at*1e9")
         lines.append(f"echo npn {name}: $&npn_vce V at $&peak_ns ns")
     return "\n".join(lines)

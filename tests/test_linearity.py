@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import linearity  # noqa: E402
+import npn_stress  # noqa: E402
 
 LO = 2.9e9
 
@@ -33,7 +34,7 @@ def stress_log(values):
 
 
 def plain_stress(level=1.0):
-    return {name: (level, 5.0) for name in linearity.NPN_DEVICES}
+    return {name: (level, 5.0) for name in dict(npn_stress.DEVICES)}
 
 
 def write_records(folder, steps, **options):
@@ -177,7 +178,7 @@ def test_stress_window_ends_with_the_last_step_up_to_minus_22_dbm():
     at = [step for step in steps if step["end"] == until][0]
     assert at["power"] == -22.0
     _, text = linearity.deck("ci", LO, "header.spice", "cells.spice")
-    assert f"to={until:.6e}" in text and text.count("meas tran") == 2 * len(linearity.NPN_DEVICES)
+    assert f"to={until:.6e}" in text and text.count("meas tran") == 2 * len(npn_stress.DEVICES)
 
 
 def test_without_signoff_environment_the_bench_fails(tmp_path, monkeypatch):
