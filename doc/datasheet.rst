@@ -100,7 +100,7 @@ The settle wait comes from ``make settle-wait``: with the search held at mid cod
 Blocks
 ------
 
-The currents are the design values of the mirrors in the bias block. The node voltages of the mixer, DAC, buffer and bias are from the rest point that the ``model`` bench solves at typ with the mixer extracted, at mid code with HALF and no LO (``make model``, ``rest.log`` in its run folder). The LNA's currents are from the decks that sized it on the schematic, which are not part of the project.
+The currents are the design values of the mirrors in the bias block. The node voltages of the mixer and DAC are from the rest point that the ``model`` bench solved at typ with the mixer extracted, at mid code with HALF and no LO, in the release before the buffer and bias changes of this one (``make model``, ``rest.log`` in its run folder). The LNA's currents are from the decks that sized it on the schematic, which are not part of the project.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +121,17 @@ The currents are the design values of the mirrors in the bias block. The node vo
      - lv nmos binary sinks of 1 um by 4 um fingers, lv nmos steering pairs, hv nmos cascodes, one spare unit for HALF
      - 3.4 uA unit, 63 units steered between IFP and IFN; switch sources at 0.55 V
    * - ``buffer``
-     - npn13G2 followers (Nx 4), hv nmos sinks, shared 100 ohm collector drop
-     - 2 mA a side from 300 uA; outputs at 0.94 V, collector node at 2.09 V
+     - npn13G2 followers (Nx 4), hv nmos sinks, shared 132 ohm collector drop
+     - 2 mA a side from 300 uA
    * - ``comparator``
-     - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a 96 um by 1.5 um pmos pair, NOR latch
+     - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a pmos pair of 16 devices of 12 um by 1.5 um a side, matched inverters on the latch outputs, NAND hold latch
      - 0.2 mA while clocked
    * - ``power_switch``
      - 2 mm hv pmos header, gate pre-pulled to a replica pmos level on enable, soft start through rppd, gate pulled to VSS once the header leaves saturation, rail pull-down, enable shifter on VDDA
      - about 50 mV drop at 17 mA
    * - ``bias``
-     - hv mirrors from IBIAS, VCAS divider at 0.78 of the rail, VRF npn follower from 0.9 of the rail, VLO 0.6 V under the rail from 500 ohm rppd carrying 1.2 mA mirrored from a copy of the mixer reference
-     - 100 uA to the LNA, 200 uA to each mixer and to the VLO reference, 300 uA to the buffer, 68 uA to the DAC; VCAS 1.94 V, VRF 1.44 V, VLO 1.85 V
+     - hv mirrors from IBIAS, VCAS divider at 0.78 of the rail, VRF npn follower from 0.9 of the rail, each VLO from a 690 ohm rppd carrying the current of a replica of one RF-pair half on its mixer's tail mirror
+     - 100 uA to the LNA, 200 uA to each mixer, 300 uA to the buffer, 68 uA to the DAC; 1.0 mA in each VLO replica
    * - ``ls_up``, ``ls_down``
      - lv inputs under hv cascodes with hv pmos cross-coupling; an hv inverter on VDDD
      - under 300 ps at slow
@@ -475,9 +475,9 @@ No binding row is missed at a crossing. The active power at ss and 2.75 V is abo
 Model
 -----
 
-The Python model in ``model/`` predicts the receiver from block simulations. Conversion gain is the product of the LNA gain at the RF tone, the mixer gain at the IF and the buffer gain at the IF, each interpolated in dB and in phase from its table. The single-sideband noise figure of LNA and mixer folds the image band in, F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with the mixer's DSB noise factor from ``.noise`` at 32 held LO states weighted over the LO cycle. ngspice has no periodic noise analysis, so that figure is an estimate. The offset search is modelled bit by bit on the swept DAC, and the comparator's offset sigma is estimated from its pair's area and the kit's threshold mismatch coefficient.
+The Python model in ``model/`` predicts the receiver from block simulations. Conversion gain is the product of the LNA gain at the RF tone, the mixer gain at the IF and the buffer gain at the IF, each interpolated in dB and in phase from its table. The single-sideband noise figure of LNA and mixer folds the image band in, F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with the mixer's DSB noise factor from ``.noise`` at 32 held LO states weighted over the LO cycle. ngspice has no periodic noise analysis, so that figure is an estimate. The offset search is modelled bit by bit on the swept DAC, and the comparator's offset sigma is the spread of a trip-point search on the comparator alone over five fixed mismatch seeds, the search of the ``comparator_offset`` bench.
 
-The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's pair), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of this release, each from the model unless the name says otherwise.
+The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of this release, each from the model unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -38,6 +38,14 @@ Offset loop
 
 **Co-simulation stopped after the first LO.** ngspice could not restart Icarus after ``reset``, so a bench that sweeps the LO in one deck lost the search on its second run. The benches now use the Verilator model, built by ``make rtl`` through ``ngspice vlnggen``, which restarts cleanly. The logic testbench still runs under both simulators.
 
+**Comparator offset of 6.7 mV at 3 sigma.** The ``comparator_offset`` bench (a trip-point search on the comparator alone, 20 samples) read 2.22 mV sigma at typ and 2.79 mV at fast on the first cut, 6.72 and 8.38 mV at 3 sigma about the mean against the 4.5 mV of the residual budget. The pair's threshold accounts for only 0.53 mV of that. The kit draws each device's length with a fixed 3 nm sigma whatever its width, and at 1.5 um a 3 nm change on one pair device moved the trip point by 1.1 mV, so one wide device a side carried about 1.6 mV of sigma, and the latch about 0.9 mV. Doubling the latch's area alone left 1.93 mV and slowed the decision to 4.3 ns at slow. Each side of the pair is now 16 devices of 12 um by 1.5 um, each with its own draw as the layout will draw them, and the latch is four pmos and two nmos a side. The same bench reads 1.08 mV sigma at typ and 1.27 mV at fast (``signoff sim signoff/mosprism.toml comparator_offset --corner typ`` and ``--corner fast``), and the decision from CMP_EN to DEC takes 3.59 ns at slow against 3.12 ns before.
+
+**The held decision moved the next trip point.** The NOR hold latch was gated straight from the latch outputs, so their loads depended on the decision it held, and the trip point moved by 0.54 mV between a held 0 and a held 1. A search that holds its previous decision then ended on a grid of thirds of a millivolt in many samples. Two matched inverters now buffer the latch outputs ahead of a NAND hold latch, and the shift is 0.04 mV. The bench checks 1 mV on each side of the trip point against both held states, so a trip point that follows the held decision fails the search.
+
+**Fast sample 3 of make mismatch ended two codes off.** With the comparator's mismatch switched off, the same sample ended on code 32 at -0.75 mV instead of code 34 at -8.2 mV. Drawn as in that sample (``signoff sim scripts/mismatch.toml comparator_offset_macro --corner fast --samples 10``, which places every macro instance ahead of the comparator so that it gets the sample's own draw), the first cut's comparator was 5.4 mV off and the resized one 1.55 mV. The resized comparator ends the sample on code 32 at -0.67 mV.
+
+**Macro operating point failed with the resized comparator.** With the resized comparator and the LO replicas of the bias block together, the operating point of the plain deck of ``tests/test_macro_include.py`` failed gmin stepping, source stepping and its transient fallback at typ with every node at NaN, and so did ``conv`` at typ, although each change alone converged. With the x1 and x2 reset switches at 2 um instead of 1 um both converge, and at 1.5 um they failed again. The switches stay at 2 um. That raises their share of the comparator's offset, and ``comparator_offset`` at fast then read 4.19 mV at 3 sigma about the mean (``signoff sim signoff/mosprism.toml comparator_offset --corner fast``), against 4.13 mV with 1 um switches. A 1 um by 1.35 um switch would cut that share from 0.53 mV to 0.16 mV at the same speed, but at slow it leaves 0.11 V on x1 and x2 after the 5 ns reset, and the bench, which starts each decision from an operating point, cannot see an incomplete reset.
+
 Headroom on wake-up
 -------------------
 
@@ -73,6 +81,12 @@ With the last one the ``chain`` bench reads 1.37 V at that crossing, 1.25 V at s
 **LNA Q2 at 1.42 V on wake-up.** With no collector current yet, Q2 sees the rail minus VCAS plus one VBE. VCAS is now 0.78 of the rail instead of 0.75, which brought Q2 to 1.35 V at the crossing. Lowering the share to 0.72 had raised it to 1.49 V.
 
 **Buffer followers at 1.41 V on wake-up.** The 100 uA reference charged the 3.6 pF of sink gates in about 25 ns, so the followers came up after the mixer had pulled the IF nodes down. The buffer reference is now 300 uA with a mirror ratio of 6.7.
+
+**Quads at 1.497 V at slow on wake-up.** After the VLO mirror went to L of 1 um, ``chain`` read 1.497 V at slow on a Q mixer quad at 46.6 ns, and 1.468 V at ss, 2.75 V and 0 C at 35.9 ns. The VLO drop was mirrored from a copy of the mixers' reference, so it built with that reference, while at slow the tails were still held back by the VRF ramp, and a quad saw the drop, one VBE and the LO swing. Each VLO resistor now carries the current of a replica of one RF-pair half in the bias block: an npn with its base on VRF and the mixer's degeneration, a diode-connected npn above it in place of the quad, and a 90 um lv nmos tail on the mixer's own mirror gate, 0.45 of the mixer's tail. The drop follows the tail current through the ramp at every corner. The resistor is 690 ohm at 1.0 mA at typ (0.9 mA by ratio, the least that charges the LO coupling within about 2.4 ns). ``chain`` now reads 1.266 V at slow (I mixer RF pair, 42.4 ns) and 1.398 V at ss, 2.75 V and 0 C (I mixer quad, 36.5 ns), the replica devices peak at 0.92 V, and both fast samples of ``wake`` ran through at the fine step (``signoff sim signoff/mosprism.toml chain --corner slow``, which runs the crossing too, and ``wake --corner fast --samples 2``).
+
+**Power bench stopped at ss, 2.75 V and 0 C.** ``signoff sim signoff/mosprism.toml power --corner slow --at vdd=2.75`` stopped with "timestep too small" at 74.3 ns, at the VRF follower. The saved nodes showed 0.55 V of forward bias on the I mixer RF pair's base-collector junction at each LO trough while its tail was still in triode at 0.17 V. The VLO drop had already reached 0.77 V, past its final value, while the IF drop was only starting, so the quad emitters sat below VRF and the saturated pair drew LO-rate base current through the 750 ohm base resistors from the follower, whose base had no capacitance. The same deck ran through with the LO off. The replica VLO removes the cause, and the deck then runs through (49.1 mW). A 0.3 pF MIM at the follower's base stays, because 3.6 kohm behind the base would make the follower's output inductive in band (a hand estimate, not simulated), and its 1 ns lag lowered the RF pair's peak forward bias there from 0.64 V to 0.59 V.
+
+**Mismatch samples drawn anew.** The replica devices take their mismatch draws ahead of the mixer, DAC, buffer and comparator in the netlist, so a seed no longer gives the sample of the last release. The offsets before trim of the slow samples read 1.6, 0.3, -16.0 and 4.4 mV where the settle-wait record below had -8.5, -13.0, 1.2 and -11.4 mV, and tables of earlier releases cannot be compared sample by sample.
 
 Faster wake-up
 --------------
@@ -183,10 +197,128 @@ Two samples read 55 ns. At 52.5 ns, where the top-bit compare starts, sample 4 w
 
 **Fast mismatch samples stopped on the rail ramp.** Run as a new user would, ``make mismatch`` (ten fixed-seed ``wake`` samples at fast) gave no figure for five of the ten samples: their 9.1 GHz halves stopped with "timestep too small" at both steps between 36.5 and 40.4 ns, and the coarse step stopped in every run at 31.7 to 32.8 ns. No solver setting moved the stop (itl4 of 100 and 1000, pivtol, pivrel, trtol up to 1000, KLU, ideal resistors, self-heating off on every npn), and only a run without the LO got through. The stop always came just after the I mixer's current passed about 0.2 mA with its tail still in triode. Saved nodes showed the cause: the VLO mirror (hv nmos at L of 2 um) came up about 10 ns after the mixers' lv tail mirrors, so at 25 ns the VLO drop was 0.27 V where the IF drop was already 0.46 V, and the quads' base-collector junctions reached 0.64 V of forward bias at the LO crest. The VLO mirror is now at L of 1 um with the same widths. Its current needs no tight matching, because both LO bases of a mixer share one VLO node. The quads now stay at or below 0.39 V of forward bias on the ramp at fast, the RF pair peaks at 0.47 V, and all ten samples of ``make mismatch`` ran through at the fine step (residual 0.58 to 6.42 mV, before the settle wait was set to 9 cycles). The faster drop costs margin at ss, 2.75 V and 0 C, where the mixer current is held back by the VRF ramp instead, so the drop leads the tails and a quad sees the drop plus one VBE: ``chain`` read 1.468 V on a Q mixer quad at 35.9 ns on wake-up there, against 1.22 V at L of 2 um and the 1.5 V limit. A shortened deck at L of 1.5 um read 1.29 V there and 0.54 V of forward bias at fast, but it has no mismatch run.
 
+Large signal
+------------
+
+The ``linearity`` bench drives the static macro with one tone at LO + 500 MHz stepped from -40 dBm and a pair at LO + 400 and 500 MHz, in one transient an LO, and reads every tone and product by correlation over 10 ns windows, whole periods of the LO, both tones and both products.
+
+**Buffer followers over 1.5 V under a large tone.** At ss, 2.75 V and 0 C a -22 dBm tone at the 2.9 GHz LO put 1.514 V across a buffer follower at 68.2 ns, because the output's falling half adds about 0.17 V to the quiescent 1.34 V. The shared collector resistor is now 132 ohm (3.8 um) instead of 100 ohm, which takes 0.13 V more of the rail at 4 mA, and the followers read 1.371 V there (``signoff sim signoff/mosprism.toml linearity --corner slow --at vdd=2.75``). The gain at -40 dBm moved by 0.01 dB or less at every corner, and ``conv`` at typ read 22.43 dB.
+
+**The chain deck stopped with the collector resistor at 3.7 um.** At ss, 2.75 V and 0 C the 2.9 GHz half of ``chain`` stopped with "timestep too small" at 39.3 ns of the wake-up, on the VRF follower, with the resistor at 3.7 um (129 ohm). It ran through at 3.6 and 3.8 um with the same figures to 1 mV, so the stop was numerical. That run came before the replica VLO, which removed the cause of the power bench's stop at the same device.
+
+**Two-tone products moved 2 dB from one window to the next.** At the default reltol the products of a -30 dBm pair read from -14 to -18 dB across 10 ns windows in steady state. The linearity deck runs at reltol 1e-4, where they hold within 0.5 dB, at about 1.45 times the CPU time.
+
+**Windows of one IF period read the gain 0.15 dB off.** A 2 ns window holds a fractional number of LO periods, so LO ripple leaks into the correlation in a 10 ns pattern. Every window is now 10 ns long.
+
+**A delayed sine source is not zero before its start.** ngspice holds VA sin(phase) until the delay, so each step's source starts on a whole period of its tone at zero phase, and a pair starts on the 10 ns grid.
+
+**The stop time was rounded short.** Printed to six digits, the stop time fell 5 ps short of the last window, and the measurement refused the record. The deck prints it to nine digits and runs 50 ps past the window.
+
+The high band is limited in the LNA. At the 9.1 GHz LO and -22 dBm the output is 0.97 dB compressed at typ, 0.67 dB of it already at the LNA output, with the RF pair adding 0.16 dB, the quad 0.03 dB and the buffer 0.11 dB. The LNA output's dc rises by 28 mV and its negative peaks flatten, which is what the LNA's follower shows when its 1 mA sink runs out on the falling half into the mixers' input capacitance. With the LNA and mixer simulated as schematics the same run reads -20.76 dBm against -21.93 dBm extracted. At 2.9 GHz the compression is shared between the stages. In that schematic run, the follower's sink widened from 40 to 60 um (1.5 mA) raised the compression point from -20.76 to -19.22 dBm, for 0.5 mA more, in the drawn LNA. It is not taken, because the power at fast is already over its row (Power, below), so the -22 dBm aim is missed at slow with the 9.1 GHz LO (-22.63 dBm), and met everywhere else.
+
+Power
+-----
+
+**Active power of 47.7 mW at typ and 52.3 mW at ss, 2.75 V and 0 C.** VDDA drew about 19 mA at every corner, so the power crossed 50 mW above about 2.63 V. The changes are all in the bias block: the replica VLO drops (Headroom on wake-up) at 0.9 mA a mixer by ratio, the VCAS divider at four times its resistance (80 uA) with its MIM split in the divider's ratio so that VCAS follows the rail ramp, and the VRF divider at five times its resistance (60 uA) with the follower's sink at 100 uA instead of 200 uA. The buffer keeps 2 mA a side and the mixers their 2 mA tails. The VDDA current by block, in mA, is from a scratch copy of the ``power`` deck with 0 V probes in each block's supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - typ, before
+     - typ
+     - fast
+     - ss, 2.75 V, 0 C
+   * - LNA
+     - 5.77
+     - 5.77
+     - 6.40
+     - 5.55
+   * - I mixer, with the DAC current in its loads
+     - 2.35
+     - 2.38
+     - 2.70
+     - 2.45
+   * - Q mixer
+     - 2.12
+     - 2.15
+     - 2.46
+     - 2.22
+   * - Buffer
+     - 4.14
+     - 4.14
+     - 4.28
+     - 4.17
+   * - VLO references
+     - 2.79
+     - 2.01
+     - 2.29
+     - 2.09
+   * - VRF divider and follower
+     - 0.50
+     - 0.17
+     - 0.18
+     - 0.18
+   * - VCAS divider
+     - 0.32
+     - 0.08
+     - 0.10
+     - 0.09
+   * - bias master and block references
+     - 1.01
+     - 1.01
+     - 1.02
+     - 1.01
+   * - comparator, ls_up and header
+     - 0.10
+     - 0.10
+     - 0.14
+     - 0.10
+   * - VDDA
+     - 19.09
+     - 17.80
+     - 19.57
+     - 17.85
+
+``power`` then read 44.5 mW at typ, 35.7 mW at slow, 53.8 mW at fast and 49.1 mW at ss, 2.75 V and 0 C (``signoff sim signoff/mosprism.toml power --corner typ``, and so on). The fast corner is ff at 2.75 V and 85 C, where the mixer tails draw 2.46 mA against 2.15 mA at typ and the LNA 6.40 mA against 5.77 mA, through their own mirrors, and the LO replicas follow the tails. The tail's drain follows VRF at 0.9 of the rail. A scratch deck with VRF at 0.8 of the rail, which holds the tail drains near their typ level, still read 52.5 mW at fast. The 50 mW row at fast stays in ``signoff/pending`` with these three attempts. The levers left are the LNA's mirror overhead (0.84 mA) and a tail bias that does not follow the rail, both in the drawn LNA and mixer.
+
+Noise budget
+------------
+
+The model's chain noise figure is F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, an estimate. At fast, the worst corner for it, the ``model`` bench reads an LNA noise factor of 2.47 to 2.57 (3.9 to 4.1 dB), an available LNA gain of 9.6 to 10.1 dB and a mixer DSB noise figure of 16.0 dB, which gives 11.4 dB (``signoff sim signoff/mosprism.toml model --corner fast``). At the worst tone the three terms are about 2.6, 2.6 and 8.4, so the mixer's term sets the figure and the LNA's image term sets a floor of about 7 dB.
+
+The levers and what each costs at its worst corner, as hand estimates from those terms, the design notes' split of the mixer's noise (62% from the RF pair's base resistance and shot noise, 19% from its degeneration) and the linearity runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Noise figure at fast
+     - Compression, slow, 9.1 GHz LO
+     - Power
+   * - as built (tail 2 mA, 38 ohm degeneration, LNA gain 12.1 to 12.5 dB)
+     - 11.4 dB
+     - -22.6 dBm
+     - 53.8 mW at fast
+   * - LNA gain 3 dB higher
+     - about 9.7 dB
+     - about -25.6 dBm, the LNA's follower already limits
+     - the drawn LNA redesigned
+   * - mixer tails at 3 mA
+     - about 11.1 dB, if half of the pair's share is shot noise
+     - about the same
+     - about 7 mW more, with the LO replicas that follow the tails
+   * - degeneration halved
+     - about 11.1 dB
+     - about -24.6 dBm, the RF pair's linear range about 71 mV instead of 90 mV
+     - none
+
+The tail current stays at 2 mA, because the power at fast is already over its row, the degeneration stays at 38 ohm, because the RF pair carries about its linear range at the compression point, and the LNA gain stays, because the LNA already sets the high band's compression. The noise figure estimate therefore stays near 11 dB against the stretch aim of 9.5 dB, and the stretch row ``chain_noise_figure`` prints it unmet. The larger step is to reject the image band instead of folding it: with I and Q outputs, F = F_LNA,s + (F_mix,DSB - 1)/G_s, about 8.3 dB at fast with the same blocks.
+
 Crossed corners
 ---------------
 
-The locked corners tie process, rail and temperature together. The specification's ranges also allow them crossed, so every bench that is the shortest to show a block at work (``sparam``, ``noise`` and ``stab`` for the LNA, ``conv`` for the mixer and buffer, ``power`` for the header, ``startup`` for the bias, ``wake`` for the DAC, comparator, level shifters and search, and ``chain`` for the whole) was run once at four crossings by ``make crossed`` (``scripts/crossed.sh``), with the LNA and mixer extracted and no mismatch. The first run, on the first cut, found the quads at 1.54 V at ss, 2.75 V and 0 C. The table is from the run after the VLO, VRF and buffer fixes above.
+The locked corners tie process, rail and temperature together. The specification's ranges also allow them crossed, so every bench that is the shortest to show a block at work (``sparam``, ``noise`` and ``stab`` for the LNA, ``conv`` for the mixer and buffer, ``power`` for the header, ``startup`` for the bias, ``wake`` for the DAC, comparator, level shifters and search, and ``chain`` for the whole) was run once at four crossings by ``make crossed`` (``scripts/crossed.sh``), with the LNA and mixer extracted and no mismatch. The first run, on the first cut, found the quads at 1.54 V at ss, 2.75 V and 0 C. The table is from the run of the first release, after its VLO, VRF and buffer fixes, and no crossing has been run since.
 
 .. list-table::
    :header-rows: 1
@@ -513,11 +645,15 @@ Scripts
 Open
 ----
 
-**Quad collector-emitter voltage at slow.** In the CI run of this release ``chain`` read 1.497 V at slow on a Q mixer quad at 46.6 ns, on wake-up, 3 mV under the limit, and 1.468 V at ss, 2.75 V and 0 C. Before the VLO mirror was shortened, the same run at slow read 1.25 V. At slow the mixer current is held back by the VRF ramp, so the faster VLO drop leads the tails. A VLO drop that follows the tails' own current rather than their reference would serve both corners, and it has not been tried.
+**Active power at fast.** ``power`` reads 53.8 mW at fast against the project's 50 mW row at every corner (Power). The row stands in ``signoff/pending`` with its attempts.
 
-**Comparator offset in the fast samples.** In ``make mismatch`` fast sample 3 read 1.5 mV before trim and ended on code 34, two codes above the null, with a residual of -8.2 mV at 2.9 GHz. That points to the comparator's offset, whose sigma was 2.2 mV in the first cut. It has not been run on the comparator alone.
+**Compression aim at slow.** The compression point is -22.63 dBm at slow with the 9.1 GHz LO, short of the -22 dBm aim and well inside the -27 dBm row. The LNA's follower limits it (Large signal).
 
-**Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of this release the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.4 mV and 2.6 mV at 9.1 GHz, and no slow sample read more than 3.7 mV. The solver dependence has not been rerun, so its cause is not known.
+**Operating point of the whole macro.** The plain operating point of the enabled macro converged with either the resized comparator or the LO replicas, failed with both, and converged again with 2 um reset switches in the comparator (Offset loop). The cause of the failure was not found, so a later change anywhere in the macro can bring it back. ``tests/test_macro_include.py`` and every static bench at every corner would show it.
+
+**Comparator margin at fast.** ``comparator_offset`` reads 4.19 mV at 3 sigma about the mean at fast, against 4.5 mV. A longer reset switch for x1 and x2 would cut its largest term, once a bench checks the reset with two decisions in a row.
+
+**Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of the release before the LO replicas, which draw the samples anew, the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.4 mV and 2.6 mV at 9.1 GHz, and no slow sample read more than 3.7 mV. The solver dependence has not been rerun, so its cause is not known.
 
 **LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 90 degrees of phase margin, so the loop is stable.
 

@@ -62,7 +62,7 @@ make test    # the offset-search testbench under Icarus and Verilator, and the p
 
 `make typ` took 7.5 minutes on this machine, with other simulations running beside it. It runs the typical corner and, for the high-rail row, the same corner at 2.75 V, and prints each LO as it starts and ends. `make model` takes under 2 minutes.
 
-`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the LNA's two leaves and the mixer into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of `signoff/lna.toml` and `signoff/mixer.toml`. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make mismatch` runs `wake` on 10 mismatch samples at fast, with `scripts/mismatch.toml`, and prints its table, outside CI. It takes about half an hour on two cores. `make settle-wait` records how soon the output offset settles on wake-up with the search held at mid code, on the 10 slow samples of sign-off (`benches/offset_settle.sp`), which sets the search's settle wait. `make wake-compare` runs the `wake` bench and its reference setting (`python3 benches/wake.py --reference`) on the slow and fast samples of sign-off, so that you can check that the cheaper setting ends every sample on the same code and within 0.5 mV. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
+`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the LNA's two leaves and the mixer into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of `signoff/lna.toml` and `signoff/mixer.toml`. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make mismatch` runs `wake` on 10 mismatch samples at fast, with `scripts/mismatch.toml`, beside `comparator_offset` with the mismatch that each of those samples draws, and prints its table, outside CI. It takes about half an hour on two cores. `make linearity` runs the finer compression sweep at typ, slow, fast and at ss, 2.75 V, 0 C (`scripts/linearity.toml`) and draws `doc/plots/linearity.png`. `make settle-wait` records how soon the output offset settles on wake-up with the search held at mid code, on the 10 slow samples of sign-off (`benches/offset_settle.sp`), which sets the search's settle wait. `make wake-compare` runs the `wake` bench and its reference setting (`python3 benches/wake.py --reference`) on the slow and fast samples of sign-off, so that you can check that the cheaper setting ends every sample on the same code and within 0.5 mV. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
 
 ## Including the macro
 
