@@ -115,16 +115,8 @@ fi
 drc=$(grep -c "violation type" "$reports/5_route_drc.rpt" || true)
 
 # Take the routed logic's power at each corner from the final report
-# The clock runs at its 200 MHz and the data at OpenSTA's default activity, and the report gives watts.
-for corner in slow fast; do
-    watts=$(awk -v corner="$corner" '$1 == "Corner:" { here = ($2 == corner) } here && $1 == "Total" { print $5; exit }' \
-        "$reports/6_finish.rpt")
-    if [ -z "$watts" ]; then
-        echo "the final report gives no total power at the $corner corner"
-        exit 1
-    fi
-    awk -v corner="$corner" -v watts="$watts" 'BEGIN { printf "logic_power_%s_mw = %.4g\n", corner, watts * 1e3 }'
-done
+# The clock runs at its 200 MHz and the data at OpenSTA's default activity.
+python3 "$root/scripts/flow_power.py" "$reports/6_finish.rpt" || exit 1
 echo "drc_violations = $drc"
 echo "antenna_violations = $antenna"
 echo "setup_slack_ns = $setup"
