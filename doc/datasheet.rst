@@ -95,7 +95,7 @@ Timeline from EN rising half a clock period before an edge, as the RTL runs at 2
      - 22
      - 107.5 ns
 
-The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of eight of the ten slow mismatch samples of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN, and the other two are 1.25 mV from it there and within 1 mV from 55 ns (design notes, Faster wake-up).
+The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of eight of the ten slow mismatch samples of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN or sooner, and the other two reach it at 55 ns with the 2.9 GHz LO (design notes, Faster wake-up).
 
 Blocks
 ------
@@ -141,7 +141,7 @@ Layout
 
 The LNA and the mixer are drawn as three leaves by the KLayout scripts in ``layout/`` (``make layout``), from the kit's PCells and its fixed single-emitter npn13G2 cell. In ``lna_amp`` the ten Q1 and ten Q2 devices stand in two rows, each Q1 under its Q2, so that the cascode node is a short vertical run, and the replica sits at the end of Q1's row. ``lna_feedback`` holds Rf and Cf and abuts the amplifier's input and output. In the mixer the quad and the RF pair share the cell's axis, the loads are interdigitated between two dummies, and the IF and LO lines are mirrored about the axis. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
 
-Each drawn block has a configuration of its own with one row on the block alone. The figures below are from ``signoff run`` of ``signoff/lna.toml`` and ``signoff/mixer.toml`` in the CI run of this release, on the extracted layouts, with zero DRC errors and an LVS match for every cell.
+Each drawn block has a configuration of its own with one row on the block alone. The figures below are from ``signoff run`` of ``signoff/lna.toml`` and ``signoff/mixer.toml`` in the CI run of commit 548b8de, on the extracted layouts, with zero DRC errors and an LVS match for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ Each drawn block has a configuration of its own with one row on the block alone.
      - 9478 um²
      - 148 fF
      - conversion gain, IF of 100 to 900 MHz, DAC and buffer as load, at least 7.5 dB
-     - 9.95 dB
+     - 9.97 dB
      - slow
 
 .. image:: plots/layout_lna_amp.png
@@ -180,7 +180,7 @@ Each drawn block has a configuration of its own with one row on the block alone.
 Results
 -------
 
-Every figure in this table was printed by the clean-clone ``.ci/run`` of this release, in ``signoff run signoff/mosprism.toml``. "Extracted core" means the LNA and the mixer simulated from their extracted layouts, with the other blocks as schematics and estimated wire loads between cells. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples.
+Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 548b8de, in ``signoff run signoff/mosprism.toml``. "Extracted core" means the LNA and the mixer simulated from their extracted layouts, with the other blocks as schematics and estimated wire loads between cells. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -199,37 +199,37 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - extracted core
    * - S11 from 50 ohm, 3 to 10 GHz
      - at most -7 dB
-     - -11.7 dB
+     - -11.9 dB
      - fast
      - ``sparam``
      - extracted core
    * - LNA noise figure, 3 to 10 GHz, 290 K source
      - at most 5 dB
-     - 4.10 dB
+     - 4.09 dB
      - fast
      - ``noise``
      - extracted core
    * - Residual output offset after calibration, 30 mismatch samples at typ
      - at most 15 mV
-     - 6.20 mV
-     - typ sample 29
+     - 2.94 mV
+     - typ sample 12
      - ``wake``
      - extracted core
    * - Residual output offset after calibration, 10 mismatch samples at slow
      - at most 15 mV
-     - 5.29 mV
-     - slow sample 3
+     - 2.59 mV
+     - slow sample 5
      - ``wake``
      - extracted core
    * - Residual output offset after calibration, 2 mismatch samples at fast (own row)
      - at most 15 mV
-     - 1.31 mV
-     - fast sample 2
+     - 2.51 mV
+     - fast sample 1
      - ``wake``
      - extracted core
    * - Residual output offset after calibration, each corner
      - at most 15 mV
-     - 1.48 mV
+     - 1.44 mV
      - slow
      - ``wake``
      - extracted core
@@ -253,8 +253,26 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - extracted core
    * - Active power, both rails
      - at most 50 mW
-     - 47.7 mW
+     - 44.5 mW
      - typ
+     - ``power``
+     - extracted core
+   * - Active power at typ (own row)
+     - at most 45 mW
+     - 44.5 mW
+     - typ
+     - ``power``
+     - extracted core
+   * - Active power at every corner (own row, open)
+     - at most 50 mW
+     - 53.8 mW, missed
+     - fast
+     - ``power``
+     - extracted core
+   * - Active power at ss, 0 C and 2.75 V (own row)
+     - at most 50 mW
+     - 49.1 mW
+     - slow vdd=2.75
      - ``power``
      - extracted core
    * - Analog-rail power-down current
@@ -265,43 +283,91 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - extracted core
    * - Highest npn collector-emitter voltage
      - at most 1.5 V
-     - 1.497 V
-     - slow
+     - 1.312 V
+     - fast
      - ``chain``
      - extracted core
    * - Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row)
      - at most 1.5 V
-     - 1.468 V
+     - 1.397 V
      - slow vdd=2.75
      - ``chain``
      - extracted core
+   * - Highest npn collector-emitter voltage on wake-up, 30 samples at typ (own row)
+     - at most 1.5 V
+     - 1.249 V
+     - typ sample 26
+     - ``wake``
+     - extracted core
+   * - Highest npn collector-emitter voltage on wake-up, 10 samples at slow (own row)
+     - at most 1.5 V
+     - 1.304 V
+     - slow sample 3
+     - ``wake``
+     - extracted core
+   * - Highest npn collector-emitter voltage on wake-up, 2 samples at fast (own row)
+     - at most 1.5 V
+     - 1.317 V
+     - fast sample 1
+     - ``wake``
+     - extracted core
+   * - Input 1 dB compression point, lower LO (own row)
+     - at least -27 dBm
+     - -22.59 dBm
+     - slow, 9.1 GHz
+     - ``linearity``
+     - extracted core
+   * - Highest npn collector-emitter voltage, one tone up to -22 dBm (own row)
+     - at most 1.5 V
+     - 1.331 V
+     - fast
+     - ``linearity``
+     - extracted core
+   * - The same at ss, 0 C and 2.75 V (own row)
+     - at most 1.5 V
+     - 1.372 V
+     - slow vdd=2.75
+     - ``linearity``
+     - extracted core
+   * - Comparator offset, 3 sigma about the mean, 20 samples at typ (own row)
+     - at most 4.5 mV
+     - 3.60 mV
+     - typ
+     - ``comparator_offset``
+     - comparator schematic
+   * - Comparator offset, 3 sigma about the mean, 20 samples at fast (own row)
+     - at most 4.5 mV
+     - 4.19 mV
+     - fast
+     - ``comparator_offset``
+     - comparator schematic
    * - Closed-loop conversion gain after wake-up and calibration, typ
      - at least 15 dB
-     - 22.3 dB
+     - 22.4 dB
      - typ
      - ``chain``
      - extracted core
    * - Closed-loop conversion gain after wake-up and calibration, every corner
      - at least 15 dB
-     - 21.5 dB
+     - 21.6 dB
      - fast
      - ``chain``
      - extracted core
    * - Least phase margin (LNA loop, RFIN open and 50 ohm)
      - at least 45 deg
-     - 88.7 deg
+     - 86.1 deg
      - typ
      - ``stab``
      - extracted core
    * - Least bias after either supply order
      - at least 0.9
      - 1.00
-     - typ
+     - fast
      - ``startup``
      - extracted core
    * - Model conversion gain against the transistors
      - at most 1 dB
-     - 0.438 dB
+     - 0.407 dB
      - slow
      - ``model``
      - model against the extracted core
@@ -337,25 +403,200 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of this re
      - routed logic
    * - Offset before trim (printed only), 30 samples at typ
      - at most 100 mV
-     - 21.9 mV
-     - typ sample 30
+     - 20.1 mV
+     - typ sample 3
      - ``wake``
      - extracted core
    * - Conversion gain ripple (stretch)
      - at most 2 dB
-     - 0.734 dB
-     - slow
+     - 0.653 dB
+     - fast
      - ``conv``
      - extracted core
    * - Group delay variation (stretch)
      - at most 50 ps
-     - 16.3 ps
+     - 14.8 ps
      - fast
      - ``conv``
      - extracted core
+   * - Input third-order intercept, lower LO (stretch)
+     - at least -17 dBm
+     - -13.8 dBm
+     - slow
+     - ``linearity``
+     - extracted core
+   * - Chain noise figure with the image folded, estimate (stretch)
+     - at most 9.5 dB
+     - 11.3 dB, missed
+     - fast
+     - ``model``
+     - model from the extracted core's blocks
 
+The run ended SIGNOFF OPEN, because the project's own active-power row at every corner is missed at fast (ff, 2.75 V, 85 C) and stands in ``signoff/pending``. Every other row passed, and the specification's active-power row, at typ, is met. The drawn blocks' own rows, in ``signoff/lna.toml`` and ``signoff/mixer.toml`` of the same run, which ended SIGNOFF PASS, are in Layout above.
 
-The run ended SIGNOFF PASS. The drawn blocks' own rows, in ``signoff/lna.toml`` and ``signoff/mixer.toml`` of the same run, are in Layout above.
+Large signal
+~~~~~~~~~~~~
+
+The ``linearity`` bench drives the static macro (header closed, trim at mid code, comparator stopped) with one tone at LO + 500 MHz stepped in input power and with two tones at LO + 400 and LO + 500 MHz, whose third-order products fall at LO + 300 and LO + 600 MHz. The compression point is interpolated in power where the gain has fallen 1 dB below its -40 dBm value, and the intercept is extrapolated from the smallest two-tone step at a slope of 3 dB a dB. The collector-emitter voltage of every npn is read over every step up to -22 dBm. The finer sweep below is from ``make linearity`` on the extracted LNA and mixer (``scripts/linearity.toml``), outside CI, run on commit df1736d, whose netlists are those of this release. The CI setting, with fewer and shorter steps, read every compression point within 0.06 dB of these (Results above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB, 2.9 GHz LO
+     - P1dB, 9.1 GHz LO
+     - IIP3, lower of the two LOs
+     - Highest npn VCE up to -22 dBm
+   * - typ
+     - -20.20 dBm
+     - -21.98 dBm
+     - -13.39 dBm
+     - 1.286 V, buffer follower
+   * - slow
+     - -20.53 dBm
+     - -22.56 dBm
+     - -16.21 dBm
+     - 1.250 V, LNA Q2
+   * - fast
+     - -19.57 dBm
+     - -21.27 dBm
+     - -13.01 dBm
+     - 1.331 V, LNA Q1
+   * - ss, 2.75 V, 0 C
+     - -20.09 dBm
+     - -21.99 dBm
+     - -13.57 dBm
+     - 1.373 V, buffer follower
+
+The high band compresses first, in the LNA, whose follower runs out of sink current on the falling half into the mixers' input capacitance. The intercept read from two tones moves by about 1 dB with the level of the pair, so it is a stretch row only.
+
+.. image:: plots/linearity.png
+
+Power
+~~~~~
+
+The analog rail and the logic rail's kit drivers, level shifters and inverters are simulated in the ``power`` bench, over 10 ns from 7.5 ns after CAL_DONE with the LO on. The offset search itself runs as a Verilator model in ngspice and draws nothing from VDDD there, so its share is the routed logic's power at 200 MHz from the flow's final report, with the data at OpenSTA's default activity, at the slow (1.08 V) and fast (1.32 V) libraries. That activity is the tool's default, not one taken from a simulation of the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - typ
+     - slow
+     - fast
+     - ss, 2.75 V, 0 C
+     - Source
+   * - VDDA, every analog block, simulated
+     - 17.81 mA, 44.52 mW
+     - 15.88 mA, 35.73 mW
+     - 19.57 mA, 53.83 mW
+     - 17.85 mA, 49.09 mW
+     - ``power``, CI
+   * - VDDD, kit drivers, inverters and level shifters, simulated
+     - 3.6 uA, 4.3 uW
+     - 3.4 uA, 3.7 uW
+     - 3.8 uA, 5.1 uW
+     - 3.5 uA, 3.8 uW
+     - ``power``, CI
+   * - active power, both rails, simulated (the rows)
+     - 44.5 mW
+     - 35.7 mW
+     - 53.8 mW
+     - 49.1 mW
+     - ``power``, CI
+   * - offset search, routed, at 200 MHz, reported
+     -
+     - 0.272 mW (library at 1.08 V, 125 C)
+     - 0.413 mW (library at 1.32 V, -40 C)
+     -
+     - ``flow``, CI
+
+The project's own rows hold the active power to 45 mW at typ and to 50 mW at every corner and at ss, 2.75 V and 0 C. The fast corner (ff, 2.75 V, 85 C) is over 50 mW and stands in ``signoff/pending``, because the mixer tails and the LNA draw more there through their own mirrors.
+
+The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in each block's supply (design notes, Power), in mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - typ
+     - fast
+     - ss, 2.75 V, 0 C
+   * - LNA
+     - 5.77
+     - 6.40
+     - 5.55
+   * - I mixer, with the DAC current in its loads
+     - 2.38
+     - 2.70
+     - 2.45
+   * - Q mixer
+     - 2.15
+     - 2.46
+     - 2.22
+   * - buffer
+     - 4.14
+     - 4.28
+     - 4.17
+   * - VLO references
+     - 2.01
+     - 2.29
+     - 2.09
+   * - VRF divider and follower
+     - 0.17
+     - 0.18
+     - 0.18
+   * - VCAS divider
+     - 0.08
+     - 0.10
+     - 0.09
+   * - bias master and block references
+     - 1.01
+     - 1.02
+     - 1.01
+   * - comparator, ls_up and header
+     - 0.10
+     - 0.14
+     - 0.10
+   * - VDDA
+     - 17.80
+     - 19.57
+     - 17.85
+
+Comparator offset
+~~~~~~~~~~~~~~~~~
+
+The ``comparator_offset`` bench searches the trip point of the comparator alone, through its own input filter, clocked through the kit buffer and ``ls_up`` and loaded by ``ls_down`` and the kit inverter as in the macro, at the input common mode of the macro's outputs at each corner. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The figure of a row is the larger of the mean plus and minus 3 sigma over 20 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma
+     - Mean
+     - Mean and 3 sigma, larger side (row at most 4.5 mV)
+     - Decision time at 1 mV, slowest sample
+     - Run
+   * - typ
+     - 1.11 mV
+     - +0.29 mV
+     - 3.60 mV
+     - 2.59 ns
+     - CI
+   * - slow
+     - 0.82 mV
+     - +0.29 mV
+     - 2.74 mV
+     - 3.63 ns
+     - ``signoff sim signoff/mosprism.toml comparator_offset --corner slow --samples 20``, commit df1736d
+   * - fast
+     - 1.28 mV
+     - +0.34 mV
+     - 4.19 mV
+     - 2.29 ns
+     - CI
+
+The resized comparator's pair is 16 devices of 12 um by 1.5 um a side, because the kit draws each device's length with its own fixed sigma (design notes, Offset loop).
 
 Mismatch spread
 ~~~~~~~~~~~~~~~
@@ -369,20 +610,24 @@ The ``wake`` samples of the same run, with fixed seeds. Sigma is the sample stan
      - Residual, least and greatest
      - Residual, sigma
      - Offset before trim, greatest
+     - Highest npn VCE on wake-up
    * - 30 at typ
-     - 1.03 and 6.20 mV
-     - 1.37 mV
-     - 21.9 mV
+     - 0.44 and 2.94 mV
+     - 0.49 mV
+     - 20.1 mV
+     - 1.249 V
    * - 10 at slow
-     - 0.09 and 5.29 mV
-     - 1.51 mV
-     - 18.4 mV
+     - 0.37 and 2.59 mV
+     - 0.75 mV
+     - 16.0 mV
+     - 1.304 V
    * - 2 at fast
-     - 0.66 and 1.31 mV
-     - 0.46 mV
-     - 19.3 mV
+     - 1.28 and 2.51 mV
+     - 0.87 mV
+     - 2.9 mV
+     - 1.317 V
 
-``make mismatch`` runs ten samples at fast, the first two of which are the ones that sign-off runs. Its run on this release's circuit measured every sample, each half at the fine step from 1 ns before EN, with calibration done 107.6 ns after EN in every run. Its worst residual was 8.21 mV (sample 3, at 2.9 GHz):
+``make mismatch`` runs ten samples at fast, the first two of which are the ones that sign-off runs. It has not been run on this release's circuit, whose LO replicas draw every sample anew. Its run on the previous release's circuit, with the first cut of the comparator, measured every sample, each half at the fine step from 1 ns before EN, with calibration done 107.6 ns after EN in every run. Its worst residual was 8.21 mV (sample 3, at 2.9 GHz):
 
 .. list-table::
    :header-rows: 1
@@ -424,12 +669,12 @@ The ``wake`` samples of the same run, with fixed seeds. Sigma is the sample stan
      - 28, -12.50, 0.07
      - 28, -10.66, 2.46
 
-The model's estimate of the residual, with the comparator's offset at 3 sigma, is 3.46 mV at typ, 3.61 mV at slow and 3.31 mV at fast (Model below). The worst samples at typ and at slow, and the worst of ``make mismatch`` at fast, are above it. The estimate leaves out the mismatch of the DAC's steps, which the model's sweep on one sample has not got, the offset of the comparator's latch, and any offset that moves between the last comparison and the final reading. Which of them accounts for the difference has not been run.
+The model's estimate of the residual, with the comparator's offset at 3 sigma from its own trip-point search, is 5.00 mV at typ, 3.92 mV at slow and 5.39 mV at fast (Model below). The worst ``wake`` samples of the same run, 2.94 mV at typ, 2.59 mV at slow and 2.51 mV at fast, lie under it. The estimate leaves out the mismatch of the DAC's steps, which the model's sweep on one sample has not got, and any offset that moves between the last comparison and the final reading.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The locked corners tie process, rail and temperature together. ``make crossed`` runs the shortest bench of each block at four crossings of them, with the LNA and mixer extracted and no mismatch, outside CI. The table is from its run on this circuit.
+The locked corners tie process, rail and temperature together. ``make crossed`` runs the shortest bench of each block at four crossings of them, with the LNA and mixer extracted and no mismatch, outside CI. The table is from its run on the first release's circuit, and it has not been run on this one.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +722,7 @@ Model
 
 The Python model in ``model/`` predicts the receiver from block simulations. Conversion gain is the product of the LNA gain at the RF tone, the mixer gain at the IF and the buffer gain at the IF, each interpolated in dB and in phase from its table. The single-sideband noise figure of LNA and mixer folds the image band in, F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with the mixer's DSB noise factor from ``.noise`` at 32 held LO states weighted over the LO cycle. ngspice has no periodic noise analysis, so that figure is an estimate. The offset search is modelled bit by bit on the swept DAC, and the comparator's offset sigma is the spread of a trip-point search on the comparator alone over five fixed mismatch seeds, the search of the ``comparator_offset`` bench.
 
-The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of this release, each from the model unless the name says otherwise.
+The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of commit 548b8de, each from the model unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -488,50 +733,50 @@ The ``model`` bench builds the model at each corner from runs of its own on the 
      - fast
    * - ``cg_error_db``, largest gain difference from the transistor conversion over the ten tones (the specification's row, at most 1 dB)
      - 0.345 dB
-     - 0.437 dB
-     - 0.316 dB
+     - 0.407 dB
+     - 0.323 dB
    * - ``model_cg_min_db``, least conversion gain over the ten tones
-     - 22.61 dB
-     - 22.56 dB
-     - 21.83 dB
-   * - ``chain_nf_db``, worst SSB noise figure of LNA and mixer, an estimate
-     - 10.83 dB
+     - 22.63 dB
+     - 22.59 dB
+     - 21.84 dB
+   * - ``chain_nf_db``, worst SSB noise figure of LNA and mixer with the image folded, an estimate (stretch row at most 9.5 dB)
+     - 10.74 dB
+     - 11.18 dB
      - 11.3 dB
-     - 11.38 dB
    * - ``dac_lsb_mv``, mean step of the DAC sweep at the output
-     - 3.694 mV
-     - 3.947 mV
-     - 3.386 mV
+     - 3.686 mV
+     - 3.940 mV
+     - 3.377 mV
    * - ``dac_span_mv``, half the full swing of the DAC sweep
-     - 116.4 mV
-     - 124.3 mV
-     - 106.7 mV
+     - 116.1 mV
+     - 124.1 mV
+     - 106.4 mV
    * - ``dac_dnl_lsb``, largest DNL of the sweep
      - 0.0047 LSB
-     - 0.0103 LSB
+     - 0.0101 LSB
      - 0.0063 LSB
-   * - ``cmp_sigma_mv``, comparator offset sigma from the pair's area, an estimate
-     - 0.530 mV
-     - 0.530 mV
-     - 0.530 mV
+   * - ``cmp_sigma_mv``, comparator offset sigma from a trip-point search over five seeds, an estimate from that few
+     - 1.047 mV
+     - 0.633 mV
+     - 1.227 mV
    * - ``residual_bound_mv``, largest residual the search leaves with the comparator 3 sigma off, an estimate
-     - 3.459 mV
-     - 3.613 mV
-     - 3.309 mV
+     - 5.004 mV
+     - 3.918 mV
+     - 5.393 mV
    * - ``trim_range_mv``, largest offset before trim that the search brings within that bound
-     - 118 mV
+     - 119.3 mV
      - 126 mV
-     - 108.3 mV
+     - 110.1 mV
    * - ``debye_mag_error_db``, Debye case, magnitude
      - 0.345 dB
-     - 0.437 dB
-     - 0.316 dB
+     - 0.407 dB
+     - 0.323 dB
    * - ``debye_phase_error_deg``, Debye case, phase
-     - 3.64 deg
-     - 4.43 deg
-     - 3.12 deg
+     - 3.56 deg
+     - 4.30 deg
+     - 2.99 deg
 
-The comparator's sigma takes the kit's threshold mismatch coefficient of the hv pmos (4.5 mV um a device, so 6.4 mV um for the pair's difference) over the area of its 96 um by 1.5 um pair. It leaves out the latch and the input filter. The search brings any offset before trim within the trim range to the residual bound. The worst offset before trim of the ``wake`` samples, 23.1 mV at typ, lies well inside that range.
+The comparator's sigma is the spread of the trip points that the ``comparator_offset`` search finds on the comparator alone for seeds 1 to 5, so it includes the latch and the input filter. Five seeds give only a rough sigma: the 20 samples of the ``comparator_offset`` rows read 1.11 mV at typ and 1.28 mV at fast (Comparator offset above). The search brings any offset before trim within the trim range to the residual bound. The worst offset before trim of the ``wake`` samples, 20.1 mV at typ, lies well inside that range.
 The Debye case passes a flat multitone of nine tones at each LO through a 1 mm sample of water at 25 C, a single-pole Debye liquid with a static permittivity of 78.36, a high-frequency permittivity of 5.2 and a relaxation time of 8.27 ps (U. Kaatze, "Complex permittivity of water as a function of frequency and temperature", Journal of Chemical and Engineering Data, 1989, the table of Debye parameters at 25 C). The tones pass through the transistor conversion and are corrected by the model's gain in place of an air run, so the errors are what you would see if you took the model as the receiver's calibration. A linear receiver cancels from the sensor response, so the magnitude error equals the model's gain error, and the phase error adds the model's phase.
 
 ``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``).
@@ -541,7 +786,7 @@ The Debye case passes a flat multitone of nine tones at each LO through a 1 mm s
 Curves
 ------
 
-Conversion gain of the five tones against IF at the three LOs, and S11 and the LNA noise figure across the band, at typ with the LNA and mixer extracted, from ``make curves`` (``scripts/plot_curves.py``). They read the same worst figures as the CI run at typ (22.4 dB, -12.8 dB and 3.78 dB).
+Conversion gain of the five tones against IF at the three LOs, and S11 and the LNA noise figure across the band, at typ with the LNA and mixer extracted, from ``make curves`` (``scripts/plot_curves.py``). They were drawn on commit 548b8de and read the same worst figures as its CI run at typ (22.49 dB, -12.95 dB and 3.77 dB).
 
 .. image:: plots/conversion_gain_typ.png
 

@@ -195,6 +195,8 @@ The slope through the region where the npns are stressed is nearly unchanged. Wi
 
 Two samples read 55 ns. At 52.5 ns, where the top-bit compare starts, sample 4 was 1.25 mV from its final offset at 2.9 GHz and sample 6 was 1.22 mV from it at 9.1 GHz. A wait of 10 cycles would put CAL_DONE at 112.5 ns, past the 110 ns of the project's own row, so the wait stays at 9 cycles and the row ``offset_settle_slow`` of ``scripts/settle_wait.toml`` stands in ``signoff/pending``. A top-bit decision taken 1.25 mV off can move the result only where the final offset lies within 1.25 mV of the mid-code threshold, and then by about that much.
 
+**Settle wait on the deck with the LO replicas.** The replica VLO drops change the wake-up of the mixers and draw the samples anew, so ``make settle-wait`` was run again on commit df1736d, whose netlists are those of this release. Eight samples settled within 1 mV by 40 to 52.5 ns after EN at both LOs, and samples 2 and 3 only from 55 ns at the 2.9 GHz LO. The wait stays at 9 cycles and ``offset_settle_slow`` stays in ``signoff/pending``.
+
 **Fast mismatch samples stopped on the rail ramp.** Run as a new user would, ``make mismatch`` (ten fixed-seed ``wake`` samples at fast) gave no figure for five of the ten samples: their 9.1 GHz halves stopped with "timestep too small" at both steps between 36.5 and 40.4 ns, and the coarse step stopped in every run at 31.7 to 32.8 ns. No solver setting moved the stop (itl4 of 100 and 1000, pivtol, pivrel, trtol up to 1000, KLU, ideal resistors, self-heating off on every npn), and only a run without the LO got through. The stop always came just after the I mixer's current passed about 0.2 mA with its tail still in triode. Saved nodes showed the cause: the VLO mirror (hv nmos at L of 2 um) came up about 10 ns after the mixers' lv tail mirrors, so at 25 ns the VLO drop was 0.27 V where the IF drop was already 0.46 V, and the quads' base-collector junctions reached 0.64 V of forward bias at the LO crest. The VLO mirror is now at L of 1 um with the same widths. Its current needs no tight matching, because both LO bases of a mixer share one VLO node. The quads now stay at or below 0.39 V of forward bias on the ramp at fast, the RF pair peaks at 0.47 V, and all ten samples of ``make mismatch`` ran through at the fine step (residual 0.58 to 6.42 mV, before the settle wait was set to 9 cycles). The faster drop costs margin at ss, 2.75 V and 0 C, where the mixer current is held back by the VRF ramp instead, so the drop leads the tails and a quad sees the drop plus one VBE: ``chain`` read 1.468 V on a Q mixer quad at 35.9 ns on wake-up there, against 1.22 V at L of 2 um and the 1.5 V limit. A shortened deck at L of 1.5 um read 1.29 V there and 0.54 V of forward bias at fast, but it has no mismatch run.
 
 Large signal
@@ -634,6 +636,8 @@ Every sample ended on the same code. At 9.1 GHz at slow the coarse step moved th
 **Solver options.** ``.options vntol=1e-5`` and ``.options reltol=2e-3`` on the 9.1 GHz half at typ cut its Newton iterations by 1.6% and 2.4% (41952 and 41591 against 42634, with 9642 and 9592 time points against 9642), and moved the residual by 2 and 2.4 uV. A run of 40 ns with ``rusage all`` put 75% of the time into loading the devices, 16.5% into factoring and 3.5% into solving, at 3.5 Newton iterations a time point. Neither option is used, because the saving is within what a busy machine changes.
 
 **CI still over its CPU time.** The clean-clone ``.ci/run`` of this release (commit ce4ff3b) printed 253.5 CPU minutes in 70 minutes of wall time, against 150. By its run folders ``wake`` took 184.2 minutes in 45 runs (about 210 s a typ sample), ``chain`` 24.7 in four runs (31 before), ``settle`` 9.8 (14), ``conv`` 8.2, ``startup`` 7.0, ``model`` 4.8 and ``power`` 2.9. The shorter wake-up and the deck's later start cut the Newton iterations of a typ run by about a fifth, but the 27-period windows, the reference setting of the 9.1 GHz half at slow and the two fast samples added most of that back. The item stays in ``signoff/pending`` with these attempts.
+
+**CI on wall time.** CI runs on 8 cores, and its limit counts wall time, so ``.ci/run`` now runs ``signoff run`` with one simulation a core and prints its wall time beside its CPU minutes. The clean-clone run of commit 548b8de, alone on the machine, took 45.4 minutes and printed 267.1 CPU minutes, with the ``linearity`` bench (41.7 minutes by its run folders), 40 ``comparator_offset`` samples (11.2) and the resized comparator's larger netlist in every ``wake`` run (144.8 minutes in 45 runs, 184.2 before at four at a time) added. The CPU-minute item of the last release gives way to the wall time, and its attempts stay above.
 
 Scripts
 -------

@@ -15,41 +15,52 @@ IBIAS ---> bias: block currents, VCAS, VRF, VLO from VDDA_SW
 
 ## Results
 
-The LNA and the mixer are drawn. "Extracted core" means a figure of the whole chain with the LNA and the mixer simulated from their extracted layouts, the other blocks as schematics and estimated wire loads between cells. All figures were printed by the clean-clone `.ci/run` of this release. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples.
+The LNA and the mixer are drawn. "Extracted core" means a figure of the whole chain with the LNA and the mixer simulated from their extracted layouts, the other blocks as schematics and estimated wire loads between cells. All figures were printed by the clean-clone `.ci/run` of commit 548b8de. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples.
 
-| Row of the specification | Limit | Worst | At | Bench | Source |
+| Row | Limit | Worst | At | Bench | Source |
 |---|---|---|---|---|---|
 | Conversion gain | at least 15 dB | 21.7 dB | fast | `conv` | extracted core |
-| S11 from 50 ohm, 3 to 10 GHz | at most -7 dB | -11.7 dB | fast | `sparam` | extracted core |
-| LNA noise figure, 3 to 10 GHz, 290 K source | at most 5 dB | 4.10 dB | fast | `noise` | extracted core |
-| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 6.20 mV | typ sample 29 | `wake` | extracted core |
-| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 5.29 mV | slow sample 3 | `wake` | extracted core |
-| Residual output offset after calibration, 2 mismatch samples at fast (own row) | at most 15 mV | 1.31 mV | fast sample 2 | `wake` | extracted core |
-| Residual output offset after calibration, each corner | at most 15 mV | 1.48 mV | slow | `wake` | extracted core |
+| S11 from 50 ohm, 3 to 10 GHz | at most -7 dB | -11.9 dB | fast | `sparam` | extracted core |
+| LNA noise figure, 3 to 10 GHz, 290 K source | at most 5 dB | 4.09 dB | fast | `noise` | extracted core |
+| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 2.94 mV | typ sample 12 | `wake` | extracted core |
+| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 2.59 mV | slow sample 5 | `wake` | extracted core |
+| Residual output offset after calibration, 2 mismatch samples at fast (own row) | at most 15 mV | 2.51 mV | fast sample 1 | `wake` | extracted core |
+| Residual output offset after calibration, each corner | at most 15 mV | 1.44 mV | slow | `wake` | extracted core |
 | Enable to calibration done | at most 150 ns | 107.6 ns | slow | `wake` | extracted core |
 | Enable to calibration done (own row) | at most 110 ns | 107.6 ns | slow | `wake` | extracted core |
 | Enable to gain within 1 dB of final | at most 150 ns | 89.5 ns | slow | `settle` | extracted core |
-| Active power, both rails | at most 50 mW | 47.7 mW | typ | `power` | extracted core |
+| Active power, both rails | at most 50 mW | 44.5 mW | typ | `power` | extracted core |
+| Active power at typ (own row) | at most 45 mW | 44.5 mW | typ | `power` | extracted core |
+| Active power at every corner (own row, open) | at most 50 mW | 53.8 mW, missed | fast | `power` | extracted core |
+| Active power at ss, 0 C and 2.75 V (own row) | at most 50 mW | 49.1 mW | slow vdd=2.75 | `power` | extracted core |
 | Analog-rail power-down current | at most 2 uA | 0.0359 uA | fast | `power` | extracted core |
-| Highest npn collector-emitter voltage | at most 1.5 V | 1.497 V | slow | `chain` | extracted core |
-| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.468 V | slow vdd=2.75 | `chain` | extracted core |
-| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.3 dB | typ | `chain` | extracted core |
-| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 21.5 dB | fast | `chain` | extracted core |
-| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 88.7 deg | typ | `stab` | extracted core |
-| Least bias after either supply order | at least 0.9 | 1.00 | typ | `startup` | extracted core |
-| Model conversion gain against the transistors | at most 1 dB | 0.438 dB | slow | `model` | model against the extracted core |
+| Highest npn collector-emitter voltage | at most 1.5 V | 1.312 V | fast | `chain` | extracted core |
+| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.397 V | slow vdd=2.75 | `chain` | extracted core |
+| Highest npn collector-emitter voltage on wake-up, 30 samples at typ (own row) | at most 1.5 V | 1.249 V | typ sample 26 | `wake` | extracted core |
+| Highest npn collector-emitter voltage on wake-up, 10 samples at slow (own row) | at most 1.5 V | 1.304 V | slow sample 3 | `wake` | extracted core |
+| Highest npn collector-emitter voltage on wake-up, 2 samples at fast (own row) | at most 1.5 V | 1.317 V | fast sample 1 | `wake` | extracted core |
+| Input 1 dB compression point, lower LO (own row) | at least -27 dBm | -22.59 dBm | slow, 9.1 GHz | `linearity` | extracted core |
+| Highest npn collector-emitter voltage, one tone up to -22 dBm (own row) | at most 1.5 V | 1.331 V | fast | `linearity` | extracted core |
+| The same at ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.372 V | slow vdd=2.75 | `linearity` | extracted core |
+| Comparator offset, 3 sigma about the mean, 20 samples at typ (own row) | at most 4.5 mV | 3.60 mV | typ | `comparator_offset` | comparator schematic |
+| Comparator offset, 3 sigma about the mean, 20 samples at fast (own row) | at most 4.5 mV | 4.19 mV | fast | `comparator_offset` | comparator schematic |
+| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.4 dB | typ | `chain` | extracted core |
+| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 21.6 dB | fast | `chain` | extracted core |
+| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 86.1 deg | typ | `stab` | extracted core |
+| Least bias after either supply order | at least 0.9 | 1.00 | fast | `startup` | extracted core |
+| Model conversion gain against the transistors | at most 1 dB | 0.407 dB | slow | `model` | model against the extracted core |
 | Offset search testbench failures, Icarus and Verilator | 0 | 0 |  | `logic` | RTL |
 | Unknown outputs after reset | 0 | 0 |  | `logic` | RTL |
 | Routed logic setup slack, slow and fast, 5% derate | at least 0 ns | 1.54 ns |  | `flow` | routed logic |
 | Routed logic hold slack, slow and fast, 5% derate | at least 0 ns | 0.0997 ns |  | `flow` | routed logic |
 | Routed logic violations | 0 | 0 |  | `flow` | routed logic |
-| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 21.9 mV | typ sample 30 | `wake` | extracted core |
-| Conversion gain ripple (stretch) | at most 2 dB | 0.734 dB | slow | `conv` | extracted core |
-| Group delay variation (stretch) | at most 50 ps | 16.3 ps | fast | `conv` | extracted core |
+| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 20.1 mV | typ sample 3 | `wake` | extracted core |
+| Conversion gain ripple (stretch) | at most 2 dB | 0.653 dB | fast | `conv` | extracted core |
+| Group delay variation (stretch) | at most 50 ps | 14.8 ps | fast | `conv` | extracted core |
+| Input third-order intercept, lower LO (stretch) | at least -17 dBm | -13.8 dBm | slow | `linearity` | extracted core |
+| Chain noise figure with the image folded, estimate (stretch) | at most 9.5 dB | 11.3 dB, missed | fast | `model` | model from the extracted core's blocks |
 
-The highest collector-emitter voltage at slow is on a Q mixer quad at 46.6 ns, on wake-up, 3 mV under the limit. It rose from 1.25 V when the VLO mirror was shortened to stop the fast-corner samples from saturating the quads on the rail ramp (design notes, Faster wake-up).
-
-The run ended SIGNOFF PASS. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.95 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, in the same run. The model's own figures, the mismatch spread and the crossed corners are in the datasheet.
+The rows marked "own row" are the project's own, in `signoff/mosprism.toml`; the others are the specification's, in the locked limits. The active power at fast (ff, 2.75 V, 85 C) is over the project's own 50 mW row and stands in `signoff/pending` with its attempts, so `signoff run signoff/mosprism.toml` ended SIGNOFF OPEN: every other row passed and the specification's own active-power row, at typ, is met. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.97 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, in the same run, which ended SIGNOFF PASS for both. The model's own figures, the large-signal sweep, the power by block, the comparator's offset, the mismatch spread and the crossed corners are in the datasheet.
 
 ## Getting started
 
@@ -60,7 +71,7 @@ make typ     # builds the offset search, runs the wake-up and conversion transie
 make test    # the offset-search testbench under Icarus and Verilator, and the pytest cases
 ```
 
-`make typ` took 7.5 minutes on this machine, with other simulations running beside it. It runs the typical corner and, for the high-rail row, the same corner at 2.75 V, and prints each LO as it starts and ends. `make model` takes under 2 minutes.
+`make typ` took about 4.5 minutes on this machine for commit 548b8de, with `make curves` running beside it. It runs the typical corner and, for the high-rail row, the same corner at 2.75 V, and prints each LO as it starts and ends. `make model` takes under 2 minutes.
 
 `make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the LNA's two leaves and the mixer into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of `signoff/lna.toml` and `signoff/mixer.toml`. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make mismatch` runs `wake` on 10 mismatch samples at fast, with `scripts/mismatch.toml`, beside `comparator_offset` with the mismatch that each of those samples draws, and prints its table, outside CI. It takes about half an hour on two cores. `make linearity` runs the finer compression sweep at typ, slow, fast and at ss, 2.75 V, 0 C (`scripts/linearity.toml`) and draws `doc/plots/linearity.png`. `make settle-wait` records how soon the output offset settles on wake-up with the search held at mid code, on the 10 slow samples of sign-off (`benches/offset_settle.sp`), which sets the search's settle wait. `make wake-compare` runs the `wake` bench and its reference setting (`python3 benches/wake.py --reference`) on the slow and fast samples of sign-off, so that you can check that the cheaper setting ends every sample on the same code and within 0.5 mV. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
 
@@ -115,4 +126,4 @@ The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_r
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` four simulations at a time, prints `signoff/pending`, and prints its own CPU time at its end. The 45 runs of the `wake` bench (30 mismatch samples at typ, 10 at slow, 2 at fast and the three corners) take most of it. The clean-clone run of this release took 70 minutes of wall time on this 8-core machine, with nothing else running, and printed 253.5 CPU minutes, over the 150 that the project aims at, so that item stands in `signoff/pending` with its attempts. By its run folders `wake` took 184.2 minutes, `chain` 24.7, `settle` 9.8, `conv` 8.2 and `startup` 7.0.
+`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 548b8de took 45.4 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 267.1 CPU minutes. By its run folders `wake` took 144.8 minutes in 45 runs, `linearity` 41.7 in four, `chain` 20.4, `comparator_offset` 11.2 in 40, `settle` 9.0 and `model` 8.6. On a machine of 2 cores the same run would take over two hours.
