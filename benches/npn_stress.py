@@ -52,16 +52,18 @@ def nodes():
 def control_lines(until=None):
     """ngspice control lines that print each device's peak and its time, after a transient.
 
-    With until, the peaks are taken from the start up to that time in s.
+    With until, the peaks are taken from the start up to that time in s. Every device has measures
+    of its own name, because a failed measure keeps its old value and a shared name would print
+    the device before it.
     """
     window = f" from=0 to={until:.6e}" if until is not None else ""
     lines = []
     for name, expression in DEVICES:
         lines.append(f"let {name} = {expression}")
-        lines.append(f"meas tran npn_vce max {name}{window}")
-        lines.append(f"meas tran npn_vce_at max_at {name}{window}")
-        lines.append("let peak_ns = npn_vce_at*1e9")
-        lines.append(f"echo npn {name}: $&npn_vce V at $&peak_ns ns")
+        lines.append(f"meas tran {name}_peak max {name}{window}")
+        lines.append(f"meas tran {name}_at max_at {name}{window}")
+        lines.append(f"let {name}_ns = {name}_at*1e9")
+        lines.append(f"echo npn {name}: $&{name}_peak V at $&{name}_ns ns")
     return "\n".join(lines)
 
 

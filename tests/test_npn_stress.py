@@ -54,7 +54,8 @@ def test_a_missing_device_or_a_garbled_peak_fails():
 def test_control_lines_echo_every_device_and_read_only_saved_nets():
     lines = npn_stress.control_lines()
     for name, _ in npn_stress.DEVICES:
-        assert f"echo npn {name}: $&npn_vce V at $&peak_ns ns" in lines
+        assert f"meas tran {name}_peak max {name}\n" in lines + "\n"
+        assert f"echo npn {name}: $&{name}_peak V at $&{name}_ns ns" in lines
     for node in re.findall(r"v\([^)]+\)", lines):
         assert node in npn_stress.nodes()
 

@@ -132,7 +132,7 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     assert "f_lo=9.1e+09" in text
     assert ".param t_en=1e-09 " in text
     assert "let periods = 27/9.1e+09" in text
-    assert "echo npn mixer_q_quad_4: $&npn_vce V at $&peak_ns ns" in text
+    assert "echo npn mixer_q_quad_4: $&mixer_q_quad_4_peak V at $&mixer_q_quad_4_ns ns" in text
     assert "save v(xrx.xlna.xamp.emit2) v(xrx.xlna.xamp.coll)" in text
     reference = wake.deck(2.9e9, wake.REFERENCE, 10)
     assert ".param t_en=5e-09 " in reference
