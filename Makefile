@@ -32,7 +32,7 @@ rtl: build/rtl/offset_search.so
 
 # gm/ID and fT against current from the kit
 tables: setup
-	$(PYTHON) scripts/tables.py
+	$(PYTHON) -m scripts.tables
 
 # wake-up, calibration and conversion at one corner, with a plot
 typ: setup rtl layout
@@ -62,7 +62,7 @@ mismatch: rtl layout
 curves: setup layout
 	$(PYTHON) scripts/follow.py --match '^LO ' build/curves/spec -- \
 		$(SIGNOFF) sim $(CONFIG) sparam noise conv --corner $(CORNER) -j 2 --out build/curves
-	$(PYTHON) scripts/plot_curves.py build/curves/spec $(CORNER) doc/plots
+	$(PYTHON) -m scripts.plot_curves build/curves/spec $(CORNER) doc/plots
 
 # drawn leaves of the LNA and the mixer, with a picture of each
 # Each script runs on the Python that carries the klayout module.
@@ -80,7 +80,7 @@ pex: layout
 model: setup layout
 	$(PYTHON) scripts/follow.py build/model/spec -- \
 		$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
-	$(PYTHON) scripts/plot_model.py build/model/spec/model/$(CORNER) doc/plots --corner $(CORNER)
+	$(PYTHON) -m scripts.plot_model build/model/spec/model/$(CORNER) doc/plots --corner $(CORNER)
 
 # compression sweep at every corner and at the high-rail crossing, with the datasheet plot
 linearity: setup layout

@@ -4,9 +4,9 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
+
+from benches import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MACRO = os.path.join(ROOT, "ip", "mosprism_rx.spice")
@@ -78,7 +78,6 @@ meas tran decided_at when v(dec)={{vddd/2}} cross=1
 .end
 """
 
-FAULTS = re.compile(r"error|abort|too small|can't find|cannot|not found|no convergence", re.IGNORECASE)
 MEASURE = re.compile(r"^(logic_rail|enabled_at|decision|decided_at)\s*=\s*(\S+)", re.MULTILINE)
 FAILED = re.compile(r"^\s*meas\S*\s+tran\s+(\w+).*failed!", re.MULTILINE | re.IGNORECASE)
 
@@ -174,27 +173,14 @@ class Comparator:
     def __call__(self, differential, held=0):
         self.runs += 1
         name = f"{self.name}_{self.runs:02d}"
-        path = os.path.join(self.folder, f"{name}.sp")
-        with open(path, "w") as handle:
-            handle.write(deck(self.header, self.netlist, self.cm, differential, held, self.ahead))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        text = deck(self.header, self.netlist, self.cm, differential, held, self.ahead)
         try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=DECK_SECONDS)
-        except FileNotFoundError:
-            raise OffsetError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise OffsetError(f"{name}: ngspice ran past {DECK_SECONDS} s") from None
-        self.seconds += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        log = result.stdout + result.stderr
-        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
-            handle.write(log)
-        faults = [line.strip() for line in log.splitlines()
-                  if FAULTS.search(line) and not MAY_FAIL.match(line)]
-        if result.returncode != 0 or faults:
-            raise OffsetError(f"{name}: ngspice failed ({faults[0] if faults else result.returncode})")
+            result = spice.run(self.folder, name, text, DECK_SECONDS, allowed=MAY_FAIL)
+        except spice.SpiceError as error:
+            raise OffsetError(str(error)) from None
+        self.seconds += result.seconds
         try:
-            return read_decision(log)
+            return read_decision(result.log)
         except OffsetError as error:
             raise OffsetError(f"{name}: {error}") from None
 

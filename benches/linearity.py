@@ -6,14 +6,11 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import npn_stress  # noqa: E402
-import tones  # noqa: E402
+from benches import npn_stress, spice, tones
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK_SECONDS = 1800
@@ -55,45 +52,13 @@ DECK = """\
 .include {netlist}
 .param f_lo={lo:g} lo_amp=0.6
 
-* macro, header closed, trim at mid code with HALF, comparator clock stopped
-.include {root}/ip/mosprism_rx.spice
-xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
-+ logic_hi logic_lo logic_hi logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi dec mosprism_rx
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-vlogic_hi logic_hi_src 0 {{vddd}}
-rlogic_hi logic_hi_src logic_hi 50
-vlogic_lo logic_lo_src 0 0
-rlogic_lo logic_lo_src logic_lo 50
-
-* hold the comparator latch low for the operating point
-.ic v(xrx.xcmp.q)=0
-
-* IBIAS from a supply of its own
-vibsup ibsup 0 5
-iibias ibsup ibias 100u
-ribias ibsup ibias 1meg
-
-* LO from 50 ohm, 0.6 V peak open circuit, Q in quadrature
-vloip loip_src 0 sin(0 {{lo_amp}} {{f_lo}} 0 0 0)
-vloin loin_src 0 sin(0 {{lo_amp}} {{f_lo}} 0 0 180)
-vloqp loqp_src 0 sin(0 {{lo_amp}} {{f_lo}} 0 0 90)
-vloqn loqn_src 0 sin(0 {{lo_amp}} {{f_lo}} 0 0 270)
-rloip loip_src loip 50
-rloin loin_src loin 50
-rloqp loqp_src loqp 50
-rloqn loqn_src loqn 50
+.include {root}/benches/rx_static.inc
+.include {root}/benches/lo_running.inc
 
 * RF steps, each source the change of one tone's open-circuit amplitude from its start
 * Every start is a whole period of its tone, because a delayed sine holds sin(phase) until it starts.
 {sources}
 rrfsrc rf_src rfin 50
-crfwire rfin 0 30f
-
-* output load
-rload outp outn 1k
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
 
 * Tighten reltol, because at the default the products of a -30 dBm pair moved by 2 dB from
 * one 10 ns window to the next in steady state; at 1e-4 they hold within 0.5 dB.
@@ -113,7 +78,6 @@ rusage traniter tranpoints
 .end
 """
 
-FAULTS = re.compile(r"error|can't find|cannot|not found|no convergence|timestep too small|aborted", re.IGNORECASE)
 
 
 class LinearityError(Exception):
@@ -336,23 +300,11 @@ def run_lo(folder, sweep, lo):
         raise LinearityError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     steps, text = deck(sweep, lo, header, netlist)
     name = f"linearity_{tag(lo)}"
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
     print(f"LO {lo:g} Hz: {len(steps)} steps, {steps[-1]['end'] * 1e9:.1f} ns, transient started", flush=True)
     try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                timeout=DECK_SECONDS)
-    except FileNotFoundError:
-        raise LinearityError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LinearityError(f"{name}: ngspice ran past {DECK_SECONDS} s") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    faults = [line.strip() for line in log.splitlines() if FAULTS.search(line)]
-    if result.returncode != 0 or faults:
-        raise LinearityError(f"{name}: ngspice failed ({faults[0] if faults else result.returncode}), see {name}.log")
+        log = spice.run(folder, name, text, DECK_SECONDS).log
+    except spice.SpiceError as error:
+        raise LinearityError(str(error)) from None
     return measure_lo(folder, lo, steps, log)
 
 

@@ -1,13 +1,13 @@
 * LNA noise figure in the whole macro, LO static
 
 .include $ROOT/benches/rx_static.inc
+.include $ROOT/benches/lo_static.inc
 
 * 50 ohm source held at 290 K at every corner
 * The noise figure is defined for a 290 K source, and ngspice would otherwise heat the
 * resistor to the corner's temperature and read low.
 vport port 0 dc 0 ac 1
 rport port rfin 50 temp=16.85
-crfwire rfin 0 30f
 
 .option sparse
 

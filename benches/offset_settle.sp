@@ -19,29 +19,15 @@ rlogic_lo logic_lo_src logic_lo 50
 vhdr hdr_src 0 pwl(0 0 {t_en+7.5n} 0 {t_en+7.55n} {vddd})
 rhdr hdr_src hdr_en 50
 
-* IBIAS from a supply of its own
-vibsup ibsup 0 5
-iibias ibsup ibias 100u
-ribias ibsup ibias 1meg
+.include $ROOT/benches/ibias.inc
 
-* LO from 50 ohm, 0.6 V peak open circuit, Q in quadrature
-vloip loip_src 0 sin(0 {lo_amp} {f_lo} 0 0 0)
-vloin loin_src 0 sin(0 {lo_amp} {f_lo} 0 0 180)
-vloqp loqp_src 0 sin(0 {lo_amp} {f_lo} 0 0 90)
-vloqn loqn_src 0 sin(0 {lo_amp} {f_lo} 0 0 270)
-rloip loip_src loip 50
-rloin loin_src loin 50
-rloqp loqp_src loqp 50
-rloqn loqn_src loqn 50
+.include $ROOT/benches/lo_running.inc
 
 * RF input terminated, no signal
 rrfsrc rfin 0 50
 crfwire rfin 0 30f
 
-* output load
-rload outp outn 1k
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+.include $ROOT/benches/out_load.inc
 
 .control
 set worst_settle = 0

@@ -5,10 +5,7 @@
 xrx vdda vddd 0 rfin loip loin loqp loqn ibias outp outn
 + hdr_en cmp_en half trim0 trim1 trim2 trim3 trim4 trim5 dec mosprism_rx
 
-* IBIAS from a supply of its own, so its current is never VDDA current
-vibsup ibsup 0 5
-iibias ibsup ibias 100u
-ribias ibsup ibias 1meg
+.include $ROOT/benches/ibias.inc
 
 * CAL_DONE after EN, which the decks place their tones and windows from
 .param t_cal=107.5n
@@ -20,24 +17,13 @@ rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vddd})
 ren en_src en 50
 
-* LO from 50 ohm, 0.6 V peak open circuit, Q in quadrature
-vloip loip_src 0 sin(0 {lo_amp} {f_lo} 0 0 0)
-vloin loin_src 0 sin(0 {lo_amp} {f_lo} 0 0 180)
-vloqp loqp_src 0 sin(0 {lo_amp} {f_lo} 0 0 90)
-vloqn loqn_src 0 sin(0 {lo_amp} {f_lo} 0 0 270)
-rloip loip_src loip 50
-rloin loin_src loin 50
-rloqp loqp_src loqp 50
-rloqn loqn_src loqn 50
+.include $ROOT/benches/lo_running.inc
 
 * RF from 50 ohm with 30 fF of wire at the pin
 rrfsrc rf_src rfin 50
 crfwire rfin 0 30f
 
-* output load
-rload outp outn 1k
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+.include $ROOT/benches/out_load.inc
 
 * offset search, co-simulated through Verilator
 * Bridges get 10 ps and 50 ps edges, because XSPICE defaults to 1 ns.

@@ -1,4 +1,4 @@
-* Mosprism macro enabled with static logic and a static LO
+* Mosprism macro enabled with static logic
 
 * macro, header closed, trim at mid code with HALF, comparator clock stopped
 .include $ROOT/ip/mosprism_rx.spice
@@ -11,18 +11,14 @@ rlogic_hi logic_hi_src logic_hi 50
 vlogic_lo logic_lo_src 0 0
 rlogic_lo logic_lo_src logic_lo 50
 
-* IBIAS from a supply of its own
-vibsup ibsup 0 5
-iibias ibsup ibias 100u
-ribias ibsup ibias 1meg
+* hold the comparator latch low for a transient's operating point
+* With its clock stopped the latch is bistable. Left free, the operating point landed on its
+* metastable point or fell back to a transient start, and a nodeset alone was not enough.
+.ic v(xrx.xcmp.q)=0
 
-* static LO: each pin terminated by its 50 ohm source at 0 V, so the quads sit balanced
-rloip loip 0 50
-rloin loin 0 50
-rloqp loqp 0 50
-rloqn loqn 0 50
+.include $ROOT/benches/ibias.inc
 
-* output load
-rload outp outn 1k
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+* 30 fF of bench wire at the RF pin, the deck's source beside it
+crfwire rfin 0 30f
+
+.include $ROOT/benches/out_load.inc

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from tones import MeasureError, read_wave
+from benches.tones import MeasureError, read_wave
 
 
 def window_amplitudes(time, value, tone, window, step, resolution=1e-12):

@@ -1,11 +1,11 @@
 * Input match of the whole macro, LO static
 
 .include $ROOT/benches/rx_static.inc
+.include $ROOT/benches/lo_static.inc
 
-* 50 ohm port with 30 fF of wire at the pin
+* 50 ohm port
 vport port 0 dc 0 ac 1
 rport port rfin 50
-crfwire rfin 0 30f
 
 .control
 save rfin

@@ -1,24 +1,17 @@
 * LNA shunt-feedback loop gain
 
-* switched rail and the bias block, fed as in the macro
-vsupply vdd 0 {vdd}
-vibsup ibsup 0 5
-iibias ibsup ibias 100u
-ribias ibsup ibias 1meg
-xbias ibias vdd 0 vcas vrf vlo vloq ib_lna ib_i ib_q ib_buf ib_dac bias
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+.include $ROOT/benches/bias.inc
+.include $ROOT/benches/lo_static.inc
 
-* static LO: each pin terminated by its 50 ohm source at 0 V
-rloip loip 0 50
-rloin loin 0 50
-rloqp loqp 0 50
-rloqn loqn 0 50
-
-* source at RFIN, opened or 50 ohm by alter
+* source at RFIN, opened or 50 ohm by alter, with the bench's and the macro's wire at the pin
 rsource rfin 0 1e9
-cwire rfin 0 30f
+crfwire rfin 0 30f
+cwrf rfin 0 10f
 
 * device under test, the LNA loop broken between the follower and its feedback network
-xlna_amp rfin lna_base lnaout vcas ib_lna vdd 0 lna_amp
+xlna_amp rfin lna_base lnaout vcas iblna vdda 0 lna_amp
 xlna_feedback feedback_in lna_base 0 lna_feedback
 
 * loop wires of the lna cell, the OUT wire split at the break
@@ -26,23 +19,14 @@ cwout_amp lnaout 0 0.5f
 cwout_feedback feedback_in 0 0.5f
 cwbase lna_base 0 1f
 
-* both mixers as the load
-xmixer_i lnaout loip loin ifip ifin vrf vlo ib_i vdd 0 mixer
-xmixer_q lnaout loqp loqn ifqp ifqn vrf vloq ib_q vdd 0 mixer
+* both mixers as the load, the I mixer's IF path at mid code with HALF
+.include $ROOT/benches/lna_load.inc
+.include $ROOT/benches/if_load.inc
+.include $ROOT/benches/trim_mid.inc
 
 * double-injection probe, voltage then current
 vprobe feedback_in lnaout dc 0 ac 0
 iprobe 0 lnaout dc 0 ac 0
-
-* I mixer loaded by the trim DAC at mid code and the buffer, Q mixer by the buffer copy
-vddd vddd 0 {vddd}
-xdac ifip ifin 0 0 0 0 0 vddd vddd ib_dac vdd vddd 0 trim_dac
-xbuf ifip ifin outp outn ib_buf vdd 0 buffer
-rload outp outn 1k
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
-xcqp ifqp 0 cap_cmim w=5u l=5u
-xcqn ifqn 0 cap_cmim w=5u l=5u
 
 .control
 save lnaout feedback_in vprobe#branch

@@ -4,10 +4,9 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
-import npn_stress
+from benches import npn_stress, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "offset_search.sv")
@@ -92,8 +91,6 @@ meas tran code5 find v(trim5) at=$&residual_from
 .end
 """
 
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-FAULTS = re.compile(r"error|can't find|cannot|not found|no convergence", re.IGNORECASE)
 MEASURE = re.compile(r"^(before|residual|done_at|logic_rail|code[0-5])\s*=\s*(\S+)", re.MULTILINE)
 MEASURES = ("before", "residual", "done_at", "logic_rail") + tuple(f"code{bit}" for bit in range(6))
 SETTLE_CYCLES = re.compile(r"localparam\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)\s*;")
@@ -157,45 +154,27 @@ def read_measures(log):
     return found
 
 
-def stop_note(log, lo, setting, name):
-    """A line saying where a half stopped on its step, or None when it ran through.
+def stop_note(stopped, lo, setting):
+    """A line saying where a half stopped on its step.
 
     The line is in this bench's words, because signoff takes ngspice's own message in a
     command's output as a failed run, and this half's figures come from the run that follows.
     """
-    stops = [line for line in log.splitlines() if STOPPED.search(line)]
-    if not stops:
-        return None
-    when = re.search(r"time = (\S+?),", stops[0])
-    at = f" at {float(when.group(1)) * 1e9:.2f} ns" if when else ""
-    return (f"LO {lo:g} Hz: the step of 1/({setting['divisor']:g} f_LO) stopped{at} (see {name}.log), "
-            "so this half runs again at the next setting")
+    at = f" at {stopped.at * 1e9:.2f} ns" if stopped.at is not None else ""
+    return (f"LO {lo:g} Hz: the step of 1/({setting['divisor']:g} f_LO) stopped{at} "
+            f"(see {os.path.basename(stopped.log_path)}), so this half runs again at the next setting")
 
 
 def run_half(folder, lo, setting, cycles):
     """Run one half; return its measures, or None when the transient stopped on its step."""
     name = f"wake_lo{lo / 1e6:.0f}_{setting['divisor']:g}_en{setting['t_en'] * 1e9:g}"
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(lo, setting, cycles))
     try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                timeout=DECK_SECONDS)
-    except FileNotFoundError:
-        raise WakeError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise WakeError(f"{name}: ngspice ran past {DECK_SECONDS} s") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-
-    note = stop_note(log, lo, setting, name)
-    if note:
-        print(note, flush=True)
+        log = spice.run(folder, name, deck(lo, setting, cycles), DECK_SECONDS).log
+    except spice.Stopped as stopped:
+        print(stop_note(stopped, lo, setting), flush=True)
         return None
-    faults = [line.strip() for line in log.splitlines() if FAULTS.search(line)]
-    if result.returncode != 0 or faults:
-        raise WakeError(f"{name}: ngspice failed ({faults[0] if faults else result.returncode}), see {name}.log")
+    except spice.SpiceError as error:
+        raise WakeError(str(error)) from None
     try:
         half = read_measures(log)
         device, volts, seconds = npn_stress.highest(npn_stress.peaks(log))

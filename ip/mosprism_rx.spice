@@ -5,7 +5,7 @@
 + HDR_EN CMP_EN HALF T0 T1 T2 T3 T4 T5 DEC
 
 * switched analog rail
-xsw hdr_en_b VDDA VDDD vdda_sw VSS power_switch
+xsw hdr_en_buffered VDDA VDDD vdda_sw VSS power_switch
 * 10 pF of MIM holds the rail against the LO-rate current steps of the mixers
 xcsw1 vdda_sw VSS cap_cmim w=58u l=58u
 xcsw2 vdda_sw VSS cap_cmim w=58u l=58u
@@ -17,7 +17,7 @@ xbias IBIAS vdda_sw VSS vcas vrf vloi vloq iblna ibmixi ibmixq ibbuf ibdac bias
 xlna RFIN lnaout vcas iblna vdda_sw VSS lna
 xmixi lnaout LOIP LOIN ifp ifn vrf vloi ibmixi vdda_sw VSS mixer
 xmixq lnaout LOQP LOQN ifqp ifqn vrf vloq ibmixq vdda_sw VSS mixer
-xdac ifp ifn d0 d1 d2 d3 d4 d5 halfb ibdac vdda_sw VDDD VSS trim_dac
+xdac ifp ifn d0 d1 d2 d3 d4 d5 half_buffered ibdac vdda_sw VDDD VSS trim_dac
 xbuf ifp ifn OUTP OUTN ibbuf vdda_sw VSS buffer
 
 * Q outputs carry a copy of the buffer input
@@ -34,8 +34,8 @@ xlsd dec_hv dec_n VDDD VSS ls_down
 xdeci DEC dec_n VDDD VSS sg13g2_inv_1
 
 * logic drivers
-xbhdr hdr_en_b HDR_EN VDDD VSS sg13g2_buf_2
-xbh halfb HALF VDDD VSS sg13g2_buf_2
+xbhdr hdr_en_buffered HDR_EN VDDD VSS sg13g2_buf_2
+xbh half_buffered HALF VDDD VSS sg13g2_buf_2
 xb0 d0 T0 VDDD VSS sg13g2_buf_2
 xb1 d1 T1 VDDD VSS sg13g2_buf_2
 xb2 d2 T2 VDDD VSS sg13g2_buf_2

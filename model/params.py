@@ -140,11 +140,13 @@ class _Checker:
 
     def comparator(self, data):
         section = self.section(data, "comparator")
-        comparator = {}
-        for name in ("w_um", "l_um", "avt_mv_um"):
-            comparator[name] = self.number(section, f"comparator.{name}")
-            if comparator[name] <= 0:
-                self.fail(f"comparator.{name}", f"{comparator[name]:g} is not positive")
+        comparator = {"sigma_mv": self.number(section, "comparator.sigma_mv"),
+                      "seeds": self.number(section, "comparator.seeds")}
+        if comparator["sigma_mv"] <= 0:
+            self.fail("comparator.sigma_mv", f"{comparator['sigma_mv']:g} is not positive")
+        if comparator["seeds"] < 2 or comparator["seeds"] != int(comparator["seeds"]):
+            self.fail("comparator.seeds", f"{comparator['seeds']:g} is not a count of two or more")
+        comparator["seeds"] = int(comparator["seeds"])
         return comparator
 
     def check(self, data):

@@ -200,11 +200,6 @@ def search(offset_v, params, comparator_offset_v=0.0):
     return code, residual
 
 
-def comparator_sigma_v(w_um, l_um, avt_mv_um):
-    """Input pair offset sigma by Pelgrom, A_VT / sqrt(W L), an estimate."""
-    return avt_mv_um * 1e-3 / math.sqrt(w_um * l_um)
-
-
 def trim_range(params, comparator_offset_v, limit_v, step_v=1e-5):
     """Largest offset before trim, of either sign, that the search brings within limit_v."""
     if limit_v <= 0 or step_v <= 0:

@@ -9,9 +9,9 @@ import tomllib
 
 import numpy as np
 
+from benches import tones
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import tones  # noqa: E402
 
 # LO values as conv.sp names its records
 CONV_LOS = ("2.9e9", "6.0e9", "9.1e9")

@@ -7,9 +7,7 @@ import sys
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-from model import debye  # noqa: E402
+from model import debye
 
 GAIN_COLUMNS = ("lo_hz", "if_hz", "model_db", "transistor_db")
 DEBYE_COLUMNS = ("rf_hz", "true_re", "true_im", "recovered_re", "recovered_im")

@@ -5,10 +5,11 @@ import argparse
 import csv
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from benches import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -18,6 +19,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Drawn source and drain length of a single-finger device, as the kit models assume
 DIFFUSION_UM = 0.34
 WIDTH_UM = 10.0
+DECK_SECONDS = 600
 
 MOS_DEVICES = {
     "lv_nmos": {"cell": "sg13_lv_nmos", "lib": "cornerMOSlv.lib", "sign": 1, "vdd": 1.2, "lengths": [0.13, 0.3, 1.0]},
@@ -37,15 +39,13 @@ def spiceinit():
 
 
 def run_deck(name, text, work):
+    """Run one sweep deck in a folder of its own, with the kit's models loaded, and return its log."""
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    return result.stdout
+    try:
+        return spice.run(str(folder), name, text, DECK_SECONDS, spiceinit=spiceinit()).log
+    except spice.SpiceError as error:
+        raise RuntimeError(str(error)) from None
 
 
 def mos_deck(device, length_um):

@@ -1,13 +1,10 @@
 import os
 import stat
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import comparator_offset as bench  # noqa: E402
+from benches import comparator_offset as bench
 
 LOG = """\
 Circuit: * Comparator decision at one differential input
@@ -124,7 +121,7 @@ def test_a_garbled_or_missing_decision_fails():
 
 def fake_ngspice(tmp_path, monkeypatch, log):
     program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
+    program.parent.mkdir(exist_ok=True)
     program.write_text(f"#!/bin/sh\ncat <<'END'\n{log}END\n")
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
@@ -139,8 +136,11 @@ def test_a_run_reads_its_log_and_keeps_it(tmp_path, monkeypatch):
 
 
 def test_a_run_whose_ngspice_complains_fails(tmp_path, monkeypatch):
-    log = LOG.format(decision="1.2") + "doAnalyses: TRAN:  Timestep too small\n"
+    log = LOG.format(decision="1.2") + "Error: no such vector decision\n"
     with pytest.raises(bench.OffsetError, match="ngspice failed"):
+        fake_ngspice(tmp_path, monkeypatch, log)(1e-3)
+    log = LOG.format(decision="1.2") + "doAnalyses: TRAN:  Timestep too small\n"
+    with pytest.raises(bench.OffsetError, match="stopped on its time step"):
         fake_ngspice(tmp_path, monkeypatch, log)(1e-3)
 
 

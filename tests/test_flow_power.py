@@ -1,13 +1,12 @@
 """Routed logic power read from the flow's final report."""
 
-import sys
 from pathlib import Path
 
 import pytest
 
+from scripts import flow_power
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-import flow_power  # noqa: E402
 
 REPORT = (ROOT / "tests" / "cases" / "flow_power_report.txt").read_text()
 

@@ -1,8 +1,6 @@
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import follow  # noqa: E402
+from scripts import follow
 
 
 def test_prints_progress_and_not_figures(tmp_path):

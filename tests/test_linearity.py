@@ -1,13 +1,9 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import linearity  # noqa: E402
-import npn_stress  # noqa: E402
+from benches import linearity, npn_stress
 
 LO = 2.9e9
 

@@ -2,15 +2,14 @@ import copy
 import json
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from model import debye, params, receiver
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from model import debye, params, receiver  # noqa: E402
 
 TYPICAL = ROOT / "tests" / "cases" / "model_params_typ.json"
 TONES = 100e6 * np.arange(1, 10)
@@ -49,7 +48,7 @@ def build(lna=(1.0, 0.0), mixer=(1.0, 0.0), buffer=(1.0, 0.0), los=(2.9e9, 9.1e9
         "noise": noise or {"freq_hz": [1e9, 11e9], "lna_factor": [2.0, 2.0], "lna_gain": [10.0, 10.0],
                            "mixer_dsb_factor": 10.0},
         "dac": dac or linear_dac(3.2e-3, -1),
-        "comparator": {"w_um": 96, "l_um": 1.5, "avt_mv_um": 5.0},
+        "comparator": {"sigma_mv": 1.2, "seeds": 5},
     }
     return params.check(data, "test")
 
@@ -226,11 +225,6 @@ def test_dnl_takes_the_worst_step_in_either_order(special):
     assert receiver.dac_dnl_lsb(chain) == pytest.approx(0.7, abs=1e-9)
 
 
-def test_comparator_sigma_by_pelgrom():
-    assert receiver.comparator_sigma_v(96, 1.5, 5.0) == pytest.approx(5e-3 / 12, rel=1e-12)
-    assert receiver.comparator_sigma_v(384, 1.5, 5.0) == pytest.approx(5e-3 / 24, rel=1e-12)
-
-
 # Parameter files
 
 def test_typical_file_loads_and_saves_unchanged(tmp_path):
@@ -262,7 +256,7 @@ def write_changed(tmp_path, change):
 
 
 @pytest.mark.parametrize("key", ["corner", "lna", "noise.mixer_dsb_factor", "dac.half_v", "mixer[1].gain_im",
-                                 "comparator.avt_mv_um"])
+                                 "comparator.sigma_mv"])
 def test_removed_key_raises_and_names_it(tmp_path, key):
     def remove(data):
         parts = key.replace("[1]", ".1").split(".")
@@ -368,3 +362,11 @@ def test_recovery_shows_a_receiver_that_moved_since_calibration():
     magnitude, phase = debye.measure([2.9e9], 80.0, 5.0, 10e-12, slower, calibration)
     assert magnitude < 1e-9
     assert phase == pytest.approx(360 * 900e6 * 10e-12, abs=1e-9)
+
+
+@pytest.mark.parametrize("sigma, seeds", [(0.0, 5), (-1.0, 5), (1.2, 1), (1.2, 2.5)])
+def test_comparator_needs_a_positive_sigma_from_at_least_two_seeds(tmp_path, sigma, seeds):
+    def change(data):
+        data["comparator"] = {"sigma_mv": sigma, "seeds": seeds}
+    with pytest.raises(params.ParameterError, match="comparator"):
+        params.load(write_changed(tmp_path, change))

@@ -2,13 +2,12 @@
 
 import os
 import re
-import sys
 
 import pytest
 
+from benches import npn_stress
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import npn_stress  # noqa: E402
 
 
 def log_of(peaks):

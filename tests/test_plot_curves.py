@@ -1,12 +1,9 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import plot_curves  # noqa: E402
+from scripts import plot_curves
 
 TONES = [100e6, 300e6, 500e6, 700e6, 900e6]
 PHASES = [math.radians(degrees) for degrees in (0, 36, 144, 324, 576)]

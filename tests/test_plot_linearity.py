@@ -1,11 +1,8 @@
 import json
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import plot_linearity  # noqa: E402
+from scripts import plot_linearity
 
 
 def result(p1db=-20.0):

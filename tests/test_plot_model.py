@@ -1,16 +1,14 @@
 """Model plot."""
 
 import os
-import sys
 
 import numpy as np
 import pytest
 
+from scripts import plot_model
+from model import debye
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
-sys.path.insert(0, ROOT)
-import plot_model  # noqa: E402
-from model import debye  # noqa: E402
 
 
 def write_run(folder, gain_offset_db=0.0, phase_deg=0.0):

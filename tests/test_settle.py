@@ -1,13 +1,10 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import settle  # noqa: E402
-from tones import MeasureError  # noqa: E402
+from benches import settle
+from benches.tones import MeasureError
 
 TONE = 500e6
 

@@ -1,12 +1,9 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import tones  # noqa: E402
+from benches import tones
 
 TONES = [100e6, 300e6, 500e6, 700e6, 900e6]
 PERIOD = 10e-9

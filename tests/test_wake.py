@@ -2,13 +2,12 @@
 
 import os
 import re
-import sys
 
 import pytest
 
+from benches import spice, wake
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import wake  # noqa: E402
 
 # code 37 = 100101 at a 1.08 V logic rail
 LOG = """\
@@ -147,14 +146,29 @@ def test_deck_needs_the_signoff_files(monkeypatch):
 
 
 def test_stop_note_gives_the_time_in_the_bench_own_words():
-    log = LOG + ("doAnalyses: TRAN:  Timestep too small; time = 3.17564e-08, timestep = 1.46599e-23: "
-                 "trouble with xrx.xbias.xqrf\ntran simulation(s) aborted\n")
-    note = wake.stop_note(log, 9.1e9, wake.COARSE, "wake_lo9100_9.37_en1")
+    stopped = spice.Stopped("wake_lo9100_9.37_en1", 3.17564e-08, "/run/wake_lo9100_9.37_en1.log")
+    note = wake.stop_note(stopped, 9.1e9, wake.COARSE)
     assert "stopped at 31.76 ns" in note
     assert "9.37" in note
+    assert "wake_lo9100_9.37_en1.log" in note
     for phrase in ("Timestep too small", "aborted", "rror"):
         assert phrase not in note
-    assert wake.stop_note(LOG, 9.1e9, wake.COARSE, "wake_lo9100_9.37_en1") is None
+
+
+def test_a_stopped_half_gives_way_and_a_failed_one_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "head.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+
+    program.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 3.1e-08'\n")
+    program.chmod(0o755)
+    assert wake.run_half(str(tmp_path), 9.1e9, wake.COARSE, 8) is None
+
+    program.write_text("#!/bin/sh\necho 'Error: no such vector residual'\n")
+    with pytest.raises(wake.WakeError, match="ngspice failed"):
+        wake.run_half(str(tmp_path), 9.1e9, wake.COARSE, 8)
 
 
 def test_harness_calibration_time_follows_the_rtl():
