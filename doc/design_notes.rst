@@ -639,6 +639,15 @@ Every sample ended on the same code. At 9.1 GHz at slow the coarse step moved th
 
 **CI on wall time.** CI runs on 8 cores, and its limit counts wall time, so ``.ci/run`` now runs ``signoff run`` with one simulation a core and prints its wall time beside its CPU minutes. The clean-clone run of commit 548b8de, alone on the machine, took 45.4 minutes and printed 267.1 CPU minutes, with the ``linearity`` bench (41.7 minutes by its run folders), 40 ``comparator_offset`` samples (11.2) and the resized comparator's larger netlist in every ``wake`` run (144.8 minutes in 45 runs, 184.2 before at four at a time) added. The CPU-minute item of the last release gives way to the wall time, and its attempts stay above.
 
+Benches and runs
+----------------
+
+**Fixtures that had drifted apart.** The macro's wiring was written out again in ``lna_gain``, ``stab``, ``mixer_gain`` and two fixtures of the model bench, under three names for the same nets, and the copies differed. The LNA gain deck lacked the macro's 10 fF at the RF pin, and ``stab`` lacked the IF, output and Q wire estimates. Each fixture is now an include file under ``benches/`` with the macro's net names (``lna_fixture.inc``, ``mixer_fixture.inc``, ``if_load.inc``, ``rx_static.inc`` and the small files they include), and the Python benches fill in only the sources and windows. At typ ``lna_gain`` moved from 13.171 to 13.161 dB and ``mixer_gain`` from 10.302 to 10.303 dB, while ``conv``, ``sparam``, ``noise`` and the ``wake`` samples read what the last CI run read (``signoff sim`` of each bench at typ). ``stab`` moved from 86.1 to 79.2 degrees of phase margin. Taking out the new RF-pin, IF, output or Q wires one group at a time left it within 0.3 degrees of 79.2, so no single element accounts for the step. The loop gain with 50 ohm peaks near 1.3 dB in band, where a small change moves the crossing far.
+
+**Four ngspice runners.** ``wake``, ``linearity``, ``comparator_offset`` and the model bench each wrote, ran and checked their decks in their own code, with different lists of fault lines. They now share ``benches/spice.py``, which runs ``ngspice -b`` with a time limit, keeps the log, refuses error lines, and reports a transient that stopped on its step and a failed operating point in its own words. ``scripts/tables.py`` uses it too, and now refuses an error line that it used to read past. The model bench is split into its decks, its block runs and the model's build, and every script imports the benches as modules.
+
+**Failed operating point read as a stop.** A transient whose operating point failed prints "timestep too small" as a step stop does, so the first runner sent it to the wake-up bench's next step setting. The runner now reports a failed operating point apart from a stop, and the ``linearity`` bench at tt, 2.75 V, which fails that way in this release as in the last (``signoff sim signoff/mosprism.toml linearity --corner typ --at vdd=2.75``), says so.
+
 Scripts
 -------
 
@@ -659,6 +668,8 @@ Open
 
 **Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of the release before the LO replicas, which draw the samples anew, the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.4 mV and 2.6 mV at 9.1 GHz, and no slow sample read more than 3.7 mV. The solver dependence has not been rerun, so its cause is not known.
 
-**LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 90 degrees of phase margin, so the loop is stable.
+**LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 79 degrees of phase margin at typ (Benches and runs), so the loop is stable.
+
+**Operating point at tt and 2.75 V.** The static macro of the ``linearity`` bench finds no operating point at tt, 2.75 V, 27 C: gmin and source stepping and the transient start all fail, on the bias block's VRF follower. The same run on the netlists of the last release fails the same way. No locked corner or project row runs there (the high-rail rows run at ss, 2.75 V, 0 C), so it is listed here.
 
 **Wake-up gain settling.** The ``settle`` bench reads the output tone within 1 dB of its final value only once the larger trim steps of the search are over, because each step of the DAC puts a dc step into the 2 ns window. The tone itself is within 1 dB about 55 ns after EN.
