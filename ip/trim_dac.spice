@@ -5,18 +5,29 @@
 * hv diode on the lv diode sets the cascode gates; the steering nodes stay between
 * 0.45 V at full scale and 1.1 V with no current, inside the lv limit
 xmcr IB IB ref VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xmref ref ref VSS VSS sg13_lv_nmos w=20u l=4u ng=20 as=3.74p ad=3.4p ps=29.48u pd=26.8u
 xcb IB VSS cap_cmim w=15u l=15u
 
-* bit sinks, one device a bit
-* 1u/4u fingers everywhere, so narrow-width effects cancel in the ratios
+* reference diode as two halves at the ends of the sink rows
+* Its fingers are the units' 1 um by 4 um, so the unit current, and the span that the search
+* was set on, stay as they were at every corner.
+xmrefa ref ref VSS VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u
+xmrefb ref ref VSS VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u
+
+* bit sinks, 1u/4u fingers everywhere, so narrow-width effects cancel in the ratios
 * unit of 3.4 uA at about 0.45 V gate, lv nmos gm/ID table
+* Each bit from 1 up is two halves placed symmetrically about the array's centre, and each half is
+* its own instance, so it draws its own mismatch. Bit 0 and HALF sit at the centre of the two rows.
 xms0 s0 ref VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms1 s1 ref VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-xms2 s2 ref VSS VSS sg13_lv_nmos w=4u l=4u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
-xms3 s3 ref VSS VSS sg13_lv_nmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
-xms4 s4 ref VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
-xms5 s5 ref VSS VSS sg13_lv_nmos w=32u l=4u ng=32 as=5.78p ad=5.44p ps=45.56u pd=42.88u
+xms1a s1 ref VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1b s1 ref VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms2a s2 ref VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+xms2b s2 ref VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+xms3a s3 ref VSS VSS sg13_lv_nmos w=4u l=4u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
+xms3b s3 ref VSS VSS sg13_lv_nmos w=4u l=4u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
+xms4a s4 ref VSS VSS sg13_lv_nmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
+xms4b s4 ref VSS VSS sg13_lv_nmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
+xms5a s5 ref VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
+xms5b s5 ref VSS VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u
 xmsh sh ref VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bit complements on the logic rail
@@ -29,6 +40,8 @@ xinv5 D5B D5 VDDD VSS sg13g2_inv_1
 xinvh HALFB HALF VDDD VSS sg13g2_inv_1
 
 * steering pairs, 0.5 um of switch a unit
+* The sinks set the current, so the upper bits' switches are drawn in two wide fingers
+* to keep the extracted device count down.
 xmp0 cp D0 s0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn0 cn D0B s0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp1 cp D1 s1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -37,16 +50,16 @@ xmp2 cp D2 s2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xmn2 cn D2B s2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp3 cp D3 s3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xmn3 cn D3B s3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xmp4 cp D4 s4 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-xmn4 cn D4B s4 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-xmp5 cp D5 s5 VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xmn5 cn D5B s5 VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
+xmp4 cp D4 s4 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmn4 cn D4B s4 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmp5 cp D5 s5 VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xmn5 cn D5B s5 VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 * the spare unit is dumped into VDDD while HALF is low, so its sink never leaves saturation
 xmhn cn HALF sh VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmhd VDDD HALFB sh VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cascodes to the mixer loads
-* 218 uA at full scale
-xmcp IFP IB cp VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
-xmcn IFN IB cn VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+* 218 uA at full scale, two 10 um fingers each
+xmcp IFP IB cp VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcn IFN IB cn VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 .ends trim_dac
