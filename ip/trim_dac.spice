@@ -40,20 +40,21 @@ xinv5 D5B D5 VDDD VSS sg13g2_inv_1
 xinvh HALFB HALF VDDD VSS sg13g2_inv_1
 
 * steering pairs, 0.5 um of switch a unit
-* The sinks set the current, so the upper bits' switches are drawn in two wide fingers
-* to keep the extracted device count down.
+* Bits 3 to 5 switch in 4 um fingers, which keeps the extracted device count down. One
+* finger width for the three keeps their gate-source drops, and so the sinks' drain voltages,
+* equal: 2 um and 8 um fingers mixed put 0.13 LSB of DNL at code 32 at slow.
 xmp0 cp D0 s0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn0 cn D0B s0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp1 cp D1 s1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn1 cn D1B s1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp2 cp D2 s2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2 cn D2B s2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp3 cp D3 s3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xmn3 cn D3B s3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xmp3 cp D3 s3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn3 cn D3B s3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp4 cp D4 s4 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmn4 cn D4B s4 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xmp5 cp D5 s5 VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-xmn5 cn D5B s5 VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xmp5 cp D5 s5 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xmn5 cn D5B s5 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 * the spare unit is dumped into VDDD while HALF is low, so its sink never leaves saturation
 xmhn cn HALF sh VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmhd VDDD HALFB sh VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -38,12 +38,12 @@ ROW_B = [("dummy", 1, "dummy"), ("xms5b", 16, "s5"), ("xms3b", 4, "s3"), ("xms1b
 
 # steering switches: (instance, finger width, fingers, source net, gate net, drain net), axis outward
 SWITCH_LEFT = [("xmp0", 0.5, 1, "s0", "D0", "cp"), ("xmp1", 1.0, 1, "s1", "D1", "cp"),
-               ("xmp2", 2.0, 1, "s2", "D2", "cp"), ("xmp3", 2.0, 2, "s3", "D3", "cp"),
-               ("xmp4", 4.0, 2, "s4", "D4", "cp"), ("xmp5", 8.0, 2, "s5", "D5", "cp"),
+               ("xmp2", 2.0, 1, "s2", "D2", "cp"), ("xmp3", 4.0, 1, "s3", "D3", "cp"),
+               ("xmp4", 4.0, 2, "s4", "D4", "cp"), ("xmp5", 4.0, 4, "s5", "D5", "cp"),
                ("xmhd", 0.5, 1, "sh", "HALFB", "VDDD")]
 SWITCH_RIGHT = [("xmn0", 0.5, 1, "s0", "D0B", "cn"), ("xmn1", 1.0, 1, "s1", "D1B", "cn"),
-                ("xmn2", 2.0, 1, "s2", "D2B", "cn"), ("xmn3", 2.0, 2, "s3", "D3B", "cn"),
-                ("xmn4", 4.0, 2, "s4", "D4B", "cn"), ("xmn5", 8.0, 2, "s5", "D5B", "cn"),
+                ("xmn2", 2.0, 1, "s2", "D2B", "cn"), ("xmn3", 4.0, 1, "s3", "D3B", "cn"),
+                ("xmn4", 4.0, 2, "s4", "D4B", "cn"), ("xmn5", 4.0, 4, "s5", "D5B", "cn"),
                 ("xmhn", 0.5, 1, "sh", "HALF", "cn")]
 GATE_NETS = ["D0", "D1", "D2", "D3", "D4", "D5", "HALF", "D0B", "D1B", "D2B", "D3B", "D4B", "D5B", "HALFB"]
 INVERTERS = [("D0", "D0B"), ("D1", "D1B"), ("D2", "D2B"), ("D3", "D3B"), ("D4", "D4B"), ("D5", "D5B"),
