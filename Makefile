@@ -5,7 +5,7 @@ CONFIG := signoff/mosprism.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= typ
-DRAWN := lna_amp lna_feedback mixer
+DRAWN := lna_amp lna_feedback mixer trim_dac
 
 .PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model settle-wait test logic wake-compare linearity clean
 
@@ -75,6 +75,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 pex: layout
 	$(SIGNOFF) run signoff/lna.toml
 	$(SIGNOFF) run signoff/mixer.toml
+	$(SIGNOFF) run signoff/trim_dac.toml
 
 # receiver model against the transistors at one corner, with its plots
 model: setup layout
