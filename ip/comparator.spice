@@ -20,39 +20,41 @@ xmckn clkb CLK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * the trip point by 1.1 mV at 1.5 um, three times the threshold share. So each side is 16
 * devices, each with its own draw as the layout draws them. 288 um2 a side at a low
 * overdrive also divides the latch's mismatch by the pair's gain.
+* One 12 um finger a device: the kit's threshold draw scales with the whole gate area whatever
+* the finger count, and each drawn finger extracts as a device of its own.
 xmt tail clkb VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1a x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1b x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1c x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1d x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1e x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1f x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1g x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1h x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1i x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1j x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1k x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1l x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1m x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1n x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1o x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm1p x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2a x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2b x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2c x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2d x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2e x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2f x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2g x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2h x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2i x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2j x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2k x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2l x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2m x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2n x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2o x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xm2p x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xm1a x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1b x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1c x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1d x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1e x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1f x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1g x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1h x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1i x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1j x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1k x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1l x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1m x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1n x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1o x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm1p x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2a x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2b x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2c x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2d x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2e x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2f x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2g x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2h x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2i x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2j x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2k x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2l x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2m x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2n x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2o x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xm2p x2 innf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * regenerative latch
 * four pmos and two nmos a side, each its own device for the same L draw, at short L so the
