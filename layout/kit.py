@@ -224,3 +224,7 @@ def mos(layout, top, device, w, l, ng, x, y, diode=False):
     low = rect(layout, top, "Metal2", left, bottom - 0.9, right, bottom - 0.5)
     high = rect(layout, top, "Metal2", left, height + 0.9, right, height + 1.3)
     return {"instance": instance, "gate": gate, "gate_tap": gate_tap, "bottom": low, "top": high}
+
+
+# thick gate oxide, drawn over whole rows of hv devices
+LAYERS["ThickGateOx"] = 44
