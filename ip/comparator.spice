@@ -23,6 +23,10 @@ xmckn clkb CLK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * One 12 um finger a device: the kit's threshold draw scales with the whole gate area whatever
 * the finger count, and each drawn finger extracts as a device of its own.
 xmt tail clkb VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+* trickle into the tail, about 2 uA
+* With the clock stopped the tail otherwise floats on leakage, and the macro's static operating
+* point failed to converge with the extracted tail device.
+xmk tail VSS VDD VDD sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm1a x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm1b x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm1c x1 inpf tail VDD sg13_hv_pmos w=12u l=1.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u

@@ -8,11 +8,13 @@ layout, top = kit.new_layout("comparator")
 PAIR_A = ("pmosHV", 12, 1.5, 1, "x1", "inpf", "tail")
 PAIR_B = ("pmosHV", 12, 1.5, 1, "x2", "innf", "tail")
 DUMMY = ("pmosHV", 12, 1.5, 1, "VDD", "VDD", "VDD")
-SPACE = ("space", 12, 0.4, 2, None, None, None)
+TRICKLE = ("pmosHV", 0.5, 5, 1, "tail", "VSS", "VDD")
+SPACE = ("space", (0.68 + 5 - 1.86 - 2 * 1.0) / 2, None, None, None, None, None)
 DEVICES = {
     "mckp": ("pmosHV", 8, 0.4, 2, "clkb", "CLK", "VDD"),
     "mckn": ("nmosHV", 4, 0.45, 1, "clkb", "CLK", "VSS"),
     "mt": ("pmosHV", 12, 0.4, 2, "tail", "clkb", "VDD"),
+    "mk": TRICKLE,
     "m3": ("pmosHV", 3, 0.4, 1, "o1", "o2", "x1"),
     "m4": ("pmosHV", 3, 0.4, 1, "o2", "o1", "x2"),
     "m5": ("nmosHV", 2, 0.45, 1, "o1", "o2", "VSS"),
@@ -42,7 +44,8 @@ FILTER_C = 29.0
 # rows from the bottom: rail, devices left of the mirrored block, the block, devices right of it
 # The latch pairs, resets and output inverters are mirrored about x = 0, the right half flipped.
 # The pair's rows cross its halves (A B, then B A), so both sides share one centroid, with the
-# tail between the halves of the lower row and an equal space in the upper one. The clock
+# tail between the halves of the lower row and the tail's trickle source, as wide, in the upper
+# one. The clock
 # inverter and the hold latch sit outside the matched nets' columns.
 D = DEVICES
 ROWS = [
@@ -52,8 +55,8 @@ ROWS = [
     ("VDD", [D["mckp"]],
      [D["mbp1"], D["m3"], D["m3"], D["m3"], D["m3"], D["m4"], D["m4"], D["m4"], D["m4"], D["mbp2"]],
      [D["msa"], D["msb"], D["mse"], D["msf"], D["mop"]]),
-    ("VDD", [], [DUMMY] + [PAIR_A] * 8 + [D["mt"]] + [PAIR_B] * 8 + [DUMMY], []),
-    ("VDD", [], [DUMMY] + [PAIR_B] * 8 + [SPACE] + [PAIR_A] * 8 + [DUMMY], []),
+    ("VDD", [], [DUMMY] + [PAIR_A] * 8 + [SPACE, D["mt"], SPACE] + [PAIR_B] * 8 + [DUMMY], []),
+    ("VDD", [], [DUMMY] + [PAIR_B] * 8 + [D["mk"]] + [PAIR_A] * 8 + [DUMMY], []),
 ]
 
 # matched pairs, left net first
@@ -96,6 +99,8 @@ def flip_nets(spec, flip):
 
 def width_of(spec):
     kind, w, l, ng = spec[:4]
+    if kind == "space":
+        return w
     return 0.34 * 2 + ng * l + (ng - 1) * 0.38
 
 
@@ -152,7 +157,7 @@ def place_row(rail, before, block, after, y):
     devices = before + block + after
     xs, widths = positions(before, block, after)
     mirrored = rail != "VDD" or block[0] is not DUMMY
-    height = max(spec[1] / spec[3] for spec in devices)
+    height = max(spec[1] / spec[3] for spec in devices if spec[0] != "space")
     pins = {"down": [], "up": []}
     for index, (spec, x) in enumerate(zip(devices, xs)):
         inside = len(before) <= index < len(before) + len(block)
@@ -337,6 +342,13 @@ for side, net, port in ((-1, "inpf", "INP"), (1, "innf", "INN")):
 # join the bottom plates across the gap, to VSS at the left
 kit.rect(layout, top, "Metal5", -cap_gap / 2 - 1.0, cap_bottom + 12.0, cap_gap / 2 + 1.0, cap_bottom + 14.0)
 
+# rails' columns at the far left, VSS also taking the trickle source's gate
+cells_left = min(rail[3] for rail in rails)
+cells_right = max(rail[4] for rail in rails)
+vdd_x = min(list(COLUMNS.values()) + [cells_left]) - 2.0
+vss_x = vdd_x - 2.0
+COLUMNS["VSS"] = vss_x
+
 # tracks: a matched net's own half, centred nets equally far both ways, the rest as they fall
 reach = {}
 for tracks, pins in channels:
@@ -361,17 +373,13 @@ for net, y in strap_y.items():
     reach[away].append(y)
     kit.rect(layout, top, "Metal3", min(home, away) - 0.3, y - TRACK / 2, max(home, away) + 0.3, y + TRACK / 2)
 for x, ys in reach.items():
-    if len(ys) < 2:
+    if len(ys) < 2 and x != vss_x:
         raise RuntimeError(f"the column at x = {x} meets one track")
     kit.rect(layout, top, "Metal4", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
     for y in ys:
         kit.cuts(layout, top, "Via3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 # rails with their taps, joined on Metal4 columns at the far left
-cells_left = min(rail[3] for rail in rails)
-cells_right = max(rail[4] for rail in rails)
-vdd_x = min(list(COLUMNS.values()) + [cells_left]) - 2.0
-vss_x = vdd_x - 2.0
 for rail, low, high, left, right in rails:
     end = vdd_x if rail == "VDD" else vss_x
     kit.rect(layout, top, "Metal1", end - 0.3, low, right + 1.0, high)
