@@ -5,7 +5,7 @@ CONFIG := signoff/mosprism.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= typ
-DRAWN := lna_amp lna_feedback mixer
+DRAWN := lna_amp lna_feedback mixer buffer
 
 .PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model settle-wait test logic wake-compare linearity clean
 
@@ -64,7 +64,7 @@ curves: setup layout
 		$(SIGNOFF) sim $(CONFIG) sparam noise conv --corner $(CORNER) -j 2 --out build/curves
 	$(PYTHON) scripts/plot_curves.py build/curves/spec $(CORNER) doc/plots
 
-# drawn leaves of the LNA and the mixer, with a picture of each
+# drawn leaves of the LNA, the mixer and the buffer, with a picture of each
 # Each script runs on the Python that carries the klayout module.
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) layout/$*.py
@@ -75,6 +75,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 pex: layout
 	$(SIGNOFF) run signoff/lna.toml
 	$(SIGNOFF) run signoff/mixer.toml
+	$(SIGNOFF) run signoff/buffer.toml
 
 # receiver model against the transistors at one corner, with its plots
 model: setup layout

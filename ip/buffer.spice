@@ -9,16 +9,23 @@
 xrd VDD col VSS rppd w=8u l=3.8u b=0
 xcd col VSS cap_cmim w=25u l=25u
 
-* followers
+* followers, four single-emitter devices a side, as drawn
 * 0.5 mA an emitter, near peak fT (npn13G2 fT table)
-* Nx=4 rather than 1 because the emitter resistance alone cost 0.5 dB of gain
-xqp col INP OUTP VSS npn13G2 Nx=4
-xqn col INN OUTN VSS npn13G2 Nx=4
+* four a side rather than one because the emitter resistance alone cost 0.5 dB of gain
+xqp_0 col INP OUTP VSS npn13G2 Nx=1
+xqp_1 col INP OUTP VSS npn13G2 Nx=1
+xqp_2 col INP OUTP VSS npn13G2 Nx=1
+xqp_3 col INP OUTP VSS npn13G2 Nx=1
+xqn_0 col INN OUTN VSS npn13G2 Nx=1
+xqn_1 col INN OUTN VSS npn13G2 Nx=1
+xqn_2 col INN OUTN VSS npn13G2 Nx=1
+xqn_3 col INN OUTN VSS npn13G2 Nx=1
 
 * sinks, 2 mA a side from 300 uA of IB
 * hv nmos keeps the 1.3 V output at fast off a 1.2 V device
-* 5 um fingers in reference and sinks alike, so the ratio holds at 6.7
-xmr IB IB VSS VSS sg13_hv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xmsp OUTP IB VSS VSS sg13_hv_nmos w=400u l=1u ng=80 as=69.7p ad=68p ps=437.9u pd=427.2u
-xmsn OUTN IB VSS VSS sg13_hv_nmos w=400u l=1u ng=80 as=69.7p ad=68p ps=437.9u pd=427.2u
+* Every drawn finger extracts as a MOS of its own, so the fingers are long: 30 um in the reference
+* and 40 um in the sinks. Both are far wider than the width offset that would move the 6.7 ratio.
+xmr IB IB VSS VSS sg13_hv_nmos w=60u l=1u ng=2 as=20.4p ad=11.4p ps=121.36u pd=60.76u
+xmsp OUTP IB VSS VSS sg13_hv_nmos w=400u l=1u ng=10 as=88p ad=76p ps=484.4u pd=403.8u
+xmsn OUTN IB VSS VSS sg13_hv_nmos w=400u l=1u ng=10 as=88p ad=76p ps=484.4u pd=403.8u
 .ends buffer
