@@ -1,7 +1,5 @@
 # Gilbert mixer layout
 
-import klayout.db as pya
-
 import kit
 
 # device sizes, kept equal to ip/mixer.spice
@@ -31,101 +29,29 @@ LO_CAP_Y = -18.5
 BOTTOM_CAP_TOP = -21.5
 VSS_STACK_X = 21.0
 
-# kit layers and via rules
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-    "TopVia1": (125, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-# via size, via space, enclosure by the metal below and above
-VIA_RULES = {
-    "Via1": (0.19, 0.22, 0.05, 0.05), "Via2": (0.19, 0.22, 0.05, 0.05),
-    "Via3": (0.19, 0.22, 0.05, 0.05), "Via4": (0.19, 0.22, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.1, 0.42),
-}
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
-# smallest square landing pad that meets the minimum metal area
-MIN_PAD = {"Metal1": 0.31, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.4, "TopMetal1": 1.64}
-
 layout, top = kit.new_layout("mixer")
 
 
-def layer(name, datatype=None):
-    number, kind = LAYERS[name]
-    return layout.layer(number, kind if datatype is None else datatype)
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
 def hwire(name, x1, x2, y, width):
-    box(name, x1, y - width / 2, x2, y + width / 2)
+    kit.rect(layout, top, name, x1, y - width / 2, x2, y + width / 2)
 
 
 def vwire(name, x, y1, y2, width):
-    box(name, x - width / 2, y1, x + width / 2, y2)
+    kit.rect(layout, top, name, x - width / 2, y1, x + width / 2, y2)
 
 
-def via(x, y, low, high, columns=1, rows=1):
-    """Via stack centred at (x, y) from metal `low` to metal `high`, with landing pads."""
-    first, last = METALS.index(low), METALS.index(high)
-    half = {}
-    for level in range(first, last):
-        name = VIAS[level]
-        size, space, below, above = VIA_RULES[name]
-        pitch = size + space
-        count_x = columns if name != "TopVia1" else 1
-        count_y = rows if name != "TopVia1" else 1
-        span_x = size + (count_x - 1) * pitch
-        span_y = size + (count_y - 1) * pitch
-        for i in range(count_x):
-            for j in range(count_y):
-                cx = x - span_x / 2 + size / 2 + i * pitch
-                cy = y - span_y / 2 + size / 2 + j * pitch
-                box(name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-        for metal, enclosure in ((METALS[level], below), (METALS[level + 1], above)):
-            hx, hy = half.get(metal, (0.0, 0.0))
-            half[metal] = (max(hx, span_x / 2 + enclosure), max(hy, span_y / 2 + enclosure))
-    for metal, (hx, hy) in half.items():
-        if 4 * hx * hy < MIN_PAD[metal] ** 2:
-            hx = max(hx, MIN_PAD[metal] / 2)
-            hy = max(hy, MIN_PAD[metal] / 2)
-        box(metal, x - hx, y - hy, x + hx, y + hy)
+def via(x, y, low, high, width=0.4, height=0.4):
+    """Via stack on a pad of width x height centred at (x, y), as many cuts as the pad holds."""
+    kit.via_stack(layout, top, x - width / 2, y - height / 2, x + width / 2, y + height / 2, low, high)
 
 
-def label(metal, text, x, y, size=0.3):
-    """Pin shape and text on the metal's pin layer."""
-    number, _ = LAYERS[metal]
-    pin = layout.layer(number, 2)
-    top.shapes(pin).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-    top.shapes(pin).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+def label(metal, net, x, y, size=0.3):
+    half = size / 2
+    kit.pin(layout, top, metal, x - half, y - half, x + half, y + half, net)
 
 
-def pcell(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"no PCell {name} in SG13_dev")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-    return cell
-
-
-def cell_boxes(cell, name):
-    """Boxes of one layer in a placed cell, in the cell's own coordinates."""
-    shapes = []
-    iterator = cell.begin_shapes_rec(layer(name))
-    while not iterator.at_end():
-        if not iterator.shape().is_text():
-            shapes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return shapes
-
-
-def place_npn(x, y):
-    kit.npn(layout, top, x, y)
+def pcell(device, params, x, y):
+    return kit.pcell(layout, top, device, params, x, y)
 
 
 # terminals of the npn cell, relative to its origin
@@ -135,14 +61,14 @@ EMITTER_BOTTOM = -0.785
 
 # place the quad, comp devices outside and comn devices inside, all in one orientation
 for name, x in QUAD_X.items():
-    place_npn(x, 0.0)
+    kit.npn(layout, top, x, 0.0)
 
 # join the collectors on the IF buses, IFP on the left half and IFN on the right
 for name, x in QUAD_X.items():
-    box("Metal1", x - 0.925, COLLECTOR_Y[0], x + 0.925, 2.7)
-    via(x, 2.4, "Metal1", "Metal2", columns=4)
-box("Metal2", -1.5 * NPN_PITCH - 0.925, 2.0, -0.5 * NPN_PITCH + 0.925, 2.8)
-box("Metal2", 0.5 * NPN_PITCH - 0.925, 2.0, 1.5 * NPN_PITCH + 0.925, 2.8)
+    kit.rect(layout, top, "Metal1", x - 0.925, COLLECTOR_Y[0], x + 0.925, 2.7)
+    kit.via_stack(layout, top, x - 0.925, 2.0, x + 0.925, 2.7, "Metal1", "Metal2")
+kit.rect(layout, top, "Metal2", -1.5 * NPN_PITCH - 0.925, 2.0, -0.5 * NPN_PITCH + 0.925, 2.8)
+kit.rect(layout, top, "Metal2", 0.5 * NPN_PITCH - 0.925, 2.0, 1.5 * NPN_PITCH + 0.925, 2.8)
 
 # take the bases out on each device's outer side to the LO lines on Metal4
 LOBP_Y, LOBN_Y = -2.4, -3.2
@@ -151,7 +77,7 @@ quad_base = {"q1": ("lobp", -1), "q4": ("lobn", -1), "q3": ("lobp", 1), "q2": ("
 for name, (net, side) in quad_base.items():
     x = QUAD_X[name] + side * 0.825
     y = LOBP_Y if net == "lobp" else LOBN_Y
-    box("Metal1", x - 0.15, y - 0.145, x + 0.15, BASE_Y[1])
+    kit.rect(layout, top, "Metal1", x - 0.15, y - 0.145, x + 0.15, BASE_Y[1])
     via(x, y, "Metal1", "Metal4")
 lobp_end = QUAD_X["q3"] + 0.825 + 0.145
 lobn_end = QUAD_X["q4"] - 0.825 - 0.145
@@ -163,19 +89,19 @@ COMN_Y = (-4.4, -3.9)
 COMP_Y = -5.55
 for name in ("q4", "q3"):
     vwire("Metal2", QUAD_X[name], COMN_Y[0], EMITTER_BOTTOM, 0.4)
-box("Metal2", QUAD_X["q4"] - 0.2, COMN_Y[0], QUAD_X["q3"] + 0.2, COMN_Y[1])
+kit.rect(layout, top, "Metal2", QUAD_X["q4"] - 0.2, COMN_Y[0], QUAD_X["q3"] + 0.2, COMN_Y[1])
 for name in ("q1", "q2"):
     vwire("Metal2", QUAD_X[name], COMP_Y, EMITTER_BOTTOM, 0.4)
     via(QUAD_X[name], COMP_Y, "Metal2", "Metal3")
 hwire("Metal3", QUAD_X["q1"] - 0.2, QUAD_X["q2"] + 0.2, COMP_Y, 0.5)
 
 # place the RF pair on the same axis, driven device on the left
-place_npn(-PAIR_X, PAIR_Y)
-place_npn(PAIR_X, PAIR_Y)
+kit.npn(layout, top, -PAIR_X, PAIR_Y)
+kit.npn(layout, top, PAIR_X, PAIR_Y)
 
 # run comp up to its Metal3 line, and comn down from the inner emitters on Metal2
 for x in (-PAIR_X, PAIR_X):
-    box("Metal1", x - 0.2, PAIR_Y + COLLECTOR_Y[0], x + 0.2, PAIR_Y + 2.3)
+    kit.rect(layout, top, "Metal1", x - 0.2, PAIR_Y + COLLECTOR_Y[0], x + 0.2, PAIR_Y + 2.3)
 vwire("Metal1", -PAIR_X, PAIR_Y + 2.0, COMP_Y, 0.4)
 via(-PAIR_X, COMP_Y, "Metal1", "Metal3")
 vwire("Metal2", PAIR_X, PAIR_Y + 2.0, COMN_Y[1], 0.4)
@@ -188,7 +114,7 @@ degen_top = DEGEN_Y + 0.885 + 0.28
 for x in (-PAIR_X, PAIR_X):
     pcell("rppd", R_DEGENERATION, x - 3.0, DEGEN_Y)
     vwire("Metal2", x, degen_top, PAIR_Y + EMITTER_BOTTOM, 0.8)
-    via(x, degen_top - 0.0, "Metal1", "Metal2", columns=2)
+    via(x, degen_top, "Metal1", "Metal2", width=0.8, height=0.3)
 TAIL_BAR = (DEGEN_Y - 0.43, DEGEN_Y - 0.13)
 
 # take the pair bases out to the sides, bias resistors above them
@@ -196,7 +122,7 @@ BIAS_X = 10.0
 pair_base_y = PAIR_Y + (BASE_Y[0] + BASE_Y[1]) / 2
 bias_origin = pair_base_y - 0.15 + 0.43
 for side in (-1, 1):
-    box("Metal1", side * (PAIR_X + 0.975), PAIR_Y + BASE_Y[0], side * (BIAS_X + 1.7), PAIR_Y + BASE_Y[1])
+    kit.rect(layout, top, "Metal1", side * (PAIR_X + 0.975), PAIR_Y + BASE_Y[0], side * (BIAS_X + 1.7), PAIR_Y + BASE_Y[1])
     pcell("rppd", R_PAIR_BIAS, side * BIAS_X - 0.5, bias_origin)
 bias_top = bias_origin + 2.9 + 0.28
 VRF_Y = bias_top
@@ -228,10 +154,10 @@ for x in load_x:
 load_bottom = LOAD_Y - 0.28
 load_top = LOAD_Y + 4.35 + 0.28
 VDD_Y = (load_top - 0.15, load_top + 0.15)
-box("Metal1", load_x[0] - 1.3, VDD_Y[0], load_x[-1] + 1.3, VDD_Y[1] + 0.3)
+kit.rect(layout, top, "Metal1", load_x[0] - 1.3, VDD_Y[0], load_x[-1] + 1.3, VDD_Y[1] + 0.3)
 for x in (load_x[0], load_x[-1]):
     outer = x - 1.3 if x < 0 else x + 1.3
-    box("Metal1", outer, load_bottom - 0.15, x, load_bottom + 0.15)
+    kit.rect(layout, top, "Metal1", outer, load_bottom - 0.15, x, load_bottom + 0.15)
     vwire("Metal1", outer + (0.15 if x < 0 else -0.15), load_bottom - 0.15, VDD_Y[1], 0.3)
 
 # route the IF lines under the loads to the quad buses and up to the ports
@@ -241,7 +167,7 @@ for x, net in zip(load_x, load_nets):
     if net == "dummy":
         continue
     y = IFP_Y if net == "IFP" else IFN_Y
-    via(x, load_bottom, "Metal1", "Metal2", columns=2)
+    via(x, load_bottom, "Metal1", "Metal2", width=0.8, height=0.3)
     vwire("Metal2", x, y, load_bottom, 0.4)
     via(x, y, "Metal2", "Metal3")
 hwire("Metal3", -IF_PORT_X - 0.2, load_x[3] + 0.2, IFP_Y, 0.4)
@@ -256,28 +182,26 @@ for side, y in ((-1, IFP_Y), (1, IFN_Y)):
 # place the tail mirror, tail centred under the pair, both gates on one poly bar under the devices
 # The drains climb 0.8 um to the tail bar, so the gate tops stay clear of the resistor heads.
 TAIL_Y = DEGEN_Y - 0.93 - TAIL_FINGER
-tail_x = -layout.create_cell("nmos", "SG13_dev", TAIL).dbbox().width() / 2
+probe = pcell("nmos", TAIL, 0.0, TAIL_Y)
+tail_x = -kit.bbox(layout, probe).width() / 2
+probe.delete()
 tail = pcell("nmos", TAIL, tail_x, TAIL_Y)
-tail_ref_x = tail_x + tail.dbbox().right + 1.0
+tail_ref_x = kit.bbox(layout, tail).right + 1.0
 tail_ref = pcell("nmos", TAIL_REF, tail_ref_x, TAIL_Y)
 strips = sorted(
-    [(b.transformed(pya.DTrans(pya.DVector(tail_x, TAIL_Y))), "tail") for b in cell_boxes(tail, "Metal1")]
-    + [(b.transformed(pya.DTrans(pya.DVector(tail_ref_x, TAIL_Y))), "ref") for b in cell_boxes(tail_ref, "Metal1")],
+    [(strip, "tail") for strip in kit.shapes(layout, tail, "Metal1")]
+    + [(strip, "ref") for strip in kit.shapes(layout, tail_ref, "Metal1")],
     key=lambda item: item[0].left,
 )
-gates = sorted(
-    [b.transformed(pya.DTrans(pya.DVector(tail_x, TAIL_Y))) for b in cell_boxes(tail, "GatPoly")]
-    + [b.transformed(pya.DTrans(pya.DVector(tail_ref_x, TAIL_Y))) for b in cell_boxes(tail_ref, "GatPoly")],
-    key=lambda gate: gate.left,
-)
+gates = sorted(kit.shapes(layout, tail, "GatPoly") + kit.shapes(layout, tail_ref, "GatPoly"), key=lambda gate: gate.left)
 gate_bar = (TAIL_Y - 0.58, TAIL_Y - 0.18)
-box("GatPoly", gates[0].left, gate_bar[0], gates[-1].right, gate_bar[1])
+kit.rect(layout, top, "GatPoly", gates[0].left, gate_bar[0], gates[-1].right, gate_bar[1])
 for gate in gates:
     cx = gate.center().x
-    box("Cont", cx - 0.08, TAIL_Y - 0.46, cx + 0.08, TAIL_Y - 0.30)
+    kit.rect(layout, top, "Cont", cx - 0.08, TAIL_Y - 0.46, cx + 0.08, TAIL_Y - 0.30)
 # run the IB bar on to the reference's drain, which lies beyond its one gate
 IB_BAR = (TAIL_Y - 0.51, TAIL_Y - 0.25)
-box("Metal1", gates[0].left, IB_BAR[0], strips[-1][0].right, IB_BAR[1])
+kit.rect(layout, top, "Metal1", gates[0].left, IB_BAR[0], strips[-1][0].right, IB_BAR[1])
 VSS_Y = TAIL_Y + 2.5
 counts = {"tail": 0, "ref": 0}
 for strip, device in strips:
@@ -285,18 +209,17 @@ for strip, device in strips:
     counts[device] += 1
     cx = strip.center().x
     if index % 2 == 0:
-        box("Metal1", cx - 0.145, VSS_Y - 0.145, cx + 0.145, VSS_Y + 0.145)
         via(cx, VSS_Y, "Metal1", "Metal2")
     elif device == "tail":
-        box("Metal1", strip.left, strip.top, strip.right, TAIL_BAR[1])
+        kit.rect(layout, top, "Metal1", strip.left, strip.top, strip.right, TAIL_BAR[1])
     else:
-        box("Metal1", strip.left, IB_BAR[1], strip.right, strip.bottom)
+        kit.rect(layout, top, "Metal1", strip.left, IB_BAR[1], strip.right, strip.bottom)
 tail_bar_end = max(-tail_x, PAIR_X + 3.0)
-box("Metal1", -tail_bar_end, TAIL_BAR[0], tail_bar_end, TAIL_BAR[1])
+kit.rect(layout, top, "Metal1", -tail_bar_end, TAIL_BAR[0], tail_bar_end, TAIL_BAR[1])
 
 # tie the substrate at both ends of the tail, on the VSS bar
 tap_left = tail_x - 1.6
-tap_right = tail_ref_x + tail_ref.dbbox().right + 0.8
+tap_right = kit.bbox(layout, tail_ref).right + 0.8
 for x in (tap_left, tap_right):
     pcell("ptap1", {}, x, VSS_Y - 0.39)
     via(x + 0.39, VSS_Y, "Metal1", "Metal2")
@@ -316,25 +239,27 @@ pcell("cmim", {"w": f"{C_REF[0]}u", "l": f"{C_REF[1]}u"}, *ref_origin)
 for side, y in ((-1, LOBP_Y), (1, LOBN_Y)):
     plate_edge = side * (CAP_GAP_X - 0.6)
     tab_end = side * (CAP_GAP_X - 3.0)
-    box("Metal5", plate_edge, y - 0.6, tab_end, y + 0.6)
-    via(side * (CAP_GAP_X - 2.5), y, "Metal4", "Metal5", columns=2)
+    kit.rect(layout, top, "Metal5", plate_edge, y - 0.6, tab_end, y + 0.6)
+    via(side * (CAP_GAP_X - 2.5), y, "Metal4", "Metal5", width=0.8)
 
 # run rfbase on Metal5 to the RF coupling's bottom plate
 rfbase_x = -(BIAS_X + 1.5)
 via(rfbase_x, pair_base_y, "Metal1", "Metal5")
 vwire("Metal5", rfbase_x, BOTTOM_CAP_TOP, pair_base_y, 0.6)
-box("Metal5", -CAP_GAP_X + 0.2, BOTTOM_CAP_TOP, rfbase_x + 0.3, BOTTOM_CAP_TOP + 1.2)
+kit.rect(layout, top, "Metal5", -CAP_GAP_X + 0.2, BOTTOM_CAP_TOP, rfbase_x + 0.3, BOTTOM_CAP_TOP + 1.2)
 
 # lift refbase to TopMetal1 and over to the reference capacitor's top plate
+# TopMetal1 is 1.64 um at its narrowest, so the last level sits on a pad of its own.
 refbase_x = BIAS_X + 1.5
-via(refbase_x, pair_base_y, "Metal1", "TopMetal1")
+via(refbase_x, pair_base_y, "Metal1", "Metal5")
+via(refbase_x, pair_base_y, "Metal5", "TopMetal1", width=1.64, height=1.64)
 vwire("TopMetal1", refbase_x, BOTTOM_CAP_TOP - 3.2, pair_base_y + 0.82, 1.64)
-box("TopMetal1", refbase_x - 0.82, BOTTOM_CAP_TOP - 3.2, CAP_GAP_X + 1.0, BOTTOM_CAP_TOP - 1.56)
+kit.rect(layout, top, "TopMetal1", refbase_x - 0.82, BOTTOM_CAP_TOP - 3.2, CAP_GAP_X + 1.0, BOTTOM_CAP_TOP - 1.56)
 
 # tie the reference capacitor's bottom plate to VSS
 via(VSS_STACK_X, VSS_Y, "Metal2", "Metal5")
 vwire("Metal5", VSS_STACK_X, VSS_Y, BOTTOM_CAP_TOP + 0.1, 0.6)
-box("Metal5", VSS_STACK_X - 0.3, BOTTOM_CAP_TOP - 0.5, CAP_GAP_X + 0.5, BOTTOM_CAP_TOP + 0.1)
+kit.rect(layout, top, "Metal5", VSS_STACK_X - 0.3, BOTTOM_CAP_TOP - 0.5, CAP_GAP_X + 0.5, BOTTOM_CAP_TOP + 0.1)
 
 # label the ports
 label("TopMetal1", "RF", rf_origin[0] + 2.0, rf_origin[1] + C_RF[1] / 2, 1.0)
