@@ -38,7 +38,7 @@ for side, net, edge in (("p", "INP", LEFT), ("n", "INN", RIGHT)):
     kit.via_stack(layout, top, stack[0], -1.6, stack[1], -0.7, "Metal1", "Metal3")
     kit.pin(layout, top, "Metal3", stack[0], -1.6, stack[1], -0.7, net)
 
-# collectors: Via1 rows under one Metal2 strap across the row
+# join the collectors through Via1 rows to one Metal2 strap across the row
 for side in ("p", "n"):
     for index in range(FOLLOWERS):
         x = centre(side, index)
@@ -46,9 +46,11 @@ for side in ("p", "n"):
         kit.rect(layout, top, "Metal1", x - 0.925, 1.01, x + 0.925, 1.25)
 reach = centre("n", FOLLOWERS - 1) + 0.925
 kit.rect(layout, top, "Metal2", -reach, COLLECTOR_STRAP[0], reach, COLLECTOR_STRAP[1])
+
+# label col, which the chain benches probe
 kit.pin(layout, top, "Metal2", -0.5, COLLECTOR_STRAP[0], 0.5, COLLECTOR_STRAP[1], "col")
 
-# collector resistor, col below and VDD above
+# place the collector resistor, col below and VDD above
 resistor = kit.pcell(layout, top, "rppd", {"w": "8u", "l": "3.8u", "b": "0"}, -4.0, RESISTOR_Y)
 col_end, vdd_end = sorted(kit.shapes(layout, resistor, "Metal1"), key=lambda box: box.bottom)
 kit.rect(layout, top, "Metal2", col_end.left, COLLECTOR_STRAP[1], col_end.right, col_end.top)
@@ -57,18 +59,18 @@ kit.via_stack(layout, top, vdd_end.left, vdd_end.bottom, vdd_end.right, vdd_end.
 kit.rect(layout, top, "Metal3", LEFT, VDD_RAIL[0], RIGHT, VDD_RAIL[1])
 kit.pin(layout, top, "Metal3", LEFT, VDD_RAIL[0], LEFT + 1.5, VDD_RAIL[1], "VDD")
 
-# decoupling capacitor above the rail, col on the top plate from both sides of the row
+# place the decoupling capacitor above the rail, and lift col to its top plate at both ends of the row
 kit.pcell(layout, top, "cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}, -CAP_SIDE / 2, CAP_Y)
 for sign in (-1, 1):
     x1, x2 = sorted((sign * 10.0, sign * 11.7))
     kit.via_stack(layout, top, x1, COLLECTOR_STRAP[0], x2, COLLECTOR_STRAP[0] + 1.7, "Metal2", "TopMetal1")
     kit.rect(layout, top, "TopMetal1", x1, COLLECTOR_STRAP[0], x2, CAP_Y + 2.0)
 
-# sinks and their reference, tops aligned, drains up and sources down
+# place the sinks and their reference with their tops aligned, drains up and sources down
 sinks = {side: kit.mos(layout, top, "nmosHV", 400, 1, 10, x, SINK_Y) for side, x in SINK_X.items()}
 reference = kit.mos(layout, top, "nmosHV", 60, 1, 2, REFERENCE_X, SINK_Y + 10.0, diode=True)
 
-# each follower emitter straight down to its side's sink drain bar, which runs out to the edge
+# drop each follower emitter straight to its side's sink drain bar, which runs out to the edge
 for side, net, edge in (("p", "OUTP", LEFT), ("n", "OUTN", RIGHT)):
     drain = sinks[side]["top"]
     for index in range(FOLLOWERS):
@@ -79,14 +81,14 @@ for side, net, edge in (("p", "OUTP", LEFT), ("n", "OUTN", RIGHT)):
     pin_x = (edge, edge + 1.5) if side == "p" else (edge - 1.5, edge)
     kit.pin(layout, top, "Metal2", pin_x[0], drain.bottom, pin_x[1], drain.top, net)
 
-# IB: every gate tap up to one Metal3 line, out to the left edge
+# lift every gate tap to one Metal3 IB line, out to the left edge
 gate_taps = [sinks["p"]["gate_tap"], reference["gate_tap"], sinks["n"]["gate_tap"]]
 for tap in gate_taps:
     kit.cuts(layout, top, "Via2", tap.left, tap.bottom, tap.right, tap.top)
 ib = kit.rect(layout, top, "Metal3", LEFT, gate_taps[0].bottom, gate_taps[-1].right, gate_taps[0].top)
 kit.pin(layout, top, "Metal3", LEFT, ib.bottom, LEFT + 1.5, ib.top, "IB")
 
-# sources down to the VSS rail, with substrate taps under it
+# take the sources down to the VSS rail, with substrate taps under it
 kit.rect(layout, top, "Metal3", LEFT, VSS_RAIL[0], RIGHT, VSS_RAIL[1])
 for side in ("p", "n"):
     source = sinks[side]["bottom"]
@@ -100,7 +102,7 @@ for x in (-22.0, -11.0, -0.5, 10.0, 21.0):
     kit.via_stack(layout, top, box.left, box.bottom, box.right, box.top, "Metal1", "Metal3")
 kit.pin(layout, top, "Metal3", LEFT, VSS_RAIL[0], LEFT + 1.5, VSS_RAIL[1], "VSS")
 
-# VSS up the axis on Metal4 to the capacitor's bottom plate
+# run VSS up the axis on Metal4 to the capacitor's bottom plate
 kit.via_stack(layout, top, -1.0, VSS_RAIL[0], 1.0, VSS_RAIL[0] + 1.5, "Metal3", "Metal4")
 kit.rect(layout, top, "Metal4", -1.0, VSS_RAIL[0], 1.0, VDD_RAIL[1])
 kit.via_stack(layout, top, -1.0, VDD_RAIL[1] - 1.5, 1.0, VDD_RAIL[1], "Metal4", "Metal5")
