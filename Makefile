@@ -5,7 +5,7 @@ CONFIG := signoff/mosprism.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= typ
-DRAWN := lna_amp lna_feedback mixer trim_dac comparator
+DRAWN := lna_amp lna_feedback mixer trim_dac comparator buffer
 
 .PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model settle-wait test logic wake-compare linearity clean
 
@@ -77,6 +77,7 @@ pex: layout
 	$(SIGNOFF) run signoff/mixer.toml
 	$(SIGNOFF) run signoff/trim_dac.toml
 	$(SIGNOFF) run signoff/comparator.toml
+	$(SIGNOFF) run signoff/buffer.toml
 
 # receiver model against the transistors at one corner, with its plots
 model: setup layout
