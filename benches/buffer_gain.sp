@@ -6,17 +6,12 @@ vdda vdda 0 {vdd}
 xbuf inp inn outp outn ib vdda 0 buffer
 iib vdda ib 300u
 
-* inputs at the macro's IF common mode, picked by the corner's rail
-* Mean of IFP and IFN over the last 5 ns of a 12 ns conversion transient of the macro at each
-* corner, LO at 2.9 GHz: 1.742 V at typ (2.5 V), 1.544 V at slow (2.25 V), 1.971 V at fast (2.75 V).
-.param if_cm = {vdd < 2.4 ? 1.544 : (vdd < 2.6 ? 1.742 : 1.971)}
+* inputs at the macro's IF common mode
+.include $ROOT/benches/if_common_mode.inc
 vinp inp 0 dc {if_cm} ac 0.5
 vinn inn 0 dc {if_cm} ac 0.5 180
 
-* output load
-rload outp outn 1k
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+.include $ROOT/benches/out_load.inc
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

@@ -8,11 +8,8 @@ vddd vddd 0 {vddd}
 xdac ifp ifn d0 d1 d2 d3 d4 d5 half ib vdda vddd 0 trim_dac
 iib vdda ib 68u
 
-* hold IFP and IFN at the mixer loads' IF common mode of the macro
-* The values are the mean of IFP and IFN over the last five LO periods of an 8 ns transient of
-* the conversion deck's macro, LO at 2.9 GHz, no RF, trim at mid code with HALF, nominal draw:
-* 1.742 V at typ, 1.544 V at slow and 1.971 V at fast. The corners are told apart by vdd.
-.param if_cm = {vdd < 2.4 ? 1.544 : (vdd < 2.6 ? 1.742 : 1.971)}
+* IFP and IFN held at the mixer loads' IF common mode of the macro
+.include $ROOT/benches/if_common_mode.inc
 vifp ifp 0 {if_cm}
 vifn ifn 0 {if_cm}
 

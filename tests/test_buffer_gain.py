@@ -2,11 +2,11 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from benches import spice
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "buffer_gain.sp"
 
@@ -42,17 +42,14 @@ rib IB VSS 1k
 
 def run(tmp_path, stand_in, **parameters):
     """Run the deck on a stand-in buffer and return its printed figures."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     lines = DECK.read_text().splitlines()
     values = {"vdd": 2.5, **parameters}
     params = [f".param {name}={value}" for name, value in values.items()]
-    deck = tmp_path / "buffer_gain.sp"
-    deck.write_text("\n".join(lines[:1] + params + [stand_in] + lines[1:]) + "\n")
-    print(f"running ngspice on {deck}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=60)
+    text = "\n".join(lines[:1] + params + [stand_in] + lines[1:]) + "\n"
+    print(f"running ngspice on the deck in {tmp_path}")
+    log = spice.run(str(tmp_path), "buffer_gain", text, 60).log
     figures = {}
-    for name, number in re.findall(r"^(\w+) = (\S+)\s*$", result.stdout, re.M):
+    for name, number in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
         figures[name] = float(number)
     return figures
 
@@ -81,6 +78,6 @@ def test_rising_gain_is_worst_at_the_bottom(tmp_path):
     assert figures["gain_min_mhz"] == pytest.approx(100)
 
 
-def test_missing_buffer_prints_no_gain(tmp_path):
-    figures = run(tmp_path, "")
-    assert "gain_min_db" not in figures
+def test_missing_buffer_fails_the_run(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run(tmp_path, "")

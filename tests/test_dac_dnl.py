@@ -1,10 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import dac_dnl  # noqa: E402
+from benches import dac_dnl
 
 UNIT = 6.8e-6
 
