@@ -475,7 +475,7 @@ The ``chain`` figures at typ (``signoff sim signoff/mosprism.toml chain --corner
 
 Each gain moved by 0.01 dB or less, and at 2.75 V the row read 22.67, 22.68 and 22.68 dB and 1.2983, 1.2982 and 1.2982 V. The buffer's peak moved with the tones, from 1.24563 V at 143.0 ns to 1.24543 V at 133.0 ns.
 
-**Cheaper wake deck against its reference.** The ``wake`` deck now starts 1 ns before EN instead of 5 ns, stops 2 ns plus 27 LO periods after the expected CAL_DONE, and takes its offset before trim over the 27 LO periods up to the first comparator edge. Each LO half runs a ladder of settings in fresh ngspice runs, and the one that ran through is printed with its figures. The reference setting is the fine step from 5 ns before EN (``python3 benches/wake.py --reference``). ``make wake-compare`` runs both on the ten slow and the two fast mismatch samples of sign-off, with the circuit of this release. In the table, the cheaper setting is the fine step from 1 ns at both LOs at fast and at 2.9 GHz at slow, and the coarse step (trtol 14, ``1/(9.37 f_LO)``) from 1 ns at 9.1 GHz at slow.
+**Cheaper wake deck against its reference.** The ``wake`` deck now starts 1 ns before EN instead of 5 ns, stops 2 ns plus 27 LO periods after the expected CAL_DONE, and takes its offset before trim over the 27 LO periods up to the first comparator edge. Each LO half runs a ladder of settings in fresh ngspice runs, and the one that ran through is printed with its figures. The reference setting is the fine step from 5 ns before EN (``python3 -m benches.wake --reference``). ``make wake-compare`` runs both on the ten slow and the two fast mismatch samples of sign-off, with the circuit of this release. In the table, the cheaper setting is the fine step from 1 ns at both LOs at fast and at 2.9 GHz at slow, and the coarse step (trtol 14, ``1/(9.37 f_LO)``) from 1 ns at 9.1 GHz at slow.
 
 .. list-table::
    :header-rows: 1

@@ -73,7 +73,7 @@ make test    # the offset-search testbench under Icarus and Verilator, and the p
 
 `make typ` took about 4.5 minutes on this machine for commit 548b8de, with `make curves` running beside it. It runs the typical corner and, for the high-rail row, the same corner at 2.75 V, and prints each LO as it starts and ends. `make model` takes under 2 minutes.
 
-`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the LNA's two leaves and the mixer into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of `signoff/lna.toml` and `signoff/mixer.toml`. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make mismatch` runs `wake` on 10 mismatch samples at fast, with `scripts/mismatch.toml`, beside `comparator_offset` with the mismatch that each of those samples draws, and prints its table, outside CI. It takes about half an hour on two cores. `make linearity` runs the finer compression sweep at typ, slow, fast and at ss, 2.75 V, 0 C (`scripts/linearity.toml`) and draws `doc/plots/linearity.png`. `make settle-wait` records how soon the output offset settles on wake-up with the search held at mid code, on the 10 slow samples of sign-off (`benches/offset_settle.sp`), which sets the search's settle wait. `make wake-compare` runs the `wake` bench and its reference setting (`python3 benches/wake.py --reference`) on the slow and fast samples of sign-off, so that you can check that the cheaper setting ends every sample on the same code and within 0.5 mV. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
+`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the six leaves (the LNA's two, the mixer, the trim DAC, the buffer and the comparator) into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of their five configurations. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make mismatch` runs `wake` on 10 mismatch samples at fast, with `scripts/mismatch.toml`, beside `comparator_offset` with the mismatch that each of those samples draws, and prints its table, outside CI. It takes about half an hour on two cores. `make linearity` runs the finer compression sweep at typ, slow, fast and at ss, 2.75 V, 0 C (`scripts/linearity.toml`) and draws `doc/plots/linearity.png`. `make settle-wait` records how soon the output offset settles on wake-up with the search held at mid code, on the 10 slow samples of sign-off (`benches/offset_settle.sp`), which sets the search's settle wait. `make wake-compare` runs the `wake` bench and its reference setting (`python3 -m benches.wake --reference`) on the slow and fast samples of sign-off, so that you can check that the cheaper setting ends every sample on the same code and within 0.5 mV. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
 
 ## Including the macro
 
@@ -108,19 +108,24 @@ The project needs `signoff`, the sign-off command installed on this machine. `si
 
 It also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Verilator, KLayout with a Python that imports its `klayout` module at `$PYTHON_EXE`, OpenROAD-flow-scripts at `$FLOW_HOME`, and the IHP SG13G2 PDK at `$PDK_ROOT`. Python 3 with numpy, matplotlib and pytest is installed by `make setup`.
 
-## Layout of the project
+## Files
 
-| Folder | Contents |
-|---|---|
-| `ip/` | one SPICE subcircuit a block; `lna.spice` and `mosprism_rx.spice` hold them with estimated wire loads between cells |
-| `layout/` | the KLayout scripts that draw the LNA's two leaves and the mixer, and their shared helpers |
-| `model/` | the receiver model (gain, noise, offset search, Debye sensor) and the `model` bench that builds it from block runs |
-| `rtl/` | the offset search and its co-simulation wrapper |
-| `benches/` | ngspice decks, one a figure group, and their measurement scripts |
-| `signoff/` | the locked limits, the chain's configuration, the drawn blocks' configurations and the pending list |
-| `scripts/` | device tables, the logic testbench, the OpenROAD flow, the datasheet plots and the crossed corners |
-| `tests/` | pytest cases, the logic testbenches and the planted faults |
-| `doc/` | datasheet, design review, design notes and plots |
+Each block has one netlist in `ip/`. The drawn leaves also have a layout script in `layout/` and a configuration of their own in `signoff/`, whose row judges the block alone, and every bench of the chain in `signoff/mosprism.toml` simulates them extracted.
+
+| Block | Netlist | Layout script | Configuration | Benches |
+|---|---|---|---|---|
+| LNA | `ip/lna.spice` holding `ip/lna_amp.spice` and `ip/lna_feedback.spice` | `layout/lna_amp.py`, `layout/lna_feedback.py` | `signoff/lna.toml` | `lna_gain`, `stab`, `sparam`, `noise` |
+| mixer (I and Q) | `ip/mixer.spice` | `layout/mixer.py` | `signoff/mixer.toml` | `mixer_gain` |
+| trim DAC | `ip/trim_dac.spice` | `layout/trim_dac.py` | `signoff/trim_dac.toml` | `dac_dnl` |
+| buffer | `ip/buffer.spice` | `layout/buffer.py` | `signoff/buffer.toml` | `buffer_gain` |
+| comparator | `ip/comparator.spice` | `layout/comparator.py` | `signoff/comparator.toml` | `comparator_offset` |
+| bias | `ip/bias.spice` | | `signoff/mosprism.toml` | `power`, `startup` |
+| power switch | `ip/power_switch.spice` | | `signoff/mosprism.toml` | `startup`, `power`, `wake` |
+| level shifters | `ip/ls_up.spice`, `ip/ls_down.spice` | | `signoff/mosprism.toml` | `wake`, `comparator_offset` |
+| offset search | `rtl/offset_search.sv` | routed by `scripts/flow.sh` | `signoff/mosprism.toml` | `logic`, `flow` |
+| macro | `ip/mosprism_rx.spice` | | `signoff/mosprism.toml` | `conv`, `wake`, `chain`, `settle`, `power`, `linearity`, `model` |
+
+The benches are in `benches/`: plain ngspice decks, and Python command benches that write their decks and run them through `benches/spice.py`. The test fixtures are include files there with the macro's own net names (`rx_static.inc` for the enabled macro with static logic, `rx_harness.inc` for the macro with its offset search, `lna_fixture.inc` and `mixer_fixture.inc` for a block as the macro holds it, and the sources and loads they include). The other folders hold the receiver model (`model/`), the scripts that make tables, plots and the routed logic (`scripts/`), the pytest cases, logic testbenches and planted faults (`tests/`), and the documents and plots (`doc/`).
 
 The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
