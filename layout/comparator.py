@@ -45,16 +45,16 @@ FILTER_C = 29.0
 # The latch pairs, resets and output inverters are mirrored about x = 0, the right half flipped.
 # The pair's rows cross its halves (A B, then B A), so both sides share one centroid, with the
 # tail between the halves of the lower row and the tail's trickle source, as wide, in the upper
-# one. The clock
-# inverter and the hold latch sit outside the matched nets' columns.
+# one. The hold latch is split, each half beside the inverter that drives it, with the clock
+# inverter and the output driver outside.
 D = DEVICES
 ROWS = [
-    ("VSS", [D["mckn"]],
+    ("VSS", [D["mckn"], D["msh"], D["msg"]],
      [D["mbn1"], D["mr3"], D["mr1"], D["m5"], D["m5"], D["m6"], D["m6"], D["mr2"], D["mr4"], D["mbn2"]],
-     [D["msc"], D["msd"], D["msg"], D["msh"], D["mon"]]),
-    ("VDD", [D["mckp"]],
+     [D["msc"], D["msd"], D["mon"]]),
+    ("VDD", [D["mckp"], D["msf"], D["mse"]],
      [D["mbp1"], D["m3"], D["m3"], D["m3"], D["m3"], D["m4"], D["m4"], D["m4"], D["m4"], D["mbp2"]],
-     [D["msa"], D["msb"], D["mse"], D["msf"], D["mop"]]),
+     [D["msa"], D["msb"], D["mop"]]),
     ("VDD", [], [DUMMY] + [PAIR_A] * 8 + [SPACE, D["mt"], SPACE] + [PAIR_B] * 8 + [DUMMY], []),
     ("VDD", [], [DUMMY] + [PAIR_B] * 8 + [D["mk"]] + [PAIR_A] * 8 + [DUMMY], []),
 ]
@@ -65,7 +65,7 @@ ROWS = [
 # left net (x1 and so on, marked with a prime) meets its left column through a strap under the
 # cell, and the straps of each pair run side by side. So the two nets of a pair are mirror images
 # down to their neighbours and crossings.
-PAIRS = [("x1", "x2"), ("o1", "o2"), ("inpf", "innf")]
+PAIRS = [("x1", "x2"), ("o1", "o2"), ("inpf", "innf"), ("o1b", "o2b")]
 CENTRED = ["tail", "clkb"]
 LEFT_COLUMNS = ["x1", "o1", "inpf", "x2'", "o2'", "innf'"]
 MIRROR = {}
@@ -116,16 +116,18 @@ for index, net in enumerate(LEFT_COLUMNS):
     COLUMNS[net] = round(-(INNER + 1.5 + COLUMN * index) * 100) / 100
     COLUMNS[MIRROR[net]] = -COLUMNS[net]
 # the clock and hold-latch nets' columns beside them, then the clock inverter and the hold latch
-SIDE_RIGHT = ["o1b", "o2b", "q", "qb", "OUT"]
-SIDE_LEFT = ["clkb", "CLK"]
-# They keep 3 um from the matched columns, whose coupling to them would differ from side to side.
-SIDE = INNER + 1.5 + COLUMN * (len(LEFT_COLUMNS) - 1) + 3.0
+# A grounded column between the two groups keeps the clock off the matched columns: 0.4 fF more
+# from clkb to one latch output than to the other moved the trip point by 1.7 mV.
+SIDE_RIGHT = ["o2b", "q", "OUT"]
+SIDE_LEFT = ["o1b", "qb", "clkb", "CLK"]
+SHIELD = INNER + 1.5 + COLUMN * (len(LEFT_COLUMNS) - 1) + 1.5
+SIDE = SHIELD + 1.5
 for index, net in enumerate(SIDE_RIGHT):
     COLUMNS[net] = round((SIDE + COLUMN * index) * 100) / 100
 for index, net in enumerate(SIDE_LEFT):
     COLUMNS[net] = round(-(SIDE + COLUMN * index) * 100) / 100
 COLUMNS["tail"] = 0.0
-OUTER = SIDE + COLUMN * len(SIDE_RIGHT) + 0.5
+OUTER = SIDE + COLUMN * max(len(SIDE_LEFT), len(SIDE_RIGHT)) + 0.5
 
 
 def positions(before, block, after):
@@ -378,6 +380,12 @@ for x, ys in reach.items():
     kit.rect(layout, top, "Metal4", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
     for y in ys:
         kit.cuts(layout, top, "Via3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+# grounded shields beside the matched columns, tied to the VSS rail
+shield_top = max(max(ys) for x, ys in reach.items() if abs(x) < SHIELD)
+for x in (-SHIELD, SHIELD):
+    kit.rect(layout, top, "Metal4", x - 0.2, rails[0][1], x + 0.2, shield_top)
+    kit.via_stack(layout, top, x - 0.3, rails[0][1], x + 0.3, rails[0][2], "Metal1", "Metal4")
 
 # rails with their taps, joined on Metal4 columns at the far left
 for rail, low, high, left, right in rails:
