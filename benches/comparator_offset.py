@@ -78,6 +78,48 @@ meas tran decided_at when v(dec)={{vddd/2}} cross=1
 .end
 """
 
+ALONE_DECK = """\
+* Comparator decision at one differential input, the comparator alone
+.include {header}
+.include {netlist}
+vdda vdda 0 {{vdd}}
+
+* clock at the analog rail with the level shifter's edge
+* ls_up in the macro deck rises 0.2 to 0.27 ns from 10 to 90% over the corners, about 0.3 ns
+* after CMP_EN, so the ramp starts there and takes 0.3 ns from rail to rail.
+vclk clk 0 pwl(0 0 {clock:g} 0 {clock_end:g} {{vdd}})
+
+* comparator, its decision loaded by the gate of ls_down and the 10 fF wire estimate
+xcmp inp inn clk dec vdda 0 comparator
+cdec dec 0 20f
+
+* input from 50 ohm into the macro's output load and wires
+vinp inp_src 0 {inp:.9g}
+vinn inn_src 0 {inn:.9g}
+rinp inp_src inp 50
+rinn inn_src inn 50
+rload inp inn 1k
+cloadp inp 0 0.53p
+cloadn inn 0 0.53p
+
+* hold the previous decision in the output latch
+.ic v(xcmp.q)={held}
+
+.control
+save v(dec) v(clk) v(vdda)
+tran 20p {stop:g}
+meas tran logic_rail find v(vdda) at={sample:g}
+meas tran enabled_at when v(clk)={half_rail:g} rise=1
+meas tran decision find v(dec) at={sample:g}
+meas tran decided_at when v(dec)={half_rail:g} cross=1
+.endc
+.end
+"""
+
+# clock edge of the comparator alone, as ls_up gives it
+CLOCK_DELAY = 0.3e-9
+CLOCK_RAMP = 0.3e-9
+
 MEASURE = re.compile(r"^(logic_rail|enabled_at|decision|decided_at)\s*=\s*(\S+)", re.MULTILINE)
 FAILED = re.compile(r"^\s*meas\S*\s+tran\s+(\w+).*failed!", re.MULTILINE | re.IGNORECASE)
 
@@ -97,14 +139,35 @@ def environment(name):
     return value
 
 
+def rail(text):
+    """The analog rail in volts, from the corner's setting."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise OffsetError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+    if not 1.0 < value < 4.0:
+        raise OffsetError(f"SIGNOFF_VDD of {value:g} V is no analog rail")
+    return value
+
+
 def common_mode(corner):
     if corner not in COMMON_MODE:
         raise OffsetError(f"no input common mode for corner {corner!r}")
     return COMMON_MODE[corner]
 
 
-def deck(header, netlist, cm, differential, held, ahead=""):
-    """One decision's deck; held is the latch's previous decision, 0 or 1."""
+def deck(header, netlist, cm, differential, held, ahead="", alone=None):
+    """One decision's deck; held is the latch's previous decision, 0 or 1.
+
+    Alone, given the analog rail in volts, the comparator is clocked from a source with the
+    level shifter's edge and its decision read at its own output, so the deck holds no other block.
+    """
+    if alone is not None:
+        clock = ENABLE_AT + CLOCK_DELAY
+        return ALONE_DECK.format(header=header, netlist=netlist, clock=clock, clock_end=clock + CLOCK_RAMP,
+                                 inp=cm + differential / 2.0, inn=cm - differential / 2.0,
+                                 held="{vdd}" if held else "0", stop=SAMPLE_AT + 0.1e-9, sample=SAMPLE_AT,
+                                 half_rail=alone / 2.0)
     return DECK.format(header=header, netlist=netlist, enable=ENABLE_AT, enable_end=ENABLE_AT + 50e-12,
                        inp=cm + differential / 2.0, inn=cm - differential / 2.0,
                        held="{vdd}" if held else "0", stop=SAMPLE_AT + 0.1e-9, sample=SAMPLE_AT,
@@ -160,20 +223,21 @@ def read_decision(log):
 class Comparator:
     """Decisions of the comparator in ngspice, one run each."""
 
-    def __init__(self, folder, header, netlist, cm, name="cmp", ahead=""):
+    def __init__(self, folder, header, netlist, cm, name="cmp", ahead="", alone=None):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.cm = cm
         self.name = name
         self.ahead = ahead
+        self.alone = alone
         self.runs = 0
         self.seconds = 0.0
 
     def __call__(self, differential, held=0):
         self.runs += 1
         name = f"{self.name}_{self.runs:02d}"
-        text = deck(self.header, self.netlist, self.cm, differential, held, self.ahead)
+        text = deck(self.header, self.netlist, self.cm, differential, held, self.ahead, self.alone)
         try:
             result = spice.run(self.folder, name, text, DECK_SECONDS, allowed=MAY_FAIL)
         except spice.SpiceError as error:
@@ -250,6 +314,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--macro-draws", action="store_true",
                         help="draw the comparator's mismatch as the macro does, for a wake sample's seed")
+    parser.add_argument("--alone", action="store_true",
+                        help="clock the comparator from a source and read its own output, with no other block")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
@@ -258,16 +324,22 @@ def main(argv=None):
         if args.macro_draws:
             with open(MACRO) as handle:
                 ahead = macro_ahead(handle.read())
+        if args.alone and args.macro_draws:
+            raise OffsetError("--alone and --macro-draws exclude each other")
+        alone = rail(environment("SIGNOFF_VDD")) if args.alone else None
         comparator = Comparator(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                                common_mode(corner), ahead=ahead)
+                                common_mode(corner), ahead=ahead, alone=alone)
         seed = os.environ.get("SIGNOFF_SEED") or "none"
-        print(f"comparator offset at {corner}, sample {seed}, common mode {comparator.cm:g} V", flush=True)
+        print(f"comparator offset at {corner}, sample {seed}, common mode {comparator.cm:g} V"
+              f"{', comparator alone' if args.alone else ''}", flush=True)
         offset, delay = trip_point(comparator, report=lambda line: print(line, flush=True))
     except OffsetError as error:
         print(f"comparator_offset: {error}", file=sys.stderr)
         return 1
     print(f"{comparator.runs} decisions in {comparator.seconds:.1f} CPU s", flush=True)
     print(f"offset_mv = {offset * 1e3:.6g}")
+    start = "the clock's mid-rail" if args.alone else "CMP_EN"
+    print(f"decision after {start}, slower of the closing decisions", flush=True)
     print(f"decision_ns = {delay * 1e9:.6g}")
     return 0
 

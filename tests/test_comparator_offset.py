@@ -95,6 +95,37 @@ def test_deck_puts_the_positive_input_on_inp_and_holds_the_latch():
     assert ".ic v(xcmp.q)=0" in bench.deck("head.spice", "cells.spice", 0.9, -2e-3, 0)
 
 
+def test_alone_the_comparator_is_clocked_from_a_source_and_read_at_its_output():
+    text = bench.deck("head.spice", "cells.spice", 0.9, -2e-3, 1, alone=2.25)
+    assert "vinp inp_src 0 0.899\n" in text
+    assert "vinn inn_src 0 0.901\n" in text
+    assert "xcmp inp inn clk dec vdda 0 comparator" in text
+    assert f"vclk clk 0 pwl(0 0 {bench.ENABLE_AT + 0.3e-9:g} 0 {bench.ENABLE_AT + 0.6e-9:g} {{vdd}})" in text
+    assert ".ic v(xcmp.q)={vdd}" in text
+    assert "meas tran decision find v(dec) at=" in text
+    assert "logic_rail find v(vdda)" in text
+    assert "when v(clk)=1.125 rise=1" in text
+    assert "when v(dec)=1.125 cross=1" in text
+    instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert instances == ["comparator"]
+    assert "vddd" not in text
+
+
+@pytest.mark.parametrize("text", ["", "2.5V", "0.5", "nan"])
+def test_a_missing_or_garbled_rail_fails(text):
+    with pytest.raises(bench.OffsetError):
+        bench.rail(text)
+
+
+def test_alone_and_macro_draws_exclude_each_other(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.setenv("SIGNOFF_HEADER", "head.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["--alone", "--macro-draws"]) == 1
+    assert "exclude each other" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("level,decision", [(1.19, 1), (0.01, 0), (0.6, None)])
 def test_decision_is_read_against_the_logic_rail(level, decision):
     found, delay = bench.read_decision(LOG.format(decision=f"{level:e}"))
