@@ -3,7 +3,7 @@ Mosprism datasheet
 
 Mosprism converts the 3 to 10 GHz response of a liquid sensor to a dc-free 100 to 900 MHz baseband. The LO sits 100 to 900 MHz below the excitation, so every wanted tone lands between 100 and 900 MHz and nothing of interest lies at dc. An LNA on npn13G2 feeds two Gilbert mixers (I and Q). The I path carries a 6-bit trim DAC at its mixer loads and an emitter-follower buffer that drives 1 kohm differential with 0.5 pF a side. On every rising edge of EN the macro powers up its switched rail and runs an offset search that nulls the output, and CAL_DONE is asserted when the trim code is final.
 
-The LNA and the mixer are drawn. Every sign-off bench simulates their extracted layouts, and the other blocks as schematics with estimated wire loads between cells, in ngspice with the kit's models. Each figure on this page names the run that made it.
+The LNA, the mixer, the trim DAC, the buffer and the comparator are drawn as six leaves. Every sign-off bench simulates their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells, in ngspice with the kit's models. Each figure on this page names the run that made it.
 
 Ports
 -----
@@ -118,13 +118,13 @@ The currents are the design values of the mirrors in the bias block. The node vo
      - npn13G2 RF pair with 38 ohm degeneration, npn13G2 quad, 600 ohm rppd loads, lv nmos tail of 20 um fingers, 50 ohm LO terminations to VLO (drawn)
      - 2 mA tail from 200 uA; tail at 0.50 V, RF-pair emitters at 0.56 V, quad emitters at 1.00 V, IF nodes at 1.79 V
    * - ``trim_dac``
-     - lv nmos binary sinks of 1 um by 4 um fingers, lv nmos steering pairs, hv nmos cascodes, one spare unit for HALF
+     - lv nmos binary sinks of 1 um by 4 um fingers, each bit from 1 up as two halves about the array's centre, reference diode in the same fingers, lv nmos steering pairs, hv nmos cascodes, one spare unit for HALF, kit inverters for the complements (drawn)
      - 3.4 uA unit, 63 units steered between IFP and IFN; switch sources at 0.55 V
    * - ``buffer``
-     - npn13G2 followers (Nx 4), hv nmos sinks, shared 132 ohm collector drop
+     - four single-emitter npn13G2 followers a side, hv nmos sinks in 40 um fingers, shared 132 ohm collector drop (drawn)
      - 2 mA a side from 300 uA
    * - ``comparator``
-     - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a pmos pair of 16 devices of 12 um by 1.5 um a side, matched inverters on the latch outputs, NAND hold latch
+     - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a pmos pair of 16 single-finger devices of 12 um by 1.5 um a side in a common centroid, a 2 uA trickle into the tail, matched inverters on the latch outputs, NAND hold latch split beside them (drawn)
      - 0.2 mA while clocked
    * - ``power_switch``
      - 2 mm hv pmos header, gate pre-pulled to a replica pmos level on enable, soft start through rppd, gate pulled to VSS once the header leaves saturation, rail pull-down, enable shifter on VDDA
