@@ -383,6 +383,42 @@ Layout
 
 **Feedback resistor fault.** The planted fault first drew the feedback resistor 0.2 um long, but the kit's rppd PCell draws no less than 0.5 um, so LVS failed instead of the noise figure. The fault now plants 0.5 um in the schematic and the layout alike, which takes Rf from about 290 ohm to about 100 ohm.
 
+**Drawn offset path.** The trim DAC, the buffer and the comparator are drawn as leaves on the shared helpers of ``layout/kit.py``, and ``layout/mixer.py`` now uses the same helpers, with via arrays at the 0.29 um spacing of V1.b1 where it had 0.22 um. An XOR against the mixer's old GDS moved only vias and landing pads, the mixer's wiring went from 147.67 to 147.95 fF, and ``mixer_gain`` moved by under 0.001 dB at every corner (``signoff run signoff/mixer.toml``). Its planted collector swap was rebased on the new script and still fails LVS.
+
+**Extracted device counts.** Every drawn finger and every single-emitter npn extracts as a device of its own, and a ``wake`` run costs about 9 us an added MOS an iteration. The counts and the cost of one ``wake`` sample at typ, each beside another designer's runs on the shared machine (``signoff sim signoff/mosprism.toml wake --corner typ -j 1``), were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Schematic before
+     - Extracted
+     - ``wake`` sample at typ, before and drawn
+   * - ``trim_dac``
+     - 41 MOS
+     - 130 MOS, 4 of them shorted dummies
+     - 135 s and 194 s, means of 12 samples each
+   * - ``buffer``
+     - 3 MOS (172 fingers), 2 npn of Nx 4
+     - 22 MOS, 8 npn
+     - 138 s and 150 s, means of 7 and 6 samples run side by side
+   * - ``comparator``
+     - 65 MOS (the pair in two fingers a device)
+     - 72 MOS, 4 of them shorted dummies
+     - 124 s and 150 s for the nominal run, at different loads
+
+The DAC keeps its reference diode in the units' 1 um by 4 um fingers. In two 10 um fingers it would have saved 18 devices, but the narrow-width effect then moved the LSB by -23% at typ, -29% at slow and -15% at fast, which would move the span that the search was set on (``signoff sim signoff/trim_dac.toml dac_dnl --schematic`` on a scratch netlist). The buffer's sinks went from 5 um to 40 um fingers and its reference to 30 um fingers, so the ratio of 6.7 holds far from the width offset.
+
+**Mixed switch fingers in the DAC.** Bits 4 and 5 first switched in 4 and 8 um fingers beside the 2 um fingers of bit 3, which gave 0.13 LSB of nominal DNL at code 32 at slow against 0.010 before, because the switches' gate-source drops differ with their width and so do the sinks' drain voltages. Bits 3 to 5 now switch in 4 um fingers alike, and the nominal DNL reads 0.027 LSB at slow and 0.010 at typ (``signoff sim signoff/trim_dac.toml dac_dnl --corner slow --schematic --samples 0``).
+
+**Layout checks of the DAC.** The dummies' gate contacts first sat 0.08 um past their poly landing and broke Cnt.g. The kit inverter is copied from the standard-cell GDS with its text labels removed, because its A, Y, VDD and VSS texts would otherwise name nets of the flattened layout.
+
+**Static operating point with the extracted comparator.** With the drawn comparator, ``conv`` and ``sparam`` at typ stopped at the operating point with every node at NaN. With the clock stopped the comparator's tail floats at about 1.37 V, set only by the leakage of the off tail pmos against that of the pair, and the extracted devices' smaller overlap changes that leakage. A pmos of 0.5 um by 5 um with its gate on VSS now trickles about 2 uA into the tail and holds it at the pair's conduction point, for about 5 uW. It also lowered the schematic's offset sigma at typ from 1.02 to 0.74 mV. The failed operating point of the resized comparator in the last release (Offset loop) may have had the same cause.
+
+**Comparator routing.** The first drawing gave each net one Metal3 track a channel in name order, which put the clock complement beside o1 with 11.2 fF against 1.7 fF to o2, and the trip point left the search's span of 16 mV. Every matched net is now wired on its own side of the axis. Metal2 over the full 12 um strips, matched columns outside the pair and long hold-latch nets then slowed the closing decision at slow to 4.8 to 4.9 ns, one of them undecided at 5 ns. Shorter strips, columns beside the latch and the tail in the middle of the pair bring it to 4.31 to 4.37 ns, through the level shifters. A remaining mean offset of 1.57 mV at typ came from 0.36 fF more of the clock column on o2 and from o1b's track. The hold latch is now split beside its inverters, o1b and o2b run as a matched pair, and a grounded column on each side shields the matched ones, and the mean reads -0.40 mV (``signoff run signoff/comparator.toml``).
+
+**Comparator row judged through undrawn shifters.** The comparator's own configuration first ran its trip-point search through ls_up, ls_down and the kit gates, as the macro clocks it. signoff then failed the row, because a bench of a configuration of kind analog used cells that have no layout. The bench now has a mode that clocks the comparator alone from a source with the level shifter's edge (0.2 to 0.27 ns from 10 to 90% at the three corners, about 0.3 ns after CMP_EN in the macro deck) and reads its decision at OUT under 20 fF, the gate of ls_down and its wire. The chain's ``wake`` runs and the model's search still clock it through the shifters.
+
 Model
 -----
 
@@ -662,7 +698,7 @@ Open
 
 **Compression aim at slow.** The compression point is -22.63 dBm at slow with the 9.1 GHz LO, short of the -22 dBm aim and well inside the -27 dBm row. The LNA's follower limits it (Large signal).
 
-**Operating point of the whole macro.** The plain operating point of the enabled macro converged with either the resized comparator or the LO replicas, failed with both, and converged again with 2 um reset switches in the comparator (Offset loop). The cause of the failure was not found, so a later change anywhere in the macro can bring it back. ``tests/test_macro_include.py`` and every static bench at every corner would show it.
+**Operating point of the whole macro.** The plain operating point of the enabled macro converged with either the resized comparator or the LO replicas, failed with both, and converged again with 2 um reset switches in the comparator (Offset loop). Once the comparator was drawn, the same failure came from its tail, which floats with the clock stopped, and a 2 uA trickle now holds it (Layout). The earlier failure may have had that cause, which has not been shown. ``tests/test_macro_include.py`` and every static bench at every corner would show a return.
 
 **Comparator margin at fast.** ``comparator_offset`` reads 4.19 mV at 3 sigma about the mean at fast, against 4.5 mV. A longer reset switch for x1 and x2 would cut its largest term, once a bench checks the reset with two decisions in a row.
 
@@ -670,6 +706,6 @@ Open
 
 **LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 79 degrees of phase margin at typ (Benches and runs), so the loop is stable.
 
-**Operating point at tt and 2.75 V.** The static macro of the ``linearity`` bench finds no operating point at tt, 2.75 V, 27 C: gmin and source stepping and the transient start all fail, on the bias block's VRF follower. The same run on the netlists of the last release fails the same way. No locked corner or project row runs there (the high-rail rows run at ss, 2.75 V, 0 C), so it is listed here.
+**Operating point at tt and 2.75 V.** The static macro of the ``linearity`` bench finds no operating point at tt, 2.75 V, 27 C: gmin and source stepping and the transient start all fail, on the bias block's VRF follower. A plain ``op`` of the same static macro at fast stops on the same device, while the transients of ``conv`` and ``linearity`` at fast start. The same run on the netlists of the last release fails the same way. No locked corner or project row runs there (the high-rail rows run at ss, 2.75 V, 0 C), so it is listed here.
 
 **Wake-up gain settling.** The ``settle`` bench reads the output tone within 1 dB of its final value only once the larger trim steps of the search are over, because each step of the DAC puts a dc step into the 2 ns window. The tone itself is within 1 dB about 55 ns after EN.
