@@ -34,6 +34,21 @@ ENABLE_AT = 0.2e-9
 CYCLE = 5e-9
 SAMPLE_AT = ENABLE_AT + CYCLE - 10e-12
 
+INPUT = """\
+* input from 50 ohm into the macro's output load and wires
+vinp inp_src 0 {inp:.9g}
+vinn inn_src 0 {inn:.9g}
+rinp inp_src inp 50
+rinn inn_src inn 50
+rload inp inn 1k
+cloadp inp 0 0.53p
+cloadn inn 0 0.53p
+
+* hold the previous decision in the output latch
+.ic v(xcmp.q)={held}
+
+"""
+
 DECK = """\
 * Comparator decision at one differential input
 .include {header}
@@ -55,19 +70,7 @@ xdeci dec dec_n vddd 0 sg13g2_inv_1
 cwclk cmpclk_hv 0 15f
 cwdec dec_hv 0 10f
 
-* input from 50 ohm into the macro's output load and wires
-vinp inp_src 0 {inp:.9g}
-vinn inn_src 0 {inn:.9g}
-rinp inp_src inp 50
-rinn inn_src inn 50
-rload inp inn 1k
-cloadp inp 0 0.53p
-cloadn inn 0 0.53p
-
-* hold the previous decision in the output latch
-.ic v(xcmp.q)={held}
-
-.control
+""" + INPUT + """.control
 save v(dec) v(cmp_en) v(vddd)
 tran 20p {stop:g}
 meas tran logic_rail find v(vddd) at={sample:g}
@@ -93,19 +96,7 @@ vclk clk 0 pwl(0 0 {clock:g} 0 {clock_end:g} {{vdd}})
 xcmp inp inn clk dec vdda 0 comparator
 cdec dec 0 20f
 
-* input from 50 ohm into the macro's output load and wires
-vinp inp_src 0 {inp:.9g}
-vinn inn_src 0 {inn:.9g}
-rinp inp_src inp 50
-rinn inn_src inn 50
-rload inp inn 1k
-cloadp inp 0 0.53p
-cloadn inn 0 0.53p
-
-* hold the previous decision in the output latch
-.ic v(xcmp.q)={held}
-
-.control
+""" + INPUT + """.control
 save v(dec) v(clk) v(vdda)
 tran 20p {stop:g}
 meas tran logic_rail find v(vdda) at={sample:g}
