@@ -69,7 +69,7 @@ In this release the analog macro (``ip/mosprism_rx.spice``) takes the search's o
 Operation
 ---------
 
-With EN low the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When EN rises it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail reaches 10% of its value 6 to 12 ns after the header enable and ramps over 16 to 20 ns (10 to 90%), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops.
+While you hold EN low, the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When you raise EN, it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail reaches 10% of its value 6 to 12 ns after the header enable and ramps over 16 to 20 ns (10 to 90%), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops. You can take the baseband from OUTP and OUTN from then on, and read the final code on TRIM[5:0].
 
 Timeline from EN rising half a clock period before an edge, as the RTL runs at 200 MHz:
 
@@ -139,9 +139,11 @@ The currents are the design values of the mirrors in the bias block. The node vo
 Layout
 ------
 
-The LNA and the mixer are drawn as three leaves by the KLayout scripts in ``layout/`` (``make layout``), from the kit's PCells and its fixed single-emitter npn13G2 cell. In ``lna_amp`` the ten Q1 and ten Q2 devices stand in two rows, each Q1 under its Q2, so that the cascode node is a short vertical run, and the replica sits at the end of Q1's row. ``lna_feedback`` holds Rf and Cf and abuts the amplifier's input and output. In the mixer the quad and the RF pair share the cell's axis, the loads are interdigitated between two dummies, and the IF and LO lines are mirrored about the axis. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
+Six leaves are drawn by the KLayout scripts in ``layout/`` (``make layout``), from the kit's PCells, its fixed single-emitter npn13G2 cell and, in the DAC, its ``sg13g2_inv_1`` cell, with the wiring drawn as explicit shapes on the shared helpers of ``layout/kit.py``. In ``lna_amp`` the ten Q1 and ten Q2 devices stand in two rows, each Q1 under its Q2, so that the cascode node is a short vertical run, and the replica sits at the end of Q1's row. ``lna_feedback`` holds Rf and Cf and abuts the amplifier's input and output. In the mixer the quad and the RF pair share the cell's axis, the loads are interdigitated between two dummies, and the IF and LO lines are mirrored about the axis.
 
-Each drawn block has a configuration of its own with one row on the block alone. The figures below are from ``signoff run`` of ``signoff/lna.toml`` and ``signoff/mixer.toml`` in the CI run of commit 548b8de, on the extracted layouts, with zero DRC errors and an LVS match for every cell.
+The offset path is drawn for matching. In ``trim_dac`` every sink, the HALF unit and the reference diode are 1 um by 4 um fingers in two rows with a dummy at each end, each bit from 1 up is split into two halves placed point-symmetrically about the array's centre, bit 0 and HALF sit on the axis, and the steering pairs and cascodes above the array are mirrored so that IFP and IFN match. In ``comparator`` the pmos input pair is a common centroid of 16 single-finger devices a side with dummies at the row ends, the latch and reset devices are mirrored about the cell's axis, every matched net is wired on its own side of it, and the input filters are mirrored. In ``buffer`` the two followers are four single-emitter devices a side, mirrored about the axis, over sinks of ten 40 um fingers. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
+
+Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit @CI@, with zero DRC errors and an LVS match for every cell. The device counts are of the extracted netlists, dummies included.
 
 .. list-table::
    :header-rows: 1
@@ -149,33 +151,64 @@ Each drawn block has a configuration of its own with one row on the block alone.
    * - Cell
      - Area
      - Extracted wiring
+     - Devices
      - Block row
      - Worst
      - At
    * - ``lna_amp``
      - 8621 um²
      - 157 fF
+     - 8 MOS, 23 npn
      - LNA gain, 3 to 10 GHz, both mixers as load, at least 10 dB
      - 12.3 dB
      - fast
    * - ``lna_feedback``
      - 1585 um²
      - 26 fF
+     - 1 rppd, 1 MIM
      - (with ``lna_amp``)
      -
      -
    * - ``mixer``
      - 9478 um²
      - 148 fF
+     - 11 MOS, 6 npn
      - conversion gain, IF of 100 to 900 MHz, DAC and buffer as load, at least 7.5 dB
      - 9.97 dB
      - slow
+   * - ``trim_dac``
+     - @DAC_AREA@ um²
+     - @DAC_WIRE@ fF
+     - 130 MOS
+     - DNL over the 64 codes, 10 mismatch samples, at most 0.5 LSB
+     - @DAC_DNL@ LSB
+     - @DAC_AT@
+   * - ``buffer``
+     - 4763 um²
+     - 261 fF
+     - 22 MOS, 8 npn
+     - gain, 100 to 900 MHz, into 1 kohm and 0.5 pF a side, at least -1 dB
+     - -0.49 dB
+     - slow
+   * - ``comparator``
+     - 9855 um²
+     - 381 fF
+     - 72 MOS
+     - input-referred offset, 3 sigma about the mean over 20 mismatch samples, at most 4.5 mV
+     - 2.84 mV (mean less 3 sigma -3.84 mV)
+     - fast
 
 .. image:: plots/layout_lna_amp.png
 
 .. image:: plots/layout_lna_feedback.png
 
 .. image:: plots/layout_mixer.png
+
+.. image:: plots/layout_trim_dac.png
+
+.. image:: plots/layout_buffer.png
+
+.. image:: plots/layout_comparator.png
 
 Results
 -------
@@ -566,7 +599,7 @@ The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in
 Comparator offset
 ~~~~~~~~~~~~~~~~~
 
-The ``comparator_offset`` bench searches the trip point of the comparator alone, through its own input filter, clocked through the kit buffer and ``ls_up`` and loaded by ``ls_down`` and the kit inverter as in the macro, at the input common mode of the macro's outputs at each corner. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The figure of a row is the larger of the mean plus and minus 3 sigma over 20 fixed-seed samples.
+The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The row holds the mean plus and minus 3 sigma over 20 fixed-seed samples within 4.5 mV. The table is from the CI run of commit @CI@, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -574,29 +607,25 @@ The ``comparator_offset`` bench searches the trip point of the comparator alone,
    * - Corner
      - Sigma
      - Mean
-     - Mean and 3 sigma, larger side (row at most 4.5 mV)
-     - Decision time at 1 mV, slowest sample
-     - Run
+     - Mean less and plus 3 sigma
+     - Decision time at 1 mV after the clock edge, slowest sample
    * - typ
-     - 1.11 mV
-     - +0.29 mV
-     - 3.60 mV
-     - 2.59 ns
-     - CI
+     - 0.95 mV
+     - -0.41 mV
+     - -3.26 and +2.44 mV
+     - 2.93 ns
    * - slow
-     - 0.82 mV
-     - +0.29 mV
-     - 2.74 mV
-     - 3.63 ns
-     - ``signoff sim signoff/mosprism.toml comparator_offset --corner slow --samples 20``, commit df1736d
+     - 0.78 mV
+     - -0.32 mV
+     - -2.66 and +2.03 mV
+     - 3.87 ns
    * - fast
-     - 1.28 mV
-     - +0.34 mV
-     - 4.19 mV
-     - 2.29 ns
-     - CI
+     - 1.11 mV
+     - -0.50 mV
+     - -3.84 and +2.84 mV
+     - 2.62 ns
 
-The resized comparator's pair is 16 devices of 12 um by 1.5 um a side, because the kit draws each device's length with its own fixed sigma (design notes, Offset loop).
+The pair is 16 single-finger devices of 12 um by 1.5 um a side, because the kit draws each device's length with its own fixed sigma (design notes, Offset loop). Through the level shifters in the macro the decision at slow reaches DEC 4.31 to 4.37 ns after CMP_EN, inside the 5 ns compare cycle (design notes, Layout).
 
 Mismatch spread
 ~~~~~~~~~~~~~~~

@@ -46,7 +46,7 @@ xb5 d5 T5 VDDD VSS sg13g2_buf_2
 * estimated wire loads between cells, about 0.1 fF/um
 * The floorplan puts the LNA at the RF pin, the I mixer 100 um from the LNA output and the Q mixer
 * 300 um from it, with the DAC, buffer and comparator beside the I mixer's IF edge. Wires inside
-* the drawn LNA and mixer come from their extracted layouts.
+* the six drawn leaves come from their extracted layouts.
 cwlna lnaout VSS 40f
 cwifp ifp VSS 25f
 cwifn ifn VSS 25f

@@ -64,7 +64,7 @@ The rows marked "own row" are the project's own, in `signoff/mosprism.toml`; the
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine with the tools below:
+On a fresh machine with the tools below, two commands build and check everything you need:
 
 ```
 make typ     # builds the offset search, runs the wake-up and conversion transient at typ, writes doc/plots/chain_typ.png
