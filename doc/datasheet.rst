@@ -143,7 +143,7 @@ Six leaves are drawn by the KLayout scripts in ``layout/`` (``make layout``), fr
 
 The offset path is drawn for matching. In ``trim_dac`` every sink, the HALF unit and the reference diode are 1 um by 4 um fingers in two rows with a dummy at each end, each bit from 1 up is split into two halves placed point-symmetrically about the array's centre, bit 0 and HALF sit on the axis, and the steering pairs and cascodes above the array are mirrored so that IFP and IFN match. In ``comparator`` the pmos input pair is a common centroid of 16 single-finger devices a side with dummies at the row ends, the latch and reset devices are mirrored about the cell's axis, every matched net is wired on its own side of it, and the input filters are mirrored. In ``buffer`` the two followers are four single-emitter devices a side, mirrored about the axis, over sinks of ten 40 um fingers. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
 
-Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit @CI@, with zero DRC errors and an LVS match for every cell. The device counts are of the extracted netlists, dummies included.
+Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit 34f7e63, with zero DRC errors and an LVS match for every cell. The device counts are of the extracted netlists, dummies included.
 
 .. list-table::
    :header-rows: 1
@@ -177,12 +177,12 @@ Each drawn block has a configuration of its own with one row on the block alone,
      - 9.97 dB
      - slow
    * - ``trim_dac``
-     - @DAC_AREA@ um²
-     - @DAC_WIRE@ fF
+     - 10657 um²
+     - 572 fF
      - 130 MOS
      - DNL over the 64 codes, 10 mismatch samples, at most 0.5 LSB
-     - @DAC_DNL@ LSB
-     - @DAC_AT@
+     - 0.229 LSB
+     - slow sample 7
    * - ``buffer``
      - 4763 um²
      - 261 fF
@@ -213,7 +213,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
 Results
 -------
 
-Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 548b8de, in ``signoff run signoff/mosprism.toml``. "Extracted core" means the LNA and the mixer simulated from their extracted layouts, with the other blocks as schematics and estimated wire loads between cells. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``.
+Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 34f7e63. "Six leaves extracted" means a figure of the whole chain, in ``signoff run signoff/mosprism.toml``, with the LNA's two leaves, the mixer, the trim DAC, the buffer and the comparator simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``, and rows marked "own configuration" are in the configuration of their block.
 
 .. list-table::
    :header-rows: 1
@@ -229,181 +229,199 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - 21.7 dB
      - fast
      - ``conv``
-     - extracted core
+     - six leaves extracted
    * - S11 from 50 ohm, 3 to 10 GHz
      - at most -7 dB
      - -11.9 dB
      - fast
      - ``sparam``
-     - extracted core
+     - six leaves extracted
    * - LNA noise figure, 3 to 10 GHz, 290 K source
      - at most 5 dB
      - 4.09 dB
      - fast
      - ``noise``
-     - extracted core
+     - six leaves extracted
    * - Residual output offset after calibration, 30 mismatch samples at typ
      - at most 15 mV
-     - 2.94 mV
-     - typ sample 12
+     - 4.40 mV
+     - typ sample 8
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Residual output offset after calibration, 10 mismatch samples at slow
      - at most 15 mV
-     - 2.59 mV
-     - slow sample 5
+     - 2.53 mV
+     - slow sample 8
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Residual output offset after calibration, 2 mismatch samples at fast (own row)
      - at most 15 mV
-     - 2.51 mV
-     - fast sample 1
+     - 2.44 mV
+     - fast sample 2
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Residual output offset after calibration, each corner
      - at most 15 mV
-     - 1.44 mV
+     - 1.47 mV
      - slow
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Enable to calibration done
      - at most 150 ns
      - 107.6 ns
      - slow
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Enable to calibration done (own row)
      - at most 110 ns
      - 107.6 ns
      - slow
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Enable to gain within 1 dB of final
      - at most 150 ns
-     - 89.5 ns
+     - 89.0 ns
      - slow
      - ``settle``
-     - extracted core
+     - six leaves extracted
    * - Active power, both rails
      - at most 50 mW
-     - 44.5 mW
+     - 44.4 mW
      - typ
      - ``power``
-     - extracted core
+     - six leaves extracted
    * - Active power at typ (own row)
      - at most 45 mW
-     - 44.5 mW
+     - 44.4 mW
      - typ
      - ``power``
-     - extracted core
+     - six leaves extracted
    * - Active power at every corner (own row, open)
      - at most 50 mW
-     - 53.8 mW, missed
+     - 53.7 mW, missed
      - fast
      - ``power``
-     - extracted core
+     - six leaves extracted
    * - Active power at ss, 0 C and 2.75 V (own row)
      - at most 50 mW
-     - 49.1 mW
+     - 48.9 mW
      - slow vdd=2.75
      - ``power``
-     - extracted core
+     - six leaves extracted
    * - Analog-rail power-down current
      - at most 2 uA
      - 0.0359 uA
      - fast
      - ``power``
-     - extracted core
+     - six leaves extracted
    * - Highest npn collector-emitter voltage
      - at most 1.5 V
      - 1.312 V
      - fast
      - ``chain``
-     - extracted core
+     - six leaves extracted
    * - Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row)
      - at most 1.5 V
-     - 1.397 V
+     - 1.396 V
      - slow vdd=2.75
      - ``chain``
-     - extracted core
+     - six leaves extracted
    * - Highest npn collector-emitter voltage on wake-up, 30 samples at typ (own row)
      - at most 1.5 V
      - 1.249 V
      - typ sample 26
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Highest npn collector-emitter voltage on wake-up, 10 samples at slow (own row)
      - at most 1.5 V
      - 1.304 V
      - slow sample 3
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Highest npn collector-emitter voltage on wake-up, 2 samples at fast (own row)
      - at most 1.5 V
      - 1.317 V
      - fast sample 1
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Input 1 dB compression point, lower LO (own row)
      - at least -27 dBm
-     - -22.59 dBm
+     - -22.52 dBm
      - slow, 9.1 GHz
      - ``linearity``
-     - extracted core
+     - six leaves extracted
    * - Highest npn collector-emitter voltage, one tone up to -22 dBm (own row)
      - at most 1.5 V
      - 1.331 V
      - fast
      - ``linearity``
-     - extracted core
+     - six leaves extracted
    * - The same at ss, 0 C and 2.75 V (own row)
      - at most 1.5 V
-     - 1.372 V
+     - 1.376 V
      - slow vdd=2.75
      - ``linearity``
-     - extracted core
-   * - Comparator offset, 3 sigma about the mean, 20 samples at typ (own row)
-     - at most 4.5 mV
-     - 3.60 mV
-     - typ
-     - ``comparator_offset``
-     - comparator schematic
-   * - Comparator offset, 3 sigma about the mean, 20 samples at fast (own row)
-     - at most 4.5 mV
-     - 4.19 mV
-     - fast
-     - ``comparator_offset``
-     - comparator schematic
+     - six leaves extracted
    * - Closed-loop conversion gain after wake-up and calibration, typ
      - at least 15 dB
      - 22.4 dB
      - typ
      - ``chain``
-     - extracted core
+     - six leaves extracted
    * - Closed-loop conversion gain after wake-up and calibration, every corner
      - at least 15 dB
      - 21.6 dB
      - fast
      - ``chain``
-     - extracted core
+     - six leaves extracted
    * - Least phase margin (LNA loop, RFIN open and 50 ohm)
      - at least 45 deg
-     - 86.1 deg
+     - 79.2 deg
      - typ
      - ``stab``
-     - extracted core
+     - six leaves extracted
    * - Least bias after either supply order
      - at least 0.9
      - 1.00
      - fast
      - ``startup``
-     - extracted core
+     - six leaves extracted
    * - Model conversion gain against the transistors
      - at most 1 dB
-     - 0.407 dB
+     - 0.396 dB
      - slow
      - ``model``
-     - model against the extracted core
+     - model against the extracted leaves
+   * - LNA gain, 3 to 10 GHz, both mixers as load (own configuration)
+     - at least 10 dB
+     - 12.3 dB
+     - fast
+     - ``lna_gain``
+     - LNA alone, extracted
+   * - Mixer conversion gain, IF of 100 to 900 MHz (own configuration)
+     - at least 7.5 dB
+     - 9.97 dB
+     - slow
+     - ``mixer_gain``
+     - mixer alone, extracted
+   * - Trim DAC DNL over the 64 codes, 10 samples at each corner (own configuration)
+     - at most 0.5 LSB
+     - 0.229 LSB
+     - slow sample 7
+     - ``dac_dnl``
+     - DAC alone, extracted
+   * - Buffer gain, 100 to 900 MHz, into 1 kohm and 0.5 pF a side (own configuration)
+     - at least -1 dB
+     - -0.49 dB
+     - slow
+     - ``buffer_gain``
+     - buffer alone, extracted
+   * - Comparator offset, mean plus and minus 3 sigma, 20 samples at each corner (own configuration)
+     - at most 4.5 mV
+     - -3.84 mV
+     - fast
+     - ``comparator_offset``
+     - comparator alone, extracted
    * - Offset search testbench failures, Icarus and Verilator
      - 0
      - 0
@@ -436,41 +454,41 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - routed logic
    * - Offset before trim (printed only), 30 samples at typ
      - at most 100 mV
-     - 20.1 mV
+     - 14.3 mV
      - typ sample 3
      - ``wake``
-     - extracted core
+     - six leaves extracted
    * - Conversion gain ripple (stretch)
      - at most 2 dB
-     - 0.653 dB
+     - 0.616 dB
      - fast
      - ``conv``
-     - extracted core
+     - six leaves extracted
    * - Group delay variation (stretch)
      - at most 50 ps
-     - 14.8 ps
+     - 13.0 ps
      - fast
      - ``conv``
-     - extracted core
+     - six leaves extracted
    * - Input third-order intercept, lower LO (stretch)
      - at least -17 dBm
-     - -13.8 dBm
-     - slow
+     - -14.5 dBm
+     - slow, 9.1 GHz
      - ``linearity``
-     - extracted core
+     - six leaves extracted
    * - Chain noise figure with the image folded, estimate (stretch)
      - at most 9.5 dB
      - 11.3 dB, missed
      - fast
      - ``model``
-     - model from the extracted core's blocks
+     - model from the extracted leaves' blocks
 
-The run ended SIGNOFF OPEN, because the project's own active-power row at every corner is missed at fast (ff, 2.75 V, 85 C) and stands in ``signoff/pending``. Every other row passed, and the specification's active-power row, at typ, is met. The drawn blocks' own rows, in ``signoff/lna.toml`` and ``signoff/mixer.toml`` of the same run, which ended SIGNOFF PASS, are in Layout above.
+The run ended SIGNOFF OPEN, because the project's own active-power row at every corner is missed at fast (ff, 2.75 V, 85 C) and stands in ``signoff/pending``. Every other row passed, and the specification's active-power row, at typ, is met. The five configurations of the drawn blocks ended SIGNOFF PASS in the same run, and their rows are also in Layout above.
 
 Large signal
 ~~~~~~~~~~~~
 
-The ``linearity`` bench drives the static macro (header closed, trim at mid code, comparator stopped) with one tone at LO + 500 MHz stepped in input power and with two tones at LO + 400 and LO + 500 MHz, whose third-order products fall at LO + 300 and LO + 600 MHz. The compression point is interpolated in power where the gain has fallen 1 dB below its -40 dBm value, and the intercept is extrapolated from the smallest two-tone step at a slope of 3 dB a dB. The collector-emitter voltage of every npn is read over every step up to -22 dBm. The finer sweep below is from ``make linearity`` on the extracted LNA and mixer (``scripts/linearity.toml``), outside CI, run on commit df1736d, whose netlists are those of this release. The CI setting, with fewer and shorter steps, read every compression point within 0.06 dB of these (Results above).
+The ``linearity`` bench drives the static macro (header closed, trim at mid code, comparator stopped) with one tone at LO + 500 MHz stepped in input power and with two tones at LO + 400 and LO + 500 MHz, whose third-order products fall at LO + 300 and LO + 600 MHz. The compression point is interpolated in power where the gain has fallen 1 dB below its -40 dBm value, and the intercept is extrapolated from the smallest two-tone step at a slope of 3 dB a dB. The collector-emitter voltage of every npn is read over every step up to -22 dBm. The finer sweep below is from ``make linearity`` on the extracted LNA and mixer with the other blocks as schematics (``scripts/linearity.toml``), outside CI, run on commit df1736d, before the DAC, buffer and comparator were drawn. The CI setting, with fewer and shorter steps and all six leaves extracted, read the lower compression points -21.89, -22.52 and -21.22 dBm at typ, slow and fast in the CI run of commit 34f7e63, within 0.15 dB of these, and 1.376 V at ss, 2.75 V, 0 C (Results above).
 
 .. list-table::
    :header-rows: 1
@@ -520,10 +538,10 @@ The analog rail and the logic rail's kit drivers, level shifters and inverters a
      - ss, 2.75 V, 0 C
      - Source
    * - VDDA, every analog block, simulated
-     - 17.81 mA, 44.52 mW
-     - 15.88 mA, 35.73 mW
-     - 19.57 mA, 53.83 mW
-     - 17.85 mA, 49.09 mW
+     - 17.76 mA, 44.39 mW
+     - 15.83 mA, 35.61 mW
+     - 19.52 mA, 53.69 mW
+     - 17.79 mA, 48.93 mW
      - ``power``, CI
    * - VDDD, kit drivers, inverters and level shifters, simulated
      - 3.6 uA, 4.3 uW
@@ -532,10 +550,10 @@ The analog rail and the logic rail's kit drivers, level shifters and inverters a
      - 3.5 uA, 3.8 uW
      - ``power``, CI
    * - active power, both rails, simulated (the rows)
-     - 44.5 mW
-     - 35.7 mW
-     - 53.8 mW
-     - 49.1 mW
+     - 44.4 mW
+     - 35.6 mW
+     - 53.7 mW
+     - 48.9 mW
      - ``power``, CI
    * - offset search, routed, at 200 MHz, reported
      -
@@ -546,7 +564,7 @@ The analog rail and the logic rail's kit drivers, level shifters and inverters a
 
 The project's own rows hold the active power to 45 mW at typ and to 50 mW at every corner and at ss, 2.75 V and 0 C. The fast corner (ff, 2.75 V, 85 C) is over 50 mW and stands in ``signoff/pending``, because the mixer tails and the LNA draw more there through their own mirrors.
 
-The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in each block's supply (design notes, Power), in mA:
+The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in each block's supply, run on commit df1736d with the DAC, buffer and comparator as schematics (design notes, Power), in mA:
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +617,7 @@ The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in
 Comparator offset
 ~~~~~~~~~~~~~~~~~
 
-The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The row holds the mean plus and minus 3 sigma over 20 fixed-seed samples within 4.5 mV. The table is from the CI run of commit @CI@, with the comparator extracted.
+The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The row holds the mean plus and minus 3 sigma over 20 fixed-seed samples within 4.5 mV. The table is from the CI run of commit 34f7e63, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -751,7 +769,7 @@ Model
 
 The Python model in ``model/`` predicts the receiver from block simulations. Conversion gain is the product of the LNA gain at the RF tone, the mixer gain at the IF and the buffer gain at the IF, each interpolated in dB and in phase from its table. The single-sideband noise figure of LNA and mixer folds the image band in, F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with the mixer's DSB noise factor from ``.noise`` at 32 held LO states weighted over the LO cycle. ngspice has no periodic noise analysis, so that figure is an estimate. The offset search is modelled bit by bit on the swept DAC, and the comparator's offset sigma is the spread of a trip-point search on the comparator alone over five fixed mismatch seeds, the search of the ``comparator_offset`` bench.
 
-The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of commit 548b8de, each from the model unless the name says otherwise.
+The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of commit 34f7e63, each from the model unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -761,51 +779,52 @@ The ``model`` bench builds the model at each corner from runs of its own on the 
      - slow
      - fast
    * - ``cg_error_db``, largest gain difference from the transistor conversion over the ten tones (the specification's row, at most 1 dB)
-     - 0.345 dB
-     - 0.407 dB
-     - 0.323 dB
+     - 0.337 dB
+     - 0.396 dB
+     - 0.317 dB
    * - ``model_cg_min_db``, least conversion gain over the ten tones
-     - 22.63 dB
-     - 22.59 dB
-     - 21.84 dB
+     - 22.65 dB
+     - 22.65 dB
+     - 21.85 dB
    * - ``chain_nf_db``, worst SSB noise figure of LNA and mixer with the image folded, an estimate (stretch row at most 9.5 dB)
-     - 10.74 dB
-     - 11.18 dB
-     - 11.3 dB
+     - 10.69 dB
+     - 11.13 dB
+     - 11.26 dB
    * - ``dac_lsb_mv``, mean step of the DAC sweep at the output
-     - 3.686 mV
-     - 3.940 mV
-     - 3.377 mV
+     - 3.680 mV
+     - 3.945 mV
+     - 3.372 mV
    * - ``dac_span_mv``, half the full swing of the DAC sweep
-     - 116.1 mV
-     - 124.1 mV
-     - 106.4 mV
+     - 115.9 mV
+     - 124.3 mV
+     - 106.2 mV
    * - ``dac_dnl_lsb``, largest DNL of the sweep
-     - 0.0047 LSB
-     - 0.0101 LSB
-     - 0.0063 LSB
+     - 0.0103 LSB
+     - 0.0276 LSB
+     - 0.0065 LSB
    * - ``cmp_sigma_mv``, comparator offset sigma from a trip-point search over five seeds, an estimate from that few
-     - 1.047 mV
-     - 0.633 mV
-     - 1.227 mV
+     - 0.611 mV
+     - 0.543 mV
+     - 0.723 mV
    * - ``residual_bound_mv``, largest residual the search leaves with the comparator 3 sigma off, an estimate
-     - 5.004 mV
-     - 3.918 mV
-     - 5.393 mV
+     - 3.716 mV
+     - 3.723 mV
+     - 3.880 mV
    * - ``trim_range_mv``, largest offset before trim that the search brings within that bound
-     - 119.3 mV
+     - 117.8 mV
      - 126 mV
-     - 110.1 mV
+     - 108.4 mV
    * - ``debye_mag_error_db``, Debye case, magnitude
-     - 0.345 dB
-     - 0.407 dB
-     - 0.323 dB
+     - 0.337 dB
+     - 0.396 dB
+     - 0.317 dB
    * - ``debye_phase_error_deg``, Debye case, phase
-     - 3.56 deg
-     - 4.30 deg
-     - 2.99 deg
+     - 3.65 deg
+     - 4.38 deg
+     - 3.09 deg
 
-The comparator's sigma is the spread of the trip points that the ``comparator_offset`` search finds on the comparator alone for seeds 1 to 5, so it includes the latch and the input filter. Five seeds give only a rough sigma: the 20 samples of the ``comparator_offset`` rows read 1.11 mV at typ and 1.28 mV at fast (Comparator offset above). The search brings any offset before trim within the trim range to the residual bound. The worst offset before trim of the ``wake`` samples, 20.1 mV at typ, lies well inside that range.
+The comparator's sigma is the spread of the trip points that the ``comparator_offset`` search finds on the comparator alone for seeds 1 to 5, clocked through the level shifters as in the macro, so it includes the latch and the input filter. Five seeds give only a rough sigma: the 20 samples of the comparator's own row read 0.95 mV at typ and 1.11 mV at fast (Comparator offset above). The search brings any offset before trim within the trim range to the residual bound. The worst offset before trim of the ``wake`` samples, 14.3 mV at typ, lies well inside that range.
+
 The Debye case passes a flat multitone of nine tones at each LO through a 1 mm sample of water at 25 C, a single-pole Debye liquid with a static permittivity of 78.36, a high-frequency permittivity of 5.2 and a relaxation time of 8.27 ps (U. Kaatze, "Complex permittivity of water as a function of frequency and temperature", Journal of Chemical and Engineering Data, 1989, the table of Debye parameters at 25 C). The tones pass through the transistor conversion and are corrected by the model's gain in place of an air run, so the errors are what you would see if you took the model as the receiver's calibration. A linear receiver cancels from the sensor response, so the magnitude error equals the model's gain error, and the phase error adds the model's phase.
 
 ``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``).

@@ -15,52 +15,55 @@ IBIAS ---> bias: block currents, VCAS, VRF, VLO from VDDA_SW
 
 ## Results
 
-The LNA and the mixer are drawn. "Extracted core" means a figure of the whole chain with the LNA and the mixer simulated from their extracted layouts, the other blocks as schematics and estimated wire loads between cells. All figures were printed by the clean-clone `.ci/run` of commit 548b8de. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples.
+Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the comparator. "Six leaves extracted" means a figure of the whole chain with all six simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. All figures were printed by the clean-clone `.ci/run` of commit 34f7e63. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples.
 
 | Row | Limit | Worst | At | Bench | Source |
 |---|---|---|---|---|---|
-| Conversion gain | at least 15 dB | 21.7 dB | fast | `conv` | extracted core |
-| S11 from 50 ohm, 3 to 10 GHz | at most -7 dB | -11.9 dB | fast | `sparam` | extracted core |
-| LNA noise figure, 3 to 10 GHz, 290 K source | at most 5 dB | 4.09 dB | fast | `noise` | extracted core |
-| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 2.94 mV | typ sample 12 | `wake` | extracted core |
-| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 2.59 mV | slow sample 5 | `wake` | extracted core |
-| Residual output offset after calibration, 2 mismatch samples at fast (own row) | at most 15 mV | 2.51 mV | fast sample 1 | `wake` | extracted core |
-| Residual output offset after calibration, each corner | at most 15 mV | 1.44 mV | slow | `wake` | extracted core |
-| Enable to calibration done | at most 150 ns | 107.6 ns | slow | `wake` | extracted core |
-| Enable to calibration done (own row) | at most 110 ns | 107.6 ns | slow | `wake` | extracted core |
-| Enable to gain within 1 dB of final | at most 150 ns | 89.5 ns | slow | `settle` | extracted core |
-| Active power, both rails | at most 50 mW | 44.5 mW | typ | `power` | extracted core |
-| Active power at typ (own row) | at most 45 mW | 44.5 mW | typ | `power` | extracted core |
-| Active power at every corner (own row, open) | at most 50 mW | 53.8 mW, missed | fast | `power` | extracted core |
-| Active power at ss, 0 C and 2.75 V (own row) | at most 50 mW | 49.1 mW | slow vdd=2.75 | `power` | extracted core |
-| Analog-rail power-down current | at most 2 uA | 0.0359 uA | fast | `power` | extracted core |
-| Highest npn collector-emitter voltage | at most 1.5 V | 1.312 V | fast | `chain` | extracted core |
-| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.397 V | slow vdd=2.75 | `chain` | extracted core |
-| Highest npn collector-emitter voltage on wake-up, 30 samples at typ (own row) | at most 1.5 V | 1.249 V | typ sample 26 | `wake` | extracted core |
-| Highest npn collector-emitter voltage on wake-up, 10 samples at slow (own row) | at most 1.5 V | 1.304 V | slow sample 3 | `wake` | extracted core |
-| Highest npn collector-emitter voltage on wake-up, 2 samples at fast (own row) | at most 1.5 V | 1.317 V | fast sample 1 | `wake` | extracted core |
-| Input 1 dB compression point, lower LO (own row) | at least -27 dBm | -22.59 dBm | slow, 9.1 GHz | `linearity` | extracted core |
-| Highest npn collector-emitter voltage, one tone up to -22 dBm (own row) | at most 1.5 V | 1.331 V | fast | `linearity` | extracted core |
-| The same at ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.372 V | slow vdd=2.75 | `linearity` | extracted core |
-| Comparator offset, 3 sigma about the mean, 20 samples at typ (own row) | at most 4.5 mV | 3.60 mV | typ | `comparator_offset` | comparator schematic |
-| Comparator offset, 3 sigma about the mean, 20 samples at fast (own row) | at most 4.5 mV | 4.19 mV | fast | `comparator_offset` | comparator schematic |
-| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.4 dB | typ | `chain` | extracted core |
-| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 21.6 dB | fast | `chain` | extracted core |
-| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 86.1 deg | typ | `stab` | extracted core |
-| Least bias after either supply order | at least 0.9 | 1.00 | fast | `startup` | extracted core |
-| Model conversion gain against the transistors | at most 1 dB | 0.407 dB | slow | `model` | model against the extracted core |
+| Conversion gain | at least 15 dB | 21.7 dB | fast | `conv` | six leaves extracted |
+| S11 from 50 ohm, 3 to 10 GHz | at most -7 dB | -11.9 dB | fast | `sparam` | six leaves extracted |
+| LNA noise figure, 3 to 10 GHz, 290 K source | at most 5 dB | 4.09 dB | fast | `noise` | six leaves extracted |
+| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 4.40 mV | typ sample 8 | `wake` | six leaves extracted |
+| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 2.53 mV | slow sample 8 | `wake` | six leaves extracted |
+| Residual output offset after calibration, 2 mismatch samples at fast (own row) | at most 15 mV | 2.44 mV | fast sample 2 | `wake` | six leaves extracted |
+| Residual output offset after calibration, each corner | at most 15 mV | 1.47 mV | slow | `wake` | six leaves extracted |
+| Enable to calibration done | at most 150 ns | 107.6 ns | slow | `wake` | six leaves extracted |
+| Enable to calibration done (own row) | at most 110 ns | 107.6 ns | slow | `wake` | six leaves extracted |
+| Enable to gain within 1 dB of final | at most 150 ns | 89.0 ns | slow | `settle` | six leaves extracted |
+| Active power, both rails | at most 50 mW | 44.4 mW | typ | `power` | six leaves extracted |
+| Active power at typ (own row) | at most 45 mW | 44.4 mW | typ | `power` | six leaves extracted |
+| Active power at every corner (own row, open) | at most 50 mW | 53.7 mW, missed | fast | `power` | six leaves extracted |
+| Active power at ss, 0 C and 2.75 V (own row) | at most 50 mW | 48.9 mW | slow vdd=2.75 | `power` | six leaves extracted |
+| Analog-rail power-down current | at most 2 uA | 0.0359 uA | fast | `power` | six leaves extracted |
+| Highest npn collector-emitter voltage | at most 1.5 V | 1.312 V | fast | `chain` | six leaves extracted |
+| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.396 V | slow vdd=2.75 | `chain` | six leaves extracted |
+| Highest npn collector-emitter voltage on wake-up, 30 samples at typ (own row) | at most 1.5 V | 1.249 V | typ sample 26 | `wake` | six leaves extracted |
+| Highest npn collector-emitter voltage on wake-up, 10 samples at slow (own row) | at most 1.5 V | 1.304 V | slow sample 3 | `wake` | six leaves extracted |
+| Highest npn collector-emitter voltage on wake-up, 2 samples at fast (own row) | at most 1.5 V | 1.317 V | fast sample 1 | `wake` | six leaves extracted |
+| Input 1 dB compression point, lower LO (own row) | at least -27 dBm | -22.52 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
+| Highest npn collector-emitter voltage, one tone up to -22 dBm (own row) | at most 1.5 V | 1.331 V | fast | `linearity` | six leaves extracted |
+| The same at ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.376 V | slow vdd=2.75 | `linearity` | six leaves extracted |
+| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.4 dB | typ | `chain` | six leaves extracted |
+| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 21.6 dB | fast | `chain` | six leaves extracted |
+| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 79.2 deg | typ | `stab` | six leaves extracted |
+| Least bias after either supply order | at least 0.9 | 1.00 | fast | `startup` | six leaves extracted |
+| Model conversion gain against the transistors | at most 1 dB | 0.396 dB | slow | `model` | model against the extracted leaves |
+| LNA gain, 3 to 10 GHz, both mixers as load (own configuration) | at least 10 dB | 12.3 dB | fast | `lna_gain` | LNA alone, extracted |
+| Mixer conversion gain, IF of 100 to 900 MHz (own configuration) | at least 7.5 dB | 9.97 dB | slow | `mixer_gain` | mixer alone, extracted |
+| Trim DAC DNL over the 64 codes, 10 samples at each corner (own configuration) | at most 0.5 LSB | 0.229 LSB | slow sample 7 | `dac_dnl` | DAC alone, extracted |
+| Buffer gain, 100 to 900 MHz, into 1 kohm and 0.5 pF a side (own configuration) | at least -1 dB | -0.49 dB | slow | `buffer_gain` | buffer alone, extracted |
+| Comparator offset, mean plus and minus 3 sigma, 20 samples at each corner (own configuration) | at most 4.5 mV | -3.84 mV | fast | `comparator_offset` | comparator alone, extracted |
 | Offset search testbench failures, Icarus and Verilator | 0 | 0 |  | `logic` | RTL |
 | Unknown outputs after reset | 0 | 0 |  | `logic` | RTL |
 | Routed logic setup slack, slow and fast, 5% derate | at least 0 ns | 1.54 ns |  | `flow` | routed logic |
 | Routed logic hold slack, slow and fast, 5% derate | at least 0 ns | 0.0997 ns |  | `flow` | routed logic |
 | Routed logic violations | 0 | 0 |  | `flow` | routed logic |
-| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 20.1 mV | typ sample 3 | `wake` | extracted core |
-| Conversion gain ripple (stretch) | at most 2 dB | 0.653 dB | fast | `conv` | extracted core |
-| Group delay variation (stretch) | at most 50 ps | 14.8 ps | fast | `conv` | extracted core |
-| Input third-order intercept, lower LO (stretch) | at least -17 dBm | -13.8 dBm | slow | `linearity` | extracted core |
-| Chain noise figure with the image folded, estimate (stretch) | at most 9.5 dB | 11.3 dB, missed | fast | `model` | model from the extracted core's blocks |
+| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 14.3 mV | typ sample 3 | `wake` | six leaves extracted |
+| Conversion gain ripple (stretch) | at most 2 dB | 0.616 dB | fast | `conv` | six leaves extracted |
+| Group delay variation (stretch) | at most 50 ps | 13.0 ps | fast | `conv` | six leaves extracted |
+| Input third-order intercept, lower LO (stretch) | at least -17 dBm | -14.5 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
+| Chain noise figure with the image folded, estimate (stretch) | at most 9.5 dB | 11.3 dB, missed | fast | `model` | model from the extracted leaves' blocks |
 
-The rows marked "own row" are the project's own, in `signoff/mosprism.toml`; the others are the specification's, in the locked limits. The active power at fast (ff, 2.75 V, 85 C) is over the project's own 50 mW row and stands in `signoff/pending` with its attempts, so `signoff run signoff/mosprism.toml` ended SIGNOFF OPEN: every other row passed and the specification's own active-power row, at typ, is met. The drawn blocks' own rows (LNA gain of at least 10 dB, worst 12.3 dB at fast; mixer conversion gain of at least 7.5 dB, worst 9.97 dB at slow) pass with zero DRC errors and an LVS match in `signoff/lna.toml` and `signoff/mixer.toml`, in the same run, which ended SIGNOFF PASS for both. The model's own figures, the large-signal sweep, the power by block, the comparator's offset, the mismatch spread and the crossed corners are in the datasheet.
+The rows marked "own row" are the project's own, in `signoff/mosprism.toml`, and the rows marked "own configuration" are the drawn blocks' rows, each in the configuration of that block. The others are the specification's, in the locked limits. The active power at fast (ff, 2.75 V, 85 C) is over the project's own 50 mW row and stands in `signoff/pending` with its attempts, so `signoff run signoff/mosprism.toml` ended SIGNOFF OPEN: every other row passed and the specification's own active-power row, at typ, is met. The five configurations of the drawn blocks ended SIGNOFF PASS in the same run, each with zero DRC errors and an LVS match. The model's own figures, the large-signal sweep, the power by block, the comparator's offset, the mismatch spread and the crossed corners are in the datasheet.
 
 ## Getting started
 
@@ -131,4 +134,4 @@ The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_r
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 548b8de took 45.4 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 267.1 CPU minutes. By its run folders `wake` took 144.8 minutes in 45 runs, `linearity` 41.7 in four, `chain` 20.4, `comparator_offset` 11.2 in 40, `settle` 9.0 and `model` 8.6. On a machine of 2 cores the same run would take over two hours.
+`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 34f7e63 took 46.5 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 286.7 CPU minutes. By its run folders `wake` took 155.6 minutes in 45 runs, `linearity` 38.6 in four, `chain` 20.6, `comparator_offset` 13.6 in 60 (in `signoff/comparator.toml`), `model` 8.7, `conv` 8.7 and `dac_dnl` 6.9 in 30. On a machine of 2 cores the same run would take over two hours.
