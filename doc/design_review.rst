@@ -118,7 +118,7 @@ A second review of the plan added cases 12 and 13. A third, of the plan's Layout
      - The drawn offset path did not fit in CI's time. A DAC of 84 separately drawn unit fingers adds about 76 extracted MOS, 38 to 60 s to every ``wake`` run, and buffer sinks in 5 um fingers add 169 MOS. A compression sweep of 12 steps of 13 ns costs more than a ``wake`` half.
      - serious
      - The DAC bits are split into two multi-finger halves, the sinks and the DAC reference are drawn in wide fingers, every leaf's extracted device count is tallied and one ``wake`` run timed before it is finished. The linearity bench keeps a few short steps, and ``make linearity`` runs the finer sweep.
-     - the wall time that ``.ci/run`` prints at its end
+     - the wall time that ``.ci/run`` prints at its end. As drawn, the buffer's sinks are in 40 um fingers and the DAC's reference stays in unit fingers, because wide ones moved the LSB by up to 29% (design notes, Layout). The clean-clone ``.ci/run`` of commit 34f7e63, with all six leaves extracted in every bench of the chain, took 46.5 minutes of wall time and 286.7 CPU minutes on 8 cores, with ``wake`` at 155.6 CPU minutes in 45 runs against 144.8 before the offset path was drawn.
    * - 22
      - The noise and compression targets excluded each other. More LNA gain for a lower noise figure lowers every later stage's compression point by as much, and at -22 dBm the RF pair would need about 92 ohm of degeneration, whose noise alone exceeds what an 8.5 dB chain target leaves the pair.
      - serious
