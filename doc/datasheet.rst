@@ -827,20 +827,20 @@ The comparator's sigma is the spread of the trip points that the ``comparator_of
 
 The Debye case passes a flat multitone of nine tones at each LO through a 1 mm sample of water at 25 C, a single-pole Debye liquid with a static permittivity of 78.36, a high-frequency permittivity of 5.2 and a relaxation time of 8.27 ps (U. Kaatze, "Complex permittivity of water as a function of frequency and temperature", Journal of Chemical and Engineering Data, 1989, the table of Debye parameters at 25 C). The tones pass through the transistor conversion and are corrected by the model's gain in place of an air run, so the errors are what you would see if you took the model as the receiver's calibration. A linear receiver cancels from the sensor response, so the magnitude error equals the model's gain error, and the phase error adds the model's phase.
 
-``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``).
+``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``), here on commit 27041a2, which read the CI figures at typ.
 
 .. image:: plots/model_typ.png
 
 Curves
 ------
 
-Conversion gain of the five tones against IF at the three LOs, and S11 and the LNA noise figure across the band, at typ with the LNA and mixer extracted, from ``make curves`` (``scripts/plot_curves.py``). They were drawn on commit 548b8de and read the same worst figures as its CI run at typ (22.49 dB, -12.95 dB and 3.77 dB).
+Conversion gain of the five tones against IF at the three LOs, and S11 and the LNA noise figure across the band, at typ with the six leaves extracted, from ``make curves`` (``scripts/plot_curves.py``). They were drawn on commit 27041a2, whose netlists are those of the CI run of 34f7e63, and read the same worst figures as that run at typ (22.52 dB, -12.95 dB and 3.77 dB).
 
 .. image:: plots/conversion_gain_typ.png
 
 .. image:: plots/s11_nf_typ.png
 
-Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench on the extracted core): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 120 ns.
+Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench with the six leaves extracted, drawn on commit 27041a2): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 120 ns.
 
 .. image:: plots/chain_typ.png
 
