@@ -675,7 +675,7 @@ Every sample ended on the same code. At 9.1 GHz at slow the coarse step moved th
 
 **CI on wall time.** CI runs on 8 cores, and its limit counts wall time, so ``.ci/run`` now runs ``signoff run`` with one simulation a core and prints its wall time beside its CPU minutes. The clean-clone run of commit 548b8de, alone on the machine, took 45.4 minutes and printed 267.1 CPU minutes, with the ``linearity`` bench (41.7 minutes by its run folders), 40 ``comparator_offset`` samples (11.2) and the resized comparator's larger netlist in every ``wake`` run (144.8 minutes in 45 runs, 184.2 before at four at a time) added. The CPU-minute item of the last release gives way to the wall time, and its attempts stay above.
 
-**CI with the offset path drawn.** The DAC, buffer and comparator extracted add 89, 19 and 7 MOS to every bench of the chain, and ``signoff/comparator.toml`` runs 60 comparator searches where ``signoff/mosprism.toml`` ran 40. By the run folders, sign-off started its runs in the order of the rows, and in the run of 548b8de the four ``linearity`` runs, the longest, started last, 26.3 minutes into ``signoff/mosprism.toml``, and ran on four cores alone for their last ten minutes. Their rows now come first among the project's own, and they started 23.5 to 24.6 minutes in. The clean-clone ``.ci/run`` of commit 34f7e63 took 46.5 minutes of wall time and 286.7 CPU minutes, against 45.4 and 267.1 before.
+**CI with the offset path drawn.** The DAC, buffer and comparator extracted add 89, 19 and 7 MOS to every bench of the chain, and ``signoff/comparator.toml`` runs 60 comparator searches where ``signoff/mosprism.toml`` ran 40. By the run folders, sign-off started its runs in the order of the rows, and in the run of 548b8de the four ``linearity`` runs, the longest, started last, 26.3 minutes into ``signoff/mosprism.toml``, and ran on four cores alone for their last ten minutes. Their rows now come first among the project's own, and they started 23.5 to 24.6 minutes in. The clean-clone ``.ci/run`` of commit 34f7e63 took 46.5 minutes of wall time and 286.7 CPU minutes, against 45.4 and 267.1 before. A second one, of commit ec9c053 with the same netlists and benches, printed the same tables in 49.1 minutes and 322.6 CPU minutes.
 
 Benches and runs
 ----------------

@@ -134,4 +134,4 @@ The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_r
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 34f7e63 took 46.5 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 286.7 CPU minutes. By its run folders `wake` took 155.6 minutes in 45 runs, `linearity` 38.6 in four, `chain` 20.6, `comparator_offset` 13.6 in 60 (in `signoff/comparator.toml`), `model` 8.7, `conv` 8.7 and `dac_dnl` 6.9 in 30. On a machine of 2 cores the same run would take over two hours.
+`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 34f7e63 took 46.5 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 286.7 CPU minutes. By its run folders `wake` took 155.6 minutes in 45 runs, `linearity` 38.6 in four, `chain` 20.6, `comparator_offset` 13.6 in 60 (in `signoff/comparator.toml`), `model` 8.7, `conv` 8.7 and `dac_dnl` 6.9 in 30. A second clean-clone run, of commit ec9c053 with the same netlists and benches, printed the same tables in 49.1 minutes and 322.6 CPU minutes, so the machine's own speed moved by about a tenth between the two. On a machine of 2 cores the same run would take over two hours.
