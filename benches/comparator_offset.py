@@ -153,16 +153,12 @@ def deck(header, netlist, cm, differential, held, ahead="", alone=None):
     Alone, given the analog rail in volts, the comparator is clocked from a source with the
     level shifter's edge and its decision read at its own output, so the deck holds no other block.
     """
+    common = dict(header=header, netlist=netlist, inp=cm + differential / 2.0, inn=cm - differential / 2.0,
+                  held="{vdd}" if held else "0", stop=SAMPLE_AT + 0.1e-9, sample=SAMPLE_AT)
     if alone is not None:
         clock = ENABLE_AT + CLOCK_DELAY
-        return ALONE_DECK.format(header=header, netlist=netlist, clock=clock, clock_end=clock + CLOCK_RAMP,
-                                 inp=cm + differential / 2.0, inn=cm - differential / 2.0,
-                                 held="{vdd}" if held else "0", stop=SAMPLE_AT + 0.1e-9, sample=SAMPLE_AT,
-                                 half_rail=alone / 2.0)
-    return DECK.format(header=header, netlist=netlist, enable=ENABLE_AT, enable_end=ENABLE_AT + 50e-12,
-                       inp=cm + differential / 2.0, inn=cm - differential / 2.0,
-                       held="{vdd}" if held else "0", stop=SAMPLE_AT + 0.1e-9, sample=SAMPLE_AT,
-                       ahead=ahead)
+        return ALONE_DECK.format(clock=clock, clock_end=clock + CLOCK_RAMP, half_rail=alone / 2.0, **common)
+    return DECK.format(enable=ENABLE_AT, enable_end=ENABLE_AT + 50e-12, ahead=ahead, **common)
 
 
 def macro_ahead(text, root=ROOT):

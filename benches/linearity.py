@@ -79,7 +79,6 @@ rusage traniter tranpoints
 """
 
 
-
 class LinearityError(Exception):
     pass
 
