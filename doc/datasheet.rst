@@ -416,9 +416,9 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - slow
      - ``buffer_gain``
      - buffer alone, extracted
-   * - Comparator offset, mean plus and minus 3 sigma, 20 samples at each corner (own configuration)
+   * - Comparator offset, 3 sigma about the mean, 20 samples at each corner (own configuration)
      - at most 4.5 mV
-     - -3.84 mV
+     - 2.84 mV (mean less 3 sigma -3.84 mV)
      - fast
      - ``comparator_offset``
      - comparator alone, extracted
@@ -617,7 +617,7 @@ The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in
 Comparator offset
 ~~~~~~~~~~~~~~~~~
 
-The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The row holds the mean plus and minus 3 sigma over 20 fixed-seed samples within 4.5 mV. The table is from the CI run of commit 34f7e63, with the comparator extracted.
+The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The row's figure is the mean plus 3 sigma over 20 fixed-seed samples, at most 4.5 mV. The table gives both sides, and the mean less 3 sigma also lies within 4.5 mV of zero. The table is from the CI run of commit 34f7e63, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1

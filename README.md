@@ -51,7 +51,7 @@ Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the
 | Mixer conversion gain, IF of 100 to 900 MHz (own configuration) | at least 7.5 dB | 9.97 dB | slow | `mixer_gain` | mixer alone, extracted |
 | Trim DAC DNL over the 64 codes, 10 samples at each corner (own configuration) | at most 0.5 LSB | 0.229 LSB | slow sample 7 | `dac_dnl` | DAC alone, extracted |
 | Buffer gain, 100 to 900 MHz, into 1 kohm and 0.5 pF a side (own configuration) | at least -1 dB | -0.49 dB | slow | `buffer_gain` | buffer alone, extracted |
-| Comparator offset, mean plus and minus 3 sigma, 20 samples at each corner (own configuration) | at most 4.5 mV | -3.84 mV | fast | `comparator_offset` | comparator alone, extracted |
+| Comparator offset, 3 sigma about the mean, 20 samples at each corner (own configuration) | at most 4.5 mV | 2.84 mV (mean less 3 sigma -3.84 mV) | fast | `comparator_offset` | comparator alone, extracted |
 | Offset search testbench failures, Icarus and Verilator | 0 | 0 |  | `logic` | RTL |
 | Unknown outputs after reset | 0 | 0 |  | `logic` | RTL |
 | Routed logic setup slack, slow and fast, 5% derate | at least 0 ns | 1.54 ns |  | `flow` | routed logic |
