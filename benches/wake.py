@@ -94,6 +94,7 @@ meas tran code5 find v(trim5) at=$&residual_from
 MEASURE = re.compile(r"^(before|residual|done_at|logic_rail|code[0-5])\s*=\s*(\S+)", re.MULTILINE)
 MEASURES = ("before", "residual", "done_at", "logic_rail") + tuple(f"code{bit}" for bit in range(6))
 SETTLE_CYCLES = re.compile(r"localparam\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)\s*;")
+LOGIC_DELAY = re.compile(r"^\.param\b.*\bt_logic=([0-9.]+)n\b", re.MULTILINE)
 
 
 class WakeError(Exception):
@@ -115,9 +116,17 @@ def settle_cycles(text):
     return int(found[0])
 
 
-def done_after_enable(cycles):
+def logic_delay(text):
+    """The search's clock-to-output that the harness gives the co-simulation, in seconds."""
+    found = LOGIC_DELAY.findall(text)
+    if len(found) != 1:
+        raise WakeError("the harness does not give exactly one t_logic")
+    return float(found[0]) * 1e-9
+
+
+def done_after_enable(cycles, delay):
     """Expected time from EN to CAL_DONE, with EN half a clock period ahead of an edge."""
-    return CLOCK_PERIOD / 2 + (cycles + DONE_EDGE - 1) * CLOCK_PERIOD
+    return CLOCK_PERIOD / 2 + (cycles + DONE_EDGE - 1) * CLOCK_PERIOD + delay
 
 
 def harness():
@@ -128,9 +137,11 @@ def harness():
 
 def deck(lo, setting, cycles):
     """One half's deck; it stops once the residual window after the expected CAL_DONE has passed."""
-    t_stop = setting["t_en"] + done_after_enable(cycles) + RESIDUAL_DELAY + WINDOW_PERIODS / lo + 0.1e-9
+    text = harness()
+    done = done_after_enable(cycles, logic_delay(text))
+    t_stop = setting["t_en"] + done + RESIDUAL_DELAY + WINDOW_PERIODS / lo + 0.1e-9
     return DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                       t_en=setting["t_en"], lo=lo, harness=harness(), trtol=setting["trtol"],
+                       t_en=setting["t_en"], lo=lo, harness=text, trtol=setting["trtol"],
                        step=1.0 / (setting["divisor"] * lo), t_stop=t_stop, periods=WINDOW_PERIODS,
                        delay=RESIDUAL_DELAY, stress_nodes=" ".join(npn_stress.nodes()),
                        stress_lines=npn_stress.control_lines())

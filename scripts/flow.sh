@@ -10,9 +10,13 @@ platform=$flow_home/platforms/ihp-sg13g2
 mkdir -p "$work"
 
 # Write the constraints
-# en only clears the synchroniser, so it has no timing of its own. dec arrives from the comparator,
-# which evaluates while cmp_en is high and decides within 3 ns of the rising edge.
-cat > "$work/offset_search.sdc" <<'EOF'
+# en only clears the synchroniser, so it has no timing of its own. dec is the comparator's
+# decision, which reaches its pin the comparator path after cmp_en reaches its own: the kit
+# buffer, ls_up, the StrongARM, ls_down and the inverter, decision_ns at slow. Ahead of routing
+# cmp_en is taken to leave 1 ns after the clock edge, and the timing below takes its routed arrival.
+decision_ns=4.4
+dec_latest=$(awk -v path="$decision_ns" 'BEGIN { print 1.0 + path }')
+cat > "$work/offset_search.sdc" <<EOF
 current_design offset_search
 
 create_clock -name clk -period 5.0 [get_ports clk]
@@ -22,7 +26,8 @@ set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs]
 set_load 0.01 [all_outputs]
 
 set_false_path -from [get_ports en]
-set_input_delay 3.0 -clock clk [get_ports dec]
+set_input_delay -max $dec_latest -clock clk [get_ports dec]
+set_input_delay -min 0.5 -clock clk [get_ports dec]
 set_output_delay 1.0 -clock clk [get_ports {trim[*] half cal_done hdr_en cmp_en}]
 
 set_timing_derate -early 0.95
@@ -85,6 +90,9 @@ reports=$work/reports/ihp-sg13g2/offset_search/base
 logs=$work/logs/ihp-sg13g2/offset_search/base
 
 # Time the routed layout one corner at a time
+# DEC is timed from cmp_en's routed arrival: at the latest, the decision path later, and at the
+# earliest, as soon as cmp_en arrives. Two more figures hold the routed logic to the closed-loop
+# harness: the latest output after the clock edge, and how far DEC must lead the edge that takes it.
 for corner in slow fast; do
     case $corner in
         slow) liberty=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -97,9 +105,28 @@ read_db $results/6_final.odb
 read_sdc $work/offset_search.sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
+
+proc arrival {port kind} {
+    set ends [find_timing_paths -to \$port -path_delay \$kind]
+    set points [get_property [lindex \$ends 0] points]
+    return [get_property [lindex \$points end] arrival]
+}
+
+set latest 0
+foreach port [all_outputs] {
+    set latest [expr {max(\$latest, [arrival \$port max])}]
+}
+set latest_dec [expr {[arrival [get_ports cmp_en] max] + $decision_ns}]
+set_input_delay -max \$latest_dec -clock clk [get_ports dec]
+set_input_delay -min [arrival [get_ports cmp_en] min] -clock clk [get_ports dec]
+set dec_slack [get_property [lindex [find_timing_paths -from [get_ports dec] -path_delay max] 0] slack]
+puts [format "output delay %.4f" \$latest]
+puts [format "decision lead %.4f" [expr {[get_property [get_clocks clk] period] - \$latest_dec - \$dec_slack}]]
+
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay min_max -format full_clock_expanded
+report_checks -from [get_ports dec] -path_delay max -format full_clock_expanded
 EOF
     openroad -exit -no_init "$work/sta_$corner.tcl" > "$work/sta_$corner.log" 2>&1
 done
@@ -107,7 +134,15 @@ done
 # Collect the figures
 setup=$(awk '/^worst slack max /{print $4}' "$work/sta_slow.log" "$work/sta_fast.log" | sort -g | head -n 1)
 hold=$(awk '/^worst slack min /{print $4}' "$work/sta_slow.log" "$work/sta_fast.log" | sort -g | head -n 1)
+output=$(awk '/^output delay /{print $3}' "$work/sta_slow.log" "$work/sta_fast.log" | sort -g | tail -n 1)
+lead=$(awk '/^decision lead /{print $3}' "$work/sta_slow.log" "$work/sta_fast.log" | sort -g | tail -n 1)
 antenna=$(grep -hoE "Found [0-9]+ net violations" "$logs"/5_*.log | tail -n 1 | awk '{print $2}')
+for log in "$work/sta_slow.log" "$work/sta_fast.log"; do
+    if [ "$(grep -cE '^(output delay|decision lead|worst slack (max|min)) ' "$log")" -ne 4 ]; then
+        echo "timing did not give every figure in $log"
+        exit 1
+    fi
+done
 if [ -z "$setup" ] || [ -z "$hold" ] || [ -z "$antenna" ] || [ ! -f "$reports/5_route_drc.rpt" ]; then
     echo "timing, the antenna check or the routing check did not run"
     exit 1
@@ -121,4 +156,6 @@ echo "drc_violations = $drc"
 echo "antenna_violations = $antenna"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+echo "output_delay_ns = $output"
+echo "dec_lead_ns = $lead"
 echo "violations = $((drc + antenna))"

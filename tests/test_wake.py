@@ -86,9 +86,21 @@ def test_settle_cycles_of_the_project_rtl():
 
 def test_done_time_follows_the_clock_count():
     # EN half a period ahead of edge 1, CAL_DONE on edge wait + 13
-    assert wake.done_after_enable(8) == pytest.approx(102.5e-9)
-    assert wake.done_after_enable(10) == pytest.approx(112.5e-9)
-    assert wake.done_after_enable(9) - wake.done_after_enable(8) == pytest.approx(5e-9)
+    assert wake.done_after_enable(8, 0) == pytest.approx(102.5e-9)
+    assert wake.done_after_enable(10, 0) == pytest.approx(112.5e-9)
+    assert wake.done_after_enable(9, 0) - wake.done_after_enable(8, 0) == pytest.approx(5e-9)
+    assert wake.done_after_enable(9, 1e-9) == pytest.approx(108.5e-9)
+
+
+def test_logic_delay_comes_from_the_harness():
+    assert wake.logic_delay(".param t_logic=1n t_dec_lead=0.5n\n") == pytest.approx(1e-9)
+    assert wake.logic_delay("* x\n.param t_dec_lead=0.3n t_logic=0.75n\n") == pytest.approx(0.75e-9)
+    with pytest.raises(wake.WakeError, match="t_logic"):
+        wake.logic_delay(".param t_dec_lead=0.5n\n")
+    with pytest.raises(wake.WakeError, match="t_logic"):
+        wake.logic_delay(".param t_logic=1n\n.param t_logic=2n\n")
+    with pytest.raises(wake.WakeError, match="t_logic"):
+        wake.logic_delay("* .param t_logic=1n\n")
 
 
 def test_reference_and_unknown_corners_start_at_the_reference():
@@ -124,7 +136,8 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     text = wake.deck(9.1e9, wake.COARSE, 8)
-    t_stop = 1e-9 + 102.5e-9 + 2e-9 + 27 / 9.1e9 + 0.1e-9
+    delay = wake.logic_delay(wake.harness())
+    t_stop = 1e-9 + 102.5e-9 + delay + 2e-9 + 27 / 9.1e9 + 0.1e-9
     assert f"tran 20p {t_stop:.6g} 0 {1 / (9.37 * 9.1e9):.6g}" in text
     assert "set xtrtol=14" in text
     assert "$ROOT" not in text
@@ -136,7 +149,7 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     reference = wake.deck(2.9e9, wake.REFERENCE, 10)
     assert ".param t_en=5e-09 " in reference
     assert "let periods = 27/2.9e+09" in reference
-    assert f"tran 20p {5e-9 + 112.5e-9 + 2e-9 + 27 / 2.9e9 + 0.1e-9:.6g} " in reference
+    assert f"tran 20p {5e-9 + 112.5e-9 + delay + 2e-9 + 27 / 2.9e9 + 0.1e-9:.6g} " in reference
 
 
 def test_deck_needs_the_signoff_files(monkeypatch):
@@ -171,10 +184,11 @@ def test_a_stopped_half_gives_way_and_a_failed_one_fails(tmp_path, monkeypatch):
         wake.run_half(str(tmp_path), 9.1e9, wake.COARSE, 8)
 
 
-def test_harness_calibration_time_follows_the_rtl():
+def test_harness_calibration_time_follows_the_rtl_and_the_logic_delay():
     with open(os.path.join(ROOT, "benches", "rx_harness.inc")) as handle:
-        found = re.findall(r"^\.param t_cal=(\S+)n$", handle.read(), re.MULTILINE)
+        text = handle.read()
+    found = re.findall(r"^\.param t_cal=(\S+)n$", text, re.MULTILINE)
     assert len(found) == 1
     with open(wake.RTL) as handle:
         cycles = wake.settle_cycles(handle.read())
-    assert float(found[0]) * 1e-9 == pytest.approx(wake.done_after_enable(cycles))
+    assert float(found[0]) * 1e-9 == pytest.approx(wake.done_after_enable(cycles, wake.logic_delay(text)))
