@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from benches import spice
+from benches import spice, wake
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MACRO = os.path.join(ROOT, "ip", "mosprism_rx.spice")
@@ -27,12 +27,21 @@ STEPS = 10
 # A latch whose previous decision moves the next trip point by more than this fails them.
 CHECK = 1e-3
 
-# compare cycle as the search runs it
-# CMP_EN rises shortly after the start and stays high for one 5 ns clock period, and the
-# search takes DEC at the edge that ends it, 10 ps of bridge delay early.
+# compare cycle as the search runs it in the macro's harness
+# CMP_EN rises t_logic after a clock edge and stays high for one 5 ns period, and the search takes
+# DEC t_dec_lead ahead of the edge that ends it, so the decision is read there.
 ENABLE_AT = 0.2e-9
 CYCLE = 5e-9
-SAMPLE_AT = ENABLE_AT + CYCLE - 10e-12
+
+
+def sample_time(harness):
+    """When the search takes the decision, from the harness's timing of the search."""
+    return (ENABLE_AT + CYCLE - wake.harness_delay(harness, "t_logic")
+            - wake.harness_delay(harness, "t_dec_lead"))
+
+
+with open(os.path.join(ROOT, "benches", "rx_harness.inc")) as handle:
+    SAMPLE_AT = sample_time(handle.read())
 
 INPUT = """\
 * input from 50 ohm into the macro's output load and wires

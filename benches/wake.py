@@ -94,7 +94,6 @@ meas tran code5 find v(trim5) at=$&residual_from
 MEASURE = re.compile(r"^(before|residual|done_at|logic_rail|code[0-5])\s*=\s*(\S+)", re.MULTILINE)
 MEASURES = ("before", "residual", "done_at", "logic_rail") + tuple(f"code{bit}" for bit in range(6))
 SETTLE_CYCLES = re.compile(r"localparam\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)\s*;")
-LOGIC_DELAY = re.compile(r"^\.param\b.*\bt_logic=([0-9.]+)n\b", re.MULTILINE)
 
 
 class WakeError(Exception):
@@ -116,11 +115,11 @@ def settle_cycles(text):
     return int(found[0])
 
 
-def logic_delay(text):
-    """The search's clock-to-output that the harness gives the co-simulation, in seconds."""
-    found = LOGIC_DELAY.findall(text)
+def harness_delay(text, name):
+    """A delay that the harness gives the co-simulated search in its .param lines, in seconds."""
+    found = re.findall(rf"^\.param\b.*\b{name}=([0-9.]+)n\b", text, re.MULTILINE)
     if len(found) != 1:
-        raise WakeError("the harness does not give exactly one t_logic")
+        raise WakeError(f"the harness does not give exactly one {name}")
     return float(found[0]) * 1e-9
 
 
@@ -138,7 +137,7 @@ def harness():
 def deck(lo, setting, cycles):
     """One half's deck; it stops once the residual window after the expected CAL_DONE has passed."""
     text = harness()
-    done = done_after_enable(cycles, logic_delay(text))
+    done = done_after_enable(cycles, harness_delay(text, "t_logic"))
     t_stop = setting["t_en"] + done + RESIDUAL_DELAY + WINDOW_PERIODS / lo + 0.1e-9
     return DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                        t_en=setting["t_en"], lo=lo, harness=text, trtol=setting["trtol"],

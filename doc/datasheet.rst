@@ -69,7 +69,7 @@ In this release the analog macro (``ip/mosprism_rx.spice``) takes the search's o
 Operation
 ---------
 
-While you hold EN low, the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When you raise EN, it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail reaches 10% of its value 6 to 12 ns after the header enable and ramps over 16 to 20 ns (10 to 90%), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops. You can take the baseband from OUTP and OUTN from then on, and read the final code on TRIM[5:0].
+While you hold EN low, the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When you raise EN, it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail reaches 10% of its value 6 to 12 ns after the header enable and ramps over 16 to 20 ns (10 to 90%), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes, and the search takes its decision at the clock edge that ends the cycle. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops. You can take the baseband from OUTP and OUTN from then on, and read the final code on TRIM[5:0].
 
 Timeline from EN rising half a clock period before an edge, as the RTL runs at 200 MHz:
 
@@ -94,6 +94,30 @@ Timeline from EN rising half a clock period before an edge, as the RTL runs at 2
    * - HALF off, CAL_DONE, comparator clock stopped
      - 22
      - 107.5 ns
+
+The search's outputs reach their pins up to 1 ns after the clock edge at slow, so CAL_DONE comes up to 1 ns after the times above. A decision counts only if it reaches DEC before the edge that ends its compare cycle, less the search's input path and setup. At slow the comparator path and the routed search share that cycle as follows, for a decision 1 mV past the trip point that changes the held one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compare cycle at slow, from the clock edge that raises CMP_EN
+     - Time
+     - Budget
+     - Source
+   * - CMP_EN at its pin
+     - 0.94 ns
+     - 1 ns, the latest output
+     - ``flow``, routed search, 5% derate
+   * - DEC at its pin, through the kit buffer, ls_up, the comparator, ls_down and the inverter
+     - 3.89 ns
+     - 3.2 ns after CMP_EN
+     - ``decision_path``, comparator extracted
+   * - latest DEC that the search takes
+     - 4.56 ns
+     - 0.5 ns ahead of the edge
+     - ``flow``, routed search, 5% derate
+
+The flow times the search with the comparator path at its 3.2 ns budget, and the ``wake`` benches co-simulate it with every output 1 ns after the clock edge and with DEC taken 0.5 ns ahead of it. The times are from ``scripts/flow.sh`` and from ``signoff sim signoff/mosprism.toml decision_path --corner slow``, nominal, on the netlists of this release.
 
 The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of eight of the ten slow mismatch samples of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN or sooner, and the other two reach it at 55 ns with the 2.9 GHz LO (design notes, Faster wake-up).
 
@@ -124,7 +148,7 @@ The currents are the design values of the mirrors in the bias block. The node vo
      - four single-emitter npn13G2 followers a side, hv nmos sinks in 40 um fingers, shared 132 ohm collector drop (drawn)
      - 2 mA a side from 300 uA
    * - ``comparator``
-     - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a pmos pair of 16 single-finger devices of 12 um by 1.5 um a side in a common centroid, a 2 uA trickle into the tail, matched inverters on the latch outputs, NAND hold latch split beside them (drawn)
+     - 0.6 ns rppd and cmim low-pass, StrongARM on hv devices with a pmos pair of 16 single-finger devices of 12 um by 0.75 um a side in a common centroid, an 18 um tail with a 2 uA trickle, matched inverters on the latch outputs, NAND hold latch split beside them (drawn)
      - 0.2 mA while clocked
    * - ``power_switch``
      - 2 mm hv pmos header, gate pre-pulled to a replica pmos level on enable, soft start through rppd, gate pulled to VSS once the header leaves saturation, rail pull-down, enable shifter on VDDA
@@ -643,7 +667,7 @@ The ``comparator_offset`` bench searches the trip point of the drawn comparator 
      - -3.84 and +2.84 mV
      - 2.62 ns
 
-The pair is 16 single-finger devices of 12 um by 1.5 um a side, because the kit draws each device's length with its own fixed sigma (design notes, Offset loop). Through the level shifters in the macro the decision at slow reaches DEC 4.31 to 4.37 ns after CMP_EN, inside the 5 ns compare cycle (design notes, Layout).
+The pair is 16 single-finger devices of 12 um by 0.75 um a side, because the kit draws each device's length with its own fixed sigma (design notes, Offset loop). Its length and the 18 um tail are set for the decision time at slow, where the tail conducts as a resistor, and a wider tail would cut the pair's gain at fast (design notes, Offset loop). Through the level shifters in the macro the decision at slow reaches DEC 2.93 to 2.96 ns after CMP_EN over ten mismatch samples, against the 3.2 ns budget of the compare cycle (Operation).
 
 Mismatch spread
 ~~~~~~~~~~~~~~~

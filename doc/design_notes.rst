@@ -368,6 +368,10 @@ Operating points
 
 **Conversion bench started from a transient.** The operating point of ``conv`` failed every stepping method and fell back to a transient start, and a plain ``op`` of the same deck converged only to the metastable point of the comparator's NOR hold latch, with both outputs at 1.2 V. With the comparator clock stopped, that latch is bistable. A ``.nodeset`` on its outputs was not enough, so the bench now holds the latch output low with ``.ic`` for the operating point, which then converges by gmin stepping. The other benches start with EN low and the rail at 0 V, or converge by gmin stepping, and no other log showed the transient fallback.
 
+**Decisions reached the search after its edge at slow.** The closed-loop benches gave the co-simulated search and its bridges 10 ps, and the flow's constraints took DEC 3 ns after the clock edge, while the datasheet gave the path from CMP_EN to DEC as 4.31 to 4.37 ns at slow. The routed search (``scripts/flow.sh``, slow library, 5% derate) puts CMP_EN at its pin 0.93 ns after the clock edge and needs DEC about 0.46 ns ahead of the next edge, which leaves the comparator path about 3.6 ns of the 5 ns compare cycle. A late decision that keeps the held one costs nothing, but one that changes it is read as the previous decision, and the second decision of a search changes it whenever the offset before trim is more than a few millivolts. With the harness giving the search 1 ns of clock-to-output and DEC a 0.5 ns lead, ``wake`` at slow (``signoff sim signoff/mosprism.toml wake --corner slow --samples 0``) ended the 2.9 GHz half at code 15 with 68.0 mV, and the flow with the path at 4.4 ns read -0.68 ns of setup slack.
+
+The StrongARM alone took 3.84 ns at slow for a decision 1 mV past the trip point: 1.7 ns for the pair to lift x1 and x2, because the pair's source sits about 0.3 V under the rail and the tail conducts as a resistor, then 1.3 ns of regeneration and 0.9 ns through the inverters, the hold latch and the driver. On the extracted netlist with sizes changed in place, a tail three times as wide read 2.98 ns, a pair length of 1 um 3.29 ns and both together 2.58 ns, and twice the size in the inverters, hold latch and driver took 0.3 ns more off. The tail's current costs offset at fast, where the same tail conducts far more and the pair's gain falls: with a 48 um tail the schematic's sigma at fast read 1.60 mV against 1.01 mV, and the comparator's row failed at 5.16 mV. A shorter pair alone cost nothing (0.96 mV at 1 um), because each side's 16 devices average the kit's length draw. The pair is now 12 um by 0.75 um, the tail 18 um, and the inverters, hold latch and driver twice their former size. The comparator decides in 2.41 ns alone at slow, CMP_EN to DEC takes 2.95 ns there (2.93 to 2.96 ns over ten samples, ``signoff sim signoff/mosprism.toml decision_path --corner slow --samples 10``), and the flow's setup slack with the path at its 3.2 ns budget reads 0.43 ns. The same ``wake`` run ended at code 31 with 1.50 mV, and the slow sample with -5.7 mV before trim at code 30 with -0.36 mV. The ``decision_path`` rows hold the path to 3.2 ns, and two rows on the flow's figures hold the routed search to the harness's 1 ns and 0.5 ns.
+
 Layout
 ------
 

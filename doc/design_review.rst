@@ -149,3 +149,8 @@ A second review of the plan added cases 12 and 13. A third, of the plan's Layout
      - minor
      - The offset before trim is averaged over whole LO periods that end at the first comparator edge.
      - ``wake`` offset_before_trim_mv; ``tests/test_wake.py``
+   * - 28
+     - At slow the comparator path took 4.35 ns of the 5 ns cycle, so a changed decision missed the search's edge.
+     - serious
+     - Faster comparator, path held to 3.2 ns.
+     - ``decision_path``; ``flow``; ``wake`` at slow

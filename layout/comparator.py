@@ -5,15 +5,15 @@ import kit
 layout, top = kit.new_layout("comparator")
 
 # device sizes and nets, kept equal to ip/comparator.spice: kind, w, l, ng, drain, gate, source
-PAIR_A = ("pmosHV", 12, 1.5, 1, "x1", "inpf", "tail")
-PAIR_B = ("pmosHV", 12, 1.5, 1, "x2", "innf", "tail")
-DUMMY = ("pmosHV", 12, 1.5, 1, "VDD", "VDD", "VDD")
+PAIR_A = ("pmosHV", 12, 0.75, 1, "x1", "inpf", "tail")
+PAIR_B = ("pmosHV", 12, 0.75, 1, "x2", "innf", "tail")
+DUMMY = ("pmosHV", 12, 0.75, 1, "VDD", "VDD", "VDD")
 TRICKLE = ("pmosHV", 0.5, 5, 1, "tail", "VSS", "VDD")
 SPACE = ("space", (0.68 + 5 - 1.86 - 2 * 1.0) / 2, None, None, None, None, None)
 DEVICES = {
     "mckp": ("pmosHV", 8, 0.4, 2, "clkb", "CLK", "VDD"),
     "mckn": ("nmosHV", 4, 0.45, 1, "clkb", "CLK", "VSS"),
-    "mt": ("pmosHV", 12, 0.4, 2, "tail", "clkb", "VDD"),
+    "mt": ("pmosHV", 18, 0.4, 2, "tail", "clkb", "VDD"),
     "mk": TRICKLE,
     "m3": ("pmosHV", 3, 0.4, 1, "o1", "o2", "x1"),
     "m4": ("pmosHV", 3, 0.4, 1, "o2", "o1", "x2"),
@@ -23,20 +23,20 @@ DEVICES = {
     "mr2": ("nmosHV", 2, 0.45, 1, "o2", "clkb", "VSS"),
     "mr3": ("nmosHV", 2, 0.45, 1, "x1", "clkb", "VSS"),
     "mr4": ("nmosHV", 2, 0.45, 1, "x2", "clkb", "VSS"),
-    "mbp1": ("pmosHV", 2, 0.4, 1, "o1b", "o1", "VDD"),
-    "mbn1": ("nmosHV", 1, 0.45, 1, "o1b", "o1", "VSS"),
-    "mbp2": ("pmosHV", 2, 0.4, 1, "o2b", "o2", "VDD"),
-    "mbn2": ("nmosHV", 1, 0.45, 1, "o2b", "o2", "VSS"),
-    "msa": ("pmosHV", 2, 0.4, 1, "q", "o2b", "VDD"),
-    "msb": ("pmosHV", 2, 0.4, 1, "q", "qb", "VDD"),
-    "msc": ("nmosHV", 2, 0.45, 1, "q", "o2b", "qa"),
-    "msd": ("nmosHV", 2, 0.45, 1, "qa", "qb", "VSS"),
-    "mse": ("pmosHV", 2, 0.4, 1, "qb", "o1b", "VDD"),
-    "msf": ("pmosHV", 2, 0.4, 1, "qb", "q", "VDD"),
-    "msg": ("nmosHV", 2, 0.45, 1, "qb", "o1b", "qc"),
-    "msh": ("nmosHV", 2, 0.45, 1, "qc", "q", "VSS"),
-    "mop": ("pmosHV", 4, 0.4, 1, "OUT", "qb", "VDD"),
-    "mon": ("nmosHV", 2, 0.45, 1, "OUT", "qb", "VSS"),
+    "mbp1": ("pmosHV", 4, 0.4, 1, "o1b", "o1", "VDD"),
+    "mbn1": ("nmosHV", 2, 0.45, 1, "o1b", "o1", "VSS"),
+    "mbp2": ("pmosHV", 4, 0.4, 1, "o2b", "o2", "VDD"),
+    "mbn2": ("nmosHV", 2, 0.45, 1, "o2b", "o2", "VSS"),
+    "msa": ("pmosHV", 4, 0.4, 1, "q", "o2b", "VDD"),
+    "msb": ("pmosHV", 4, 0.4, 1, "q", "qb", "VDD"),
+    "msc": ("nmosHV", 4, 0.45, 1, "q", "o2b", "qa"),
+    "msd": ("nmosHV", 4, 0.45, 1, "qa", "qb", "VSS"),
+    "mse": ("pmosHV", 4, 0.4, 1, "qb", "o1b", "VDD"),
+    "msf": ("pmosHV", 4, 0.4, 1, "qb", "q", "VDD"),
+    "msg": ("nmosHV", 4, 0.45, 1, "qb", "o1b", "qc"),
+    "msh": ("nmosHV", 4, 0.45, 1, "qc", "q", "VSS"),
+    "mop": ("pmosHV", 8, 0.4, 2, "OUT", "qb", "VDD"),
+    "mon": ("nmosHV", 4, 0.45, 1, "OUT", "qb", "VSS"),
 }
 FILTER_R = {"w": "1u", "l": "1.6u", "b": "0"}
 FILTER_C = 29.0

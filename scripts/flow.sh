@@ -12,9 +12,10 @@ mkdir -p "$work"
 # Write the constraints
 # en only clears the synchroniser, so it has no timing of its own. dec is the comparator's
 # decision, which reaches its pin the comparator path after cmp_en reaches its own: the kit
-# buffer, ls_up, the StrongARM, ls_down and the inverter, decision_ns at slow. Ahead of routing
+# buffer, ls_up, the StrongARM, ls_down and the inverter. decision_ns is that path's budget, which
+# the decision_path rows of the sign-off configuration hold the transistors to. Ahead of routing
 # cmp_en is taken to leave 1 ns after the clock edge, and the timing below takes its routed arrival.
-decision_ns=4.4
+decision_ns=3.2
 dec_latest=$(awk -v path="$decision_ns" 'BEGIN { print 1.0 + path }')
 cat > "$work/offset_search.sdc" <<EOF
 current_design offset_search

@@ -254,3 +254,12 @@ def test_macro_ahead_matches_the_macro_of_this_project():
 def test_deck_puts_the_comparator_first_and_the_macro_ahead_of_it():
     text = bench.deck("head.spice", "cells.spice", 0.9, 0.0, 0, ahead="xsw 0 0 0 0 0 power_switch\n")
     assert text.index("xsw 0") < text.index("xcmp ") < text.index("xbck ") < text.index("xlsu ")
+
+
+def test_the_decision_is_read_where_the_harness_search_takes_it():
+    text = ".param t_logic=1n t_dec_lead=0.5n\n"
+    assert bench.sample_time(text) == pytest.approx(bench.ENABLE_AT + 3.5e-9)
+    assert bench.sample_time(".param t_dec_lead=0.2n t_logic=0.7n\n") == pytest.approx(bench.ENABLE_AT + 4.1e-9)
+    with pytest.raises(bench.wake.WakeError, match="t_dec_lead"):
+        bench.sample_time(".param t_logic=1n\n")
+    assert bench.ENABLE_AT < bench.SAMPLE_AT < bench.ENABLE_AT + bench.CYCLE

@@ -92,15 +92,21 @@ def test_done_time_follows_the_clock_count():
     assert wake.done_after_enable(9, 1e-9) == pytest.approx(108.5e-9)
 
 
-def test_logic_delay_comes_from_the_harness():
-    assert wake.logic_delay(".param t_logic=1n t_dec_lead=0.5n\n") == pytest.approx(1e-9)
-    assert wake.logic_delay("* x\n.param t_dec_lead=0.3n t_logic=0.75n\n") == pytest.approx(0.75e-9)
+def test_harness_delays_come_from_its_param_lines():
+    text = ".param t_logic=1n t_dec_lead=0.5n\n"
+    assert wake.harness_delay(text, "t_logic") == pytest.approx(1e-9)
+    assert wake.harness_delay(text, "t_dec_lead") == pytest.approx(0.5e-9)
+    swapped = "* x\n.param t_dec_lead=0.3n t_logic=0.75n\n"
+    assert wake.harness_delay(swapped, "t_logic") == pytest.approx(0.75e-9)
+    assert wake.harness_delay(swapped, "t_dec_lead") == pytest.approx(0.3e-9)
     with pytest.raises(wake.WakeError, match="t_logic"):
-        wake.logic_delay(".param t_dec_lead=0.5n\n")
+        wake.harness_delay(".param t_dec_lead=0.5n\n", "t_logic")
     with pytest.raises(wake.WakeError, match="t_logic"):
-        wake.logic_delay(".param t_logic=1n\n.param t_logic=2n\n")
+        wake.harness_delay(".param t_logic=1n\n.param t_logic=2n\n", "t_logic")
     with pytest.raises(wake.WakeError, match="t_logic"):
-        wake.logic_delay("* .param t_logic=1n\n")
+        wake.harness_delay("* .param t_logic=1n\n", "t_logic")
+    with pytest.raises(wake.WakeError, match="t_logic"):
+        wake.harness_delay(".param t_logic=1p\n", "t_logic")
 
 
 def test_reference_and_unknown_corners_start_at_the_reference():
@@ -136,7 +142,7 @@ def test_deck_steps_off_the_lo_grid(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     text = wake.deck(9.1e9, wake.COARSE, 8)
-    delay = wake.logic_delay(wake.harness())
+    delay = wake.harness_delay(wake.harness(), "t_logic")
     t_stop = 1e-9 + 102.5e-9 + delay + 2e-9 + 27 / 9.1e9 + 0.1e-9
     assert f"tran 20p {t_stop:.6g} 0 {1 / (9.37 * 9.1e9):.6g}" in text
     assert "set xtrtol=14" in text
@@ -191,4 +197,4 @@ def test_harness_calibration_time_follows_the_rtl_and_the_logic_delay():
     assert len(found) == 1
     with open(wake.RTL) as handle:
         cycles = wake.settle_cycles(handle.read())
-    assert float(found[0]) * 1e-9 == pytest.approx(wake.done_after_enable(cycles, wake.logic_delay(text)))
+    assert float(found[0]) * 1e-9 == pytest.approx(wake.done_after_enable(cycles, wake.harness_delay(text, "t_logic")))

@@ -121,10 +121,10 @@ Each block has one netlist in `ip/`. The drawn leaves also have a layout script 
 | mixer (I and Q) | `ip/mixer.spice` | `layout/mixer.py` | `signoff/mixer.toml` | `mixer_gain` |
 | trim DAC | `ip/trim_dac.spice` | `layout/trim_dac.py` | `signoff/trim_dac.toml` | `dac_dnl` |
 | buffer | `ip/buffer.spice` | `layout/buffer.py` | `signoff/buffer.toml` | `buffer_gain` |
-| comparator | `ip/comparator.spice` | `layout/comparator.py` | `signoff/comparator.toml` | `comparator_offset` |
+| comparator | `ip/comparator.spice` | `layout/comparator.py` | `signoff/comparator.toml` | `comparator_offset`, `decision_path` |
 | bias | `ip/bias.spice` | | `signoff/mosprism.toml` | `power`, `startup` |
 | power switch | `ip/power_switch.spice` | | `signoff/mosprism.toml` | `startup`, `power`, `wake` |
-| level shifters | `ip/ls_up.spice`, `ip/ls_down.spice` | | `signoff/mosprism.toml` | `wake`, `comparator_offset` |
+| level shifters | `ip/ls_up.spice`, `ip/ls_down.spice` | | `signoff/mosprism.toml` | `wake`, `decision_path` |
 | offset search | `rtl/offset_search.sv` | routed by `scripts/flow.sh` | `signoff/mosprism.toml` | `logic`, `flow` |
 | macro | `ip/mosprism_rx.spice` | | `signoff/mosprism.toml` | `conv`, `wake`, `chain`, `settle`, `power`, `linearity`, `model` |
 
