@@ -49,8 +49,9 @@ foreach load 1e9 50
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 40 1e6 300e9
+* i(vprobe) flows from feedback_in through the probe into lnaout, so -iv enters the feedback side
   let iv = i(vprobe)
-  let ti = (1 + iv)/iv
+  let ti = (1 + iv)/(-iv)
 
 * combine both injections into the return ratio
 * Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), keeps the loading on both sides of the break.
@@ -88,6 +89,12 @@ end
 echo loop_gain_open_max_db = $peak_open
 echo loop_gain_50ohm_max_db = $peak_50
 echo loop_gain_50ohm_band_max_db = $band_50
-echo phase_margin_min_deg = $pm_min
+
+* give no margin where the loop gain never crossed 0 dB, so that the row fails
+if $pm_min lt 180
+  echo phase_margin_min_deg = $pm_min
+else
+  echo no 0 dB crossing of the loop gain, so no phase margin
+end
 .endc
 .end

@@ -34,11 +34,11 @@ Ports
    * - LOIP, LOIN
      - input
      - RF
-     - I LO, 2.9 to 9.1 GHz, 50 ohm a side, terminated and ac-coupled inside
+     - I LO, 2.9 to 9.1 GHz, 50 ohm a side, terminated and ac-coupled inside. Every figure here was run with a sine of 0.6 V peak open-circuit from 50 ohm on each pin (about -0.5 dBm available). A stronger LO is not covered by any bench here.
    * - LOQP, LOQN
      - input
      - RF
-     - Q LO, in quadrature with the I LO
+     - Q LO, in quadrature with the I LO and at the same level
    * - IBIAS
      - input
      - analog
@@ -69,7 +69,7 @@ In this release the analog macro (``ip/mosprism_rx.spice``) takes the search's o
 Operation
 ---------
 
-While you hold EN low, the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. When you raise EN, it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail reaches 10% of its value 6 to 12 ns after the header enable and ramps over 16 to 20 ns (10 to 90%), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes, and the search takes its decision at the clock edge that ends the cycle. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops. You can take the baseband from OUTP and OUTN from then on, and read the final code on TRIM[5:0].
+While you hold EN low, the header is off and VDDA_SW is pulled to VSS, so only the enable shifter on VDDA draws leakage. Start the LO at its final frequency and level before you raise EN, and keep it running while EN is high, because the search nulls the offset with the LO running. When you raise EN, it is synchronised in two clock cycles and the header enable rises. The header gate is then pulled at once to about one threshold under VDDA, so the switched rail reaches 10% of its value 6 to 12 ns after the header enable and ramps over 16 to 20 ns (10 to 90%), and once the header leaves saturation its gate is pulled to VSS, so the rail settles without a long tail. Every reference is taken from VDDA_SW, so no device sees more than its share of the rail while currents build. The search holds mid code with HALF for nine cycles while the chain settles, compares the top bit in the next cycle, then decides the other five bits, two cycles a bit. The comparator evaluates through the whole compare cycle, behind a 0.6 ns low-pass that removes LO ripple from the IF nodes, and the search takes its decision at the clock edge that ends the cycle. HALF adds half an LSB to every comparison, so the final code leaves at most half an LSB of residual. CAL_DONE rises on the 22nd clock edge after EN, 107.5 ns after it at 200 MHz when EN rises half a period before an edge, and the comparator clock stops. You can take the baseband from OUTP and OUTN from then on, and read the final code on TRIM[5:0].
 
 Timeline from EN rising half a clock period before an edge, as the RTL runs at 200 MHz:
 
@@ -237,7 +237,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
 Results
 -------
 
-Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 34f7e63. "Six leaves extracted" means a figure of the whole chain, in ``signoff run signoff/mosprism.toml``, with the LNA's two leaves, the mixer, the trim DAC, the buffer and the comparator simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``, and rows marked "own configuration" are in the configuration of their block.
+Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 34f7e63. "Six leaves extracted" means a figure of the whole chain, in ``signoff run signoff/mosprism.toml``, with the LNA's two leaves, the mixer, the trim DAC, the buffer and the comparator simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``, and rows marked "own configuration" are in the configuration of their block. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
 
 .. list-table::
    :header-rows: 1

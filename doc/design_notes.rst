@@ -361,7 +361,7 @@ The locked corners tie process, rail and temperature together. The specification
      - 0.94 mV
      - 48.6 mW
 
-No block stopped working and no binding row was missed at a crossing. Calibration ended at 117.6 ns, the least phase margin was 87.6 degrees (tt, passives and HBT bcs), every bias ratio after either supply order was 1.00, and the closed-loop gain of ``chain`` was 20.6 dB at least. The active power of 52.3 mW at ss and 2.75 V is above 50 mW, but the specification binds active power at typical alone, where it is met. The power-down current read a few hundred picoamperes at the cold and typical crossings, which signoff did not take as a figure in microamperes, and ``make crossed`` exited non-zero for that and for the active power at ss and 2.75 V. The specification judges power-down current at the fast corner, where it reads 0.035 uA. The case that failed in the first cut stays as the row ``npn_collector_emitter_high_rail`` of ``signoff/mosprism.toml`` (``chain`` at slow with the rail at 2.75 V).
+No block stopped working and no binding row was missed at a crossing. Calibration ended at 117.6 ns, the least phase margin was 87.6 degrees (tt, passives and HBT bcs, read before the ``stab`` bench's current-injection ratio was corrected), every bias ratio after either supply order was 1.00, and the closed-loop gain of ``chain`` was 20.6 dB at least. The active power of 52.3 mW at ss and 2.75 V is above 50 mW, but the specification binds active power at typical alone, where it is met. The power-down current read a few hundred picoamperes at the cold and typical crossings, which signoff did not take as a figure in microamperes, and ``make crossed`` exited non-zero for that and for the active power at ss and 2.75 V. The specification judges power-down current at the fast corner, where it reads 0.035 uA. The case that failed in the first cut stays as the row ``npn_collector_emitter_high_rail`` of ``signoff/mosprism.toml`` (``chain`` at slow with the rail at 2.75 V).
 
 Operating points
 ----------------
@@ -684,7 +684,7 @@ Every sample ended on the same code. At 9.1 GHz at slow the coarse step moved th
 Benches and runs
 ----------------
 
-**Fixtures that had drifted apart.** The macro's wiring was written out again in ``lna_gain``, ``stab``, ``mixer_gain`` and two fixtures of the model bench, under three names for the same nets, and the copies differed. The LNA gain deck lacked the macro's 10 fF at the RF pin, and ``stab`` lacked the IF, output and Q wire estimates. Each fixture is now an include file under ``benches/`` with the macro's net names (``lna_fixture.inc``, ``mixer_fixture.inc``, ``if_load.inc``, ``rx_static.inc`` and the small files they include), and the Python benches fill in only the sources and windows. At typ ``lna_gain`` moved from 13.171 to 13.161 dB and ``mixer_gain`` from 10.302 to 10.303 dB, while ``conv``, ``sparam``, ``noise`` and the ``wake`` samples read what the last CI run read (``signoff sim`` of each bench at typ). ``stab`` moved from 86.1 to 79.2 degrees of phase margin. Taking out the new RF-pin, IF, output or Q wires one group at a time left it within 0.3 degrees of 79.2, so no single element accounts for the step. The loop gain with 50 ohm peaks near 1.3 dB in band, where a small change moves the crossing far.
+**Fixtures that had drifted apart.** The macro's wiring was written out again in ``lna_gain``, ``stab``, ``mixer_gain`` and two fixtures of the model bench, under three names for the same nets, and the copies differed. The LNA gain deck lacked the macro's 10 fF at the RF pin, and ``stab`` lacked the IF, output and Q wire estimates. Each fixture is now an include file under ``benches/`` with the macro's net names (``lna_fixture.inc``, ``mixer_fixture.inc``, ``if_load.inc``, ``rx_static.inc`` and the small files they include), and the Python benches fill in only the sources and windows. At typ ``lna_gain`` moved from 13.171 to 13.161 dB and ``mixer_gain`` from 10.302 to 10.303 dB, while ``conv``, ``sparam``, ``noise`` and the ``wake`` samples read what the last CI run read (``signoff sim`` of each bench at typ). ``stab`` moved from 86.1 to 79.2 degrees of phase margin. Taking out the new RF-pin, IF, output or Q wires one group at a time left it within 0.3 degrees of 79.2, so no single element accounts for the step. The loop gain with 50 ohm peaks near 1.3 dB in band, where a small change moves the crossing far. These figures came from the bench before its current-injection ratio was corrected, and those of the bench as it is now are under Open.
 
 **Four ngspice runners.** ``wake``, ``linearity``, ``comparator_offset`` and the model bench each wrote, ran and checked their decks in their own code, with different lists of fault lines. They now share ``benches/spice.py``, which runs ``ngspice -b`` with a time limit, keeps the log, refuses error lines, and reports a transient that stopped on its step and a failed operating point in its own words. ``scripts/tables.py`` uses it too, and now refuses an error line that it used to read past. The model bench is split into its decks, its block runs and the model's build, and every script imports the benches as modules.
 
@@ -710,7 +710,7 @@ Open
 
 **Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of the release before the LO replicas, which draw the samples anew, the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.4 mV and 2.6 mV at 9.1 GHz, and no slow sample read more than 3.7 mV. The solver dependence has not been rerun, so its cause is not known.
 
-**LNA loop gain with a 50 ohm source.** The ``stab`` bench reads up to 6 dB of loop gain between about 30 MHz and 1 GHz and about 1.5 dB in band, not below 0 dB as the plan expected. Every crossing, with RFIN open and at 50 ohm, keeps at least 79 degrees of phase margin at typ (Benches and runs), so the loop is stable.
+**LNA loop gain with a 50 ohm source.** With a 50 ohm source the ``stab`` bench reads up to 5.6 dB of loop gain below 1 GHz, with 0 dB crossings near 15 to 22 MHz and 0.67 to 0.89 GHz that keep at least 121 degrees of phase margin, and at most -3.1 dB in band, as the plan expected there. The least margin of every crossing is 69.6 degrees, with RFIN open at slow, so the loop is stable (``signoff sim signoff/mosprism.toml stab --corner typ,slow,fast``).
 
 **Operating point at tt and 2.75 V.** The static macro of the ``linearity`` bench finds no operating point at tt, 2.75 V, 27 C: gmin and source stepping and the transient start all fail, on the bias block's VRF follower. A plain ``op`` of the same static macro at fast stops on the same device, while the transients of ``conv`` and ``linearity`` at fast start. The same run on the netlists of the last release fails the same way. No locked corner or project row runs there (the high-rail rows run at ss, 2.75 V, 0 C), so it is listed here.
 

@@ -15,7 +15,7 @@ IBIAS ---> bias: block currents, VCAS, VRF, VLO from VDDA_SW
 
 ## Results
 
-Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the comparator. "Six leaves extracted" means a figure of the whole chain with all six simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. All figures were printed by the clean-clone `.ci/run` of commit 34f7e63. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples.
+Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the comparator. "Six leaves extracted" means a figure of the whole chain with all six simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. All figures were printed by the clean-clone `.ci/run` of commit 34f7e63. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
 
 | Row | Limit | Worst | At | Bench | Source |
 |---|---|---|---|---|---|
