@@ -117,7 +117,7 @@ The search's outputs reach their pins up to 1 ns after the clock edge at slow, s
      - 0.5 ns ahead of the edge
      - ``flow``, routed search, 5% derate
 
-The flow times the search with the comparator path at its 3.2 ns budget, and the ``wake`` benches co-simulate it with every output 1 ns after the clock edge and with DEC taken 0.5 ns ahead of it. The times are from ``scripts/flow.sh`` and from ``signoff sim signoff/mosprism.toml decision_path --corner slow``, nominal, on the netlists of this release.
+The flow times the search with the comparator path at its 3.2 ns budget, and the ``wake`` benches co-simulate it with every output 1 ns after the clock edge and with DEC taken 0.5 ns ahead of it. The times are from the ``flow`` and ``decision_path`` benches in the CI run of commit 9352ddf.
 
 The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of eight of the ten slow mismatch samples of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN or sooner, and the other two reach it at 55 ns with the 2.9 GHz LO (design notes, Faster wake-up).
 
@@ -167,7 +167,7 @@ Six leaves are drawn by the KLayout scripts in ``layout/`` (``make layout``), fr
 
 The offset path is drawn for matching. In ``trim_dac`` every sink, the HALF unit and the reference diode are 1 um by 4 um fingers in two rows with a dummy at each end, each bit from 1 up is split into two halves placed point-symmetrically about the array's centre, bit 0 and HALF sit on the axis, and the steering pairs and cascodes above the array are mirrored so that IFP and IFN match. In ``comparator`` the pmos input pair is a common centroid of 16 single-finger devices a side with dummies at the row ends, the latch and reset devices are mirrored about the cell's axis, every matched net is wired on its own side of it, and the input filters are mirrored. In ``buffer`` the two followers are four single-emitter devices a side, mirrored about the axis, over sinks of ten 40 um fingers. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
 
-Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit 34f7e63, with zero DRC errors and an LVS match for every cell. The device counts are of the extracted netlists, dummies included.
+Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit 9352ddf, with zero DRC errors and an LVS match for every cell. The device counts are of the extracted netlists, dummies included.
 
 .. list-table::
    :header-rows: 1
@@ -215,11 +215,11 @@ Each drawn block has a configuration of its own with one row on the block alone,
      - -0.49 dB
      - slow
    * - ``comparator``
-     - 9855 um²
-     - 381 fF
-     - 72 MOS
+     - 9777 um²
+     - 348 fF
+     - 73 MOS
      - input-referred offset, 3 sigma about the mean over 20 mismatch samples, at most 4.5 mV
-     - 2.84 mV (mean less 3 sigma -3.84 mV)
+     - 3.76 mV (mean less 3 sigma -2.25 mV)
      - fast
 
 .. image:: plots/layout_lna_amp.png
@@ -237,7 +237,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
 Results
 -------
 
-Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 34f7e63. "Six leaves extracted" means a figure of the whole chain, in ``signoff run signoff/mosprism.toml``, with the LNA's two leaves, the mixer, the trim DAC, the buffer and the comparator simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``, and rows marked "own configuration" are in the configuration of their block. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
+Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 9352ddf. "Six leaves extracted" means a figure of the whole chain, in ``signoff run signoff/mosprism.toml``, with the LNA's two leaves, the mixer, the trim DAC, the buffer and the comparator simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``, and rows marked "own configuration" are in the configuration of their block. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
 
 .. list-table::
    :header-rows: 1
@@ -268,43 +268,43 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - six leaves extracted
    * - Residual output offset after calibration, 30 mismatch samples at typ
      - at most 15 mV
-     - 4.40 mV
-     - typ sample 8
+     - 3.45 mV
+     - typ sample 3
      - ``wake``
      - six leaves extracted
    * - Residual output offset after calibration, 10 mismatch samples at slow
      - at most 15 mV
-     - 2.53 mV
-     - slow sample 8
+     - 3.22 mV
+     - slow sample 4
      - ``wake``
      - six leaves extracted
    * - Residual output offset after calibration, 2 mismatch samples at fast (own row)
      - at most 15 mV
-     - 2.44 mV
+     - 3.16 mV
      - fast sample 2
      - ``wake``
      - six leaves extracted
    * - Residual output offset after calibration, each corner
      - at most 15 mV
-     - 1.47 mV
+     - 1.50 mV
      - slow
      - ``wake``
      - six leaves extracted
    * - Enable to calibration done
      - at most 150 ns
-     - 107.6 ns
+     - 108.6 ns
      - slow
      - ``wake``
      - six leaves extracted
    * - Enable to calibration done (own row)
      - at most 110 ns
-     - 107.6 ns
+     - 108.6 ns
      - slow
      - ``wake``
      - six leaves extracted
    * - Enable to gain within 1 dB of final
      - at most 150 ns
-     - 89.0 ns
+     - 90.5 ns
      - slow
      - ``settle``
      - six leaves extracted
@@ -346,7 +346,7 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - six leaves extracted
    * - Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row)
      - at most 1.5 V
-     - 1.396 V
+     - 1.417 V
      - slow vdd=2.75
      - ``chain``
      - six leaves extracted
@@ -370,7 +370,7 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - six leaves extracted
    * - Input 1 dB compression point, lower LO (own row)
      - at least -27 dBm
-     - -22.52 dBm
+     - -22.53 dBm
      - slow, 9.1 GHz
      - ``linearity``
      - six leaves extracted
@@ -382,26 +382,26 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - six leaves extracted
    * - The same at ss, 0 C and 2.75 V (own row)
      - at most 1.5 V
-     - 1.376 V
+     - 1.379 V
      - slow vdd=2.75
      - ``linearity``
      - six leaves extracted
    * - Closed-loop conversion gain after wake-up and calibration, typ
      - at least 15 dB
-     - 22.4 dB
+     - 22.3 dB
      - typ
      - ``chain``
      - six leaves extracted
    * - Closed-loop conversion gain after wake-up and calibration, every corner
      - at least 15 dB
-     - 21.6 dB
+     - 21.5 dB
      - fast
      - ``chain``
      - six leaves extracted
    * - Least phase margin (LNA loop, RFIN open and 50 ohm)
      - at least 45 deg
-     - 79.2 deg
-     - typ
+     - 69.6 deg
+     - slow
      - ``stab``
      - six leaves extracted
    * - Least bias after either supply order
@@ -442,7 +442,7 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - buffer alone, extracted
    * - Comparator offset, 3 sigma about the mean, 20 samples at each corner (own configuration)
      - at most 4.5 mV
-     - 2.84 mV (mean less 3 sigma -3.84 mV)
+     - 3.76 mV (mean less 3 sigma -2.25 mV)
      - fast
      - ``comparator_offset``
      - comparator alone, extracted
@@ -458,15 +458,15 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      -
      - ``logic``
      - RTL
-   * - Routed logic setup slack, slow and fast, 5% derate
+   * - Routed logic setup slack, slow and fast, 5% derate, comparator path at its 3.2 ns budget
      - at least 0 ns
-     - 1.54 ns
+     - 0.432 ns
      -
      - ``flow``
      - routed logic
    * - Routed logic hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.0997 ns
+     - 0.0975 ns
      -
      - ``flow``
      - routed logic
@@ -476,27 +476,51 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      -
      - ``flow``
      - routed logic
+   * - Comparator path, CMP_EN to DEC, each corner (own row)
+     - at most 3.2 ns
+     - 2.95 ns
+     - slow
+     - ``decision_path``
+     - comparator extracted, shifters and kit gates as schematics
+   * - Comparator path, CMP_EN to DEC, 10 mismatch samples at slow (own row)
+     - at most 3.2 ns
+     - 2.96 ns
+     - slow sample 4
+     - ``decision_path``
+     - comparator extracted, shifters and kit gates as schematics
+   * - Routed logic's latest output after the clock edge, slow and fast, 5% derate (own row)
+     - at most 1 ns
+     - 0.945 ns
+     -
+     - ``flow``
+     - routed logic
+   * - Routed logic's lead for DEC before the clock edge, slow and fast, 5% derate (own row)
+     - at most 0.5 ns
+     - 0.438 ns
+     -
+     - ``flow``
+     - routed logic
    * - Offset before trim (printed only), 30 samples at typ
      - at most 100 mV
-     - 14.3 mV
+     - 14.6 mV
      - typ sample 3
      - ``wake``
      - six leaves extracted
    * - Conversion gain ripple (stretch)
      - at most 2 dB
-     - 0.616 dB
+     - 0.630 dB
      - fast
      - ``conv``
      - six leaves extracted
    * - Group delay variation (stretch)
      - at most 50 ps
-     - 13.0 ps
+     - 15.9 ps
      - fast
      - ``conv``
      - six leaves extracted
    * - Input third-order intercept, lower LO (stretch)
      - at least -17 dBm
-     - -14.5 dBm
+     - -14.2 dBm
      - slow, 9.1 GHz
      - ``linearity``
      - six leaves extracted
@@ -512,7 +536,7 @@ The run ended SIGNOFF OPEN, because the project's own active-power row at every 
 Large signal
 ~~~~~~~~~~~~
 
-The ``linearity`` bench drives the static macro (header closed, trim at mid code, comparator stopped) with one tone at LO + 500 MHz stepped in input power and with two tones at LO + 400 and LO + 500 MHz, whose third-order products fall at LO + 300 and LO + 600 MHz. The compression point is interpolated in power where the gain has fallen 1 dB below its -40 dBm value, and the intercept is extrapolated from the smallest two-tone step at a slope of 3 dB a dB. The collector-emitter voltage of every npn is read over every step up to -22 dBm. The finer sweep below is from ``make linearity`` on the extracted LNA and mixer with the other blocks as schematics (``scripts/linearity.toml``), outside CI, run on commit df1736d, before the DAC, buffer and comparator were drawn. The CI setting, with fewer and shorter steps and all six leaves extracted, read the lower compression points -21.89, -22.52 and -21.22 dBm at typ, slow and fast in the CI run of commit 34f7e63, within 0.15 dB of these, and 1.376 V at ss, 2.75 V, 0 C (Results above).
+The ``linearity`` bench drives the static macro (header closed, trim at mid code, comparator stopped) with one tone at LO + 500 MHz stepped in input power and with two tones at LO + 400 and LO + 500 MHz, whose third-order products fall at LO + 300 and LO + 600 MHz. The compression point is interpolated in power where the gain has fallen 1 dB below its -40 dBm value, and the intercept is extrapolated from the smallest two-tone step at a slope of 3 dB a dB. The collector-emitter voltage of every npn is read over every step up to -22 dBm. The finer sweep below is from ``make linearity`` on the extracted LNA and mixer with the other blocks as schematics (``scripts/linearity.toml``), outside CI, run on commit df1736d, before the DAC, buffer and comparator were drawn. The CI setting, with fewer and shorter steps and all six leaves extracted, read the lower compression points -21.89, -22.53 and -21.22 dBm at typ, slow and fast in the CI run of commit 9352ddf, within 0.15 dB of these, and 1.379 V at ss, 2.75 V, 0 C (Results above).
 
 .. list-table::
    :header-rows: 1
@@ -562,10 +586,10 @@ The analog rail and the logic rail's kit drivers, level shifters and inverters a
      - ss, 2.75 V, 0 C
      - Source
    * - VDDA, every analog block, simulated
-     - 17.76 mA, 44.39 mW
+     - 17.75 mA, 44.38 mW
      - 15.83 mA, 35.61 mW
-     - 19.52 mA, 53.69 mW
-     - 17.79 mA, 48.93 mW
+     - 19.52 mA, 53.68 mW
+     - 17.79 mA, 48.92 mW
      - ``power``, CI
    * - VDDD, kit drivers, inverters and level shifters, simulated
      - 3.6 uA, 4.3 uW
@@ -581,7 +605,7 @@ The analog rail and the logic rail's kit drivers, level shifters and inverters a
      - ``power``, CI
    * - offset search, routed, at 200 MHz, reported
      -
-     - 0.272 mW (library at 1.08 V, 125 C)
+     - 0.271 mW (library at 1.08 V, 125 C)
      - 0.413 mW (library at 1.32 V, -40 C)
      -
      - ``flow``, CI
@@ -641,7 +665,7 @@ The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in
 Comparator offset
 ~~~~~~~~~~~~~~~~~
 
-The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision, and the result is checked 1 mV either side against both held states. The row's figure is the mean plus 3 sigma over 20 fixed-seed samples, at most 4.5 mV. The table gives both sides, and the mean less 3 sigma also lies within 4.5 mV of zero. The table is from the CI run of commit 34f7e63, with the comparator extracted.
+The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision and read 3.5 ns after CMP_EN, where the search in the macro takes it, and the result is checked 1 mV either side against both held states. The row's figure is the mean plus 3 sigma over 20 fixed-seed samples, at most 4.5 mV. The table gives both sides, and the mean less 3 sigma also lies within 4.5 mV of zero. The table is from the CI run of commit 9352ddf, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -652,20 +676,20 @@ The ``comparator_offset`` bench searches the trip point of the drawn comparator 
      - Mean less and plus 3 sigma
      - Decision time at 1 mV after the clock edge, slowest sample
    * - typ
-     - 0.95 mV
-     - -0.41 mV
-     - -3.26 and +2.44 mV
-     - 2.93 ns
+     - 0.93 mV
+     - +0.72 mV
+     - -2.07 and +3.51 mV
+     - 1.82 ns
    * - slow
-     - 0.78 mV
-     - -0.32 mV
-     - -2.66 and +2.03 mV
-     - 3.87 ns
+     - 0.81 mV
+     - +0.56 mV
+     - -1.87 and +2.98 mV
+     - 2.41 ns
    * - fast
-     - 1.11 mV
-     - -0.50 mV
-     - -3.84 and +2.84 mV
-     - 2.62 ns
+     - 1.00 mV
+     - +0.76 mV
+     - -2.25 and +3.76 mV
+     - 1.60 ns
 
 The pair is 16 single-finger devices of 12 um by 0.75 um a side, because the kit draws each device's length with its own fixed sigma (design notes, Offset loop). Its length and the 18 um tail are set for the decision time at slow, where the tail conducts as a resistor, and a wider tail would cut the pair's gain at fast (design notes, Offset loop). Through the level shifters in the macro the decision at slow reaches DEC 2.93 to 2.96 ns after CMP_EN over ten mismatch samples, against the 3.2 ns budget of the compare cycle (Operation).
 
@@ -683,19 +707,19 @@ The ``wake`` samples of the same run, with fixed seeds. Sigma is the sample stan
      - Offset before trim, greatest
      - Highest npn VCE on wake-up
    * - 30 at typ
-     - 0.44 and 2.94 mV
-     - 0.49 mV
-     - 20.1 mV
+     - 0.89 and 3.45 mV
+     - 0.67 mV
+     - 14.6 mV
      - 1.249 V
    * - 10 at slow
-     - 0.37 and 2.59 mV
-     - 0.75 mV
-     - 16.0 mV
+     - 1.06 and 3.22 mV
+     - 0.70 mV
+     - 10.0 mV
      - 1.304 V
    * - 2 at fast
-     - 1.28 and 2.51 mV
-     - 0.87 mV
-     - 2.9 mV
+     - 1.71 and 3.16 mV
+     - 1.03 mV
+     - 8.2 mV
      - 1.317 V
 
 ``make mismatch`` runs ten samples at fast, the first two of which are the ones that sign-off runs. It has not been run on this release's circuit, whose LO replicas draw every sample anew. Its run on the previous release's circuit, with the first cut of the comparator, measured every sample, each half at the fine step from 1 ns before EN, with calibration done 107.6 ns after EN in every run. Its worst residual was 8.21 mV (sample 3, at 2.9 GHz):
@@ -793,7 +817,7 @@ Model
 
 The Python model in ``model/`` predicts the receiver from block simulations. Conversion gain is the product of the LNA gain at the RF tone, the mixer gain at the IF and the buffer gain at the IF, each interpolated in dB and in phase from its table. The single-sideband noise figure of LNA and mixer folds the image band in, F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with the mixer's DSB noise factor from ``.noise`` at 32 held LO states weighted over the LO cycle. ngspice has no periodic noise analysis, so that figure is an estimate. The offset search is modelled bit by bit on the swept DAC, and the comparator's offset sigma is the spread of a trip-point search on the comparator alone over five fixed mismatch seeds, the search of the ``comparator_offset`` bench.
 
-The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of commit 34f7e63, each from the model unless the name says otherwise.
+The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of commit 9352ddf, each from the model unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -807,9 +831,9 @@ The ``model`` bench builds the model at each corner from runs of its own on the 
      - 0.396 dB
      - 0.317 dB
    * - ``model_cg_min_db``, least conversion gain over the ten tones
+     - 22.66 dB
      - 22.65 dB
-     - 22.65 dB
-     - 21.85 dB
+     - 21.86 dB
    * - ``chain_nf_db``, worst SSB noise figure of LNA and mixer with the image folded, an estimate (stretch row at most 9.5 dB)
      - 10.69 dB
      - 11.13 dB
@@ -827,44 +851,44 @@ The ``model`` bench builds the model at each corner from runs of its own on the 
      - 0.0276 LSB
      - 0.0065 LSB
    * - ``cmp_sigma_mv``, comparator offset sigma from a trip-point search over five seeds, an estimate from that few
-     - 0.611 mV
-     - 0.543 mV
-     - 0.723 mV
+     - 0.362 mV
+     - 0.393 mV
+     - 0.407 mV
    * - ``residual_bound_mv``, largest residual the search leaves with the comparator 3 sigma off, an estimate
-     - 3.716 mV
-     - 3.723 mV
-     - 3.880 mV
+     - 2.970 mV
+     - 3.272 mV
+     - 2.932 mV
    * - ``trim_range_mv``, largest offset before trim that the search brings within that bound
-     - 117.8 mV
-     - 126 mV
-     - 108.4 mV
+     - 117.0 mV
+     - 125.5 mV
+     - 107.5 mV
    * - ``debye_mag_error_db``, Debye case, magnitude
      - 0.337 dB
      - 0.396 dB
      - 0.317 dB
    * - ``debye_phase_error_deg``, Debye case, phase
-     - 3.65 deg
-     - 4.38 deg
-     - 3.09 deg
+     - 3.66 deg
+     - 4.39 deg
+     - 3.10 deg
 
-The comparator's sigma is the spread of the trip points that the ``comparator_offset`` search finds on the comparator alone for seeds 1 to 5, clocked through the level shifters as in the macro, so it includes the latch and the input filter. Five seeds give only a rough sigma: the 20 samples of the comparator's own row read 0.95 mV at typ and 1.11 mV at fast (Comparator offset above). The search brings any offset before trim within the trim range to the residual bound. The worst offset before trim of the ``wake`` samples, 14.3 mV at typ, lies well inside that range.
+The comparator's sigma is the spread of the trip points that the ``comparator_offset`` search finds on the comparator alone for seeds 1 to 5, clocked through the level shifters as in the macro, so it includes the latch and the input filter. Five seeds give only a rough sigma: the 20 samples of the comparator's own row read 0.93 mV at typ and 1.00 mV at fast (Comparator offset above). The search brings any offset before trim within the trim range to the residual bound. The worst offset before trim of the ``wake`` samples, 14.6 mV at typ, lies well inside that range.
 
 The Debye case passes a flat multitone of nine tones at each LO through a 1 mm sample of water at 25 C, a single-pole Debye liquid with a static permittivity of 78.36, a high-frequency permittivity of 5.2 and a relaxation time of 8.27 ps (U. Kaatze, "Complex permittivity of water as a function of frequency and temperature", Journal of Chemical and Engineering Data, 1989, the table of Debye parameters at 25 C). The tones pass through the transistor conversion and are corrected by the model's gain in place of an air run, so the errors are what you would see if you took the model as the receiver's calibration. A linear receiver cancels from the sensor response, so the magnitude error equals the model's gain error, and the phase error adds the model's phase.
 
-``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``), here on commit 27041a2, which read the CI figures at typ.
+``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``), here on the netlists of commit 9352ddf, which read the CI figures at typ.
 
 .. image:: plots/model_typ.png
 
 Curves
 ------
 
-Conversion gain of the five tones against IF at the three LOs, and S11 and the LNA noise figure across the band, at typ with the six leaves extracted, from ``make curves`` (``scripts/plot_curves.py``). They were drawn on commit 27041a2, whose netlists are those of the CI run of 34f7e63, and read the same worst figures as that run at typ (22.52 dB, -12.95 dB and 3.77 dB).
+Conversion gain of the five tones against IF at the three LOs, and S11 and the LNA noise figure across the band, at typ with the six leaves extracted, from ``make curves`` (``scripts/plot_curves.py``). They were drawn on the netlists of commit 9352ddf and read the same worst figures as its CI run at typ (22.53 dB, -12.95 dB and 3.77 dB).
 
 .. image:: plots/conversion_gain_typ.png
 
 .. image:: plots/s11_nf_typ.png
 
-Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench with the six leaves extracted, drawn on commit 27041a2): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 120 ns.
+Wake-up and conversion at typ, from ``make typ`` (the ``chain`` bench with the six leaves extracted, drawn on the netlists of commit 9352ddf): the switched rail, the trim code, and the output through power-down, wake-up, calibration and five tones from 120 ns.
 
 .. image:: plots/chain_typ.png
 

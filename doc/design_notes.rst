@@ -370,7 +370,7 @@ Operating points
 
 **Decisions reached the search after its edge at slow.** The closed-loop benches gave the co-simulated search and its bridges 10 ps, and the flow's constraints took DEC 3 ns after the clock edge, while the datasheet gave the path from CMP_EN to DEC as 4.31 to 4.37 ns at slow. The routed search (``scripts/flow.sh``, slow library, 5% derate) puts CMP_EN at its pin 0.93 ns after the clock edge and needs DEC about 0.46 ns ahead of the next edge, which leaves the comparator path about 3.6 ns of the 5 ns compare cycle. A late decision that keeps the held one costs nothing, but one that changes it is read as the previous decision, and the second decision of a search changes it whenever the offset before trim is more than a few millivolts. With the harness giving the search 1 ns of clock-to-output and DEC a 0.5 ns lead, ``wake`` at slow (``signoff sim signoff/mosprism.toml wake --corner slow --samples 0``) ended the 2.9 GHz half at code 15 with 68.0 mV, and the flow with the path at 4.4 ns read -0.68 ns of setup slack.
 
-The StrongARM alone took 3.84 ns at slow for a decision 1 mV past the trip point: 1.7 ns for the pair to lift x1 and x2, because the pair's source sits about 0.3 V under the rail and the tail conducts as a resistor, then 1.3 ns of regeneration and 0.9 ns through the inverters, the hold latch and the driver. On the extracted netlist with sizes changed in place, a tail three times as wide read 2.98 ns, a pair length of 1 um 3.29 ns and both together 2.58 ns, and twice the size in the inverters, hold latch and driver took 0.3 ns more off. The tail's current costs offset at fast, where the same tail conducts far more and the pair's gain falls: with a 48 um tail the schematic's sigma at fast read 1.60 mV against 1.01 mV, and the comparator's row failed at 5.16 mV. A shorter pair alone cost nothing (0.96 mV at 1 um), because each side's 16 devices average the kit's length draw. The pair is now 12 um by 0.75 um, the tail 18 um, and the inverters, hold latch and driver twice their former size. The comparator decides in 2.41 ns alone at slow, CMP_EN to DEC takes 2.95 ns there (2.93 to 2.96 ns over ten samples, ``signoff sim signoff/mosprism.toml decision_path --corner slow --samples 10``), and the flow's setup slack with the path at its 3.2 ns budget reads 0.43 ns. The same ``wake`` run ended at code 31 with 1.50 mV, and the slow sample with -5.7 mV before trim at code 30 with -0.36 mV. The ``decision_path`` rows hold the path to 3.2 ns, and two rows on the flow's figures hold the routed search to the harness's 1 ns and 0.5 ns.
+The StrongARM alone took 3.84 ns at slow for a decision 1 mV past the trip point: 1.7 ns for the pair to lift x1 and x2, because the pair's source sits about 0.3 V under the rail and the tail conducts as a resistor, then 1.3 ns of regeneration and 0.9 ns through the inverters, the hold latch and the driver. On the extracted netlist with sizes changed in place, a tail three times as wide read 2.98 ns, a pair length of 1 um 3.29 ns and both together 2.58 ns, and twice the size in the inverters, hold latch and driver took 0.3 ns more off. The tail's current costs offset at fast, where the same tail conducts far more and the pair's gain falls: with a 48 um tail the schematic's sigma at fast read 1.60 mV against 1.01 mV, and the comparator's row failed at 5.16 mV. A shorter pair alone cost nothing (0.96 mV at 1 um), because each side's 16 devices average the kit's length draw. The pair is now 12 um by 0.75 um, the tail 18 um, and the inverters, hold latch and driver twice their former size. The comparator decides in 2.41 ns alone at slow and its own row reads 3.76 mV at fast, with a mean of +0.76 mV and a sigma of 1.00 mV (``signoff run signoff/comparator.toml``). CMP_EN to DEC takes 2.95 ns at slow (2.93 to 2.96 ns over ten samples, ``signoff sim signoff/mosprism.toml decision_path --corner slow --samples 10``), and the flow's setup slack with the path at its 3.2 ns budget reads 0.43 ns. The same ``wake`` run ended at code 31 with 1.50 mV, and the slow sample with -5.7 mV before trim at code 30 with -0.36 mV. The ``decision_path`` rows hold the path to 3.2 ns, and two rows on the flow's figures hold the routed search to the harness's 1 ns and 0.5 ns.
 
 Layout
 ------
@@ -706,7 +706,7 @@ Open
 
 **Operating point of the whole macro.** The plain operating point of the enabled macro converged with either the resized comparator or the LO replicas, failed with both, and converged again with 2 um reset switches in the comparator (Offset loop). Once the comparator was drawn, the same failure came from its tail, which floats with the clock stopped, and a 2 uA trickle now holds it (Layout). The earlier failure may have had that cause, which has not been shown. ``tests/test_macro_include.py`` and every static bench at every corner would show a return.
 
-**Comparator margin at fast.** ``comparator_offset`` reads 4.19 mV at 3 sigma about the mean at fast, against 4.5 mV. A longer reset switch for x1 and x2 would cut its largest term, once a bench checks the reset with two decisions in a row.
+**Comparator margin at fast.** ``comparator_offset`` reads 3.76 mV at 3 sigma about the mean at fast in the CI run of commit 9352ddf, against 4.5 mV. A longer reset switch for x1 and x2 would cut its largest term, once a bench checks the reset with two decisions in a row.
 
 **Residual offset of slow sample 4 depended on the solver.** Before the VLO fix, mismatch sample 4 of ``wake`` at slow read 22.2 mV before trim and 14.4 mV after with the sparse solver, and 10.5 mV and 1.7 mV with KLU, at the 2.9 GHz LO. In the clean-clone CI run of the release before the LO replicas, which draw the samples anew, the same sample read 0.87 mV before trim and 3.2 mV after at 2.9 GHz, and 2.4 mV and 2.6 mV at 9.1 GHz, and no slow sample read more than 3.7 mV. The solver dependence has not been rerun, so its cause is not known.
 

@@ -15,52 +15,56 @@ IBIAS ---> bias: block currents, VCAS, VRF, VLO from VDDA_SW
 
 ## Results
 
-Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the comparator. "Six leaves extracted" means a figure of the whole chain with all six simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. All figures were printed by the clean-clone `.ci/run` of commit 34f7e63. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
+Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the comparator. "Six leaves extracted" means a figure of the whole chain with all six simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. All figures were printed by the clean-clone `.ci/run` of commit 9352ddf. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
 
 | Row | Limit | Worst | At | Bench | Source |
 |---|---|---|---|---|---|
 | Conversion gain | at least 15 dB | 21.7 dB | fast | `conv` | six leaves extracted |
 | S11 from 50 ohm, 3 to 10 GHz | at most -7 dB | -11.9 dB | fast | `sparam` | six leaves extracted |
 | LNA noise figure, 3 to 10 GHz, 290 K source | at most 5 dB | 4.09 dB | fast | `noise` | six leaves extracted |
-| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 4.40 mV | typ sample 8 | `wake` | six leaves extracted |
-| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 2.53 mV | slow sample 8 | `wake` | six leaves extracted |
-| Residual output offset after calibration, 2 mismatch samples at fast (own row) | at most 15 mV | 2.44 mV | fast sample 2 | `wake` | six leaves extracted |
-| Residual output offset after calibration, each corner | at most 15 mV | 1.47 mV | slow | `wake` | six leaves extracted |
-| Enable to calibration done | at most 150 ns | 107.6 ns | slow | `wake` | six leaves extracted |
-| Enable to calibration done (own row) | at most 110 ns | 107.6 ns | slow | `wake` | six leaves extracted |
-| Enable to gain within 1 dB of final | at most 150 ns | 89.0 ns | slow | `settle` | six leaves extracted |
+| Residual output offset after calibration, 30 mismatch samples at typ | at most 15 mV | 3.45 mV | typ sample 3 | `wake` | six leaves extracted |
+| Residual output offset after calibration, 10 mismatch samples at slow | at most 15 mV | 3.22 mV | slow sample 4 | `wake` | six leaves extracted |
+| Residual output offset after calibration, 2 mismatch samples at fast (own row) | at most 15 mV | 3.16 mV | fast sample 2 | `wake` | six leaves extracted |
+| Residual output offset after calibration, each corner | at most 15 mV | 1.50 mV | slow | `wake` | six leaves extracted |
+| Enable to calibration done | at most 150 ns | 108.6 ns | slow | `wake` | six leaves extracted |
+| Enable to calibration done (own row) | at most 110 ns | 108.6 ns | slow | `wake` | six leaves extracted |
+| Enable to gain within 1 dB of final | at most 150 ns | 90.5 ns | slow | `settle` | six leaves extracted |
 | Active power, both rails | at most 50 mW | 44.4 mW | typ | `power` | six leaves extracted |
 | Active power at typ (own row) | at most 45 mW | 44.4 mW | typ | `power` | six leaves extracted |
 | Active power at every corner (own row, open) | at most 50 mW | 53.7 mW, missed | fast | `power` | six leaves extracted |
 | Active power at ss, 0 C and 2.75 V (own row) | at most 50 mW | 48.9 mW | slow vdd=2.75 | `power` | six leaves extracted |
 | Analog-rail power-down current | at most 2 uA | 0.0359 uA | fast | `power` | six leaves extracted |
 | Highest npn collector-emitter voltage | at most 1.5 V | 1.312 V | fast | `chain` | six leaves extracted |
-| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.396 V | slow vdd=2.75 | `chain` | six leaves extracted |
+| Highest npn collector-emitter voltage, ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.417 V | slow vdd=2.75 | `chain` | six leaves extracted |
 | Highest npn collector-emitter voltage on wake-up, 30 samples at typ (own row) | at most 1.5 V | 1.249 V | typ sample 26 | `wake` | six leaves extracted |
 | Highest npn collector-emitter voltage on wake-up, 10 samples at slow (own row) | at most 1.5 V | 1.304 V | slow sample 3 | `wake` | six leaves extracted |
 | Highest npn collector-emitter voltage on wake-up, 2 samples at fast (own row) | at most 1.5 V | 1.317 V | fast sample 1 | `wake` | six leaves extracted |
-| Input 1 dB compression point, lower LO (own row) | at least -27 dBm | -22.52 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
+| Input 1 dB compression point, lower LO (own row) | at least -27 dBm | -22.53 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
 | Highest npn collector-emitter voltage, one tone up to -22 dBm (own row) | at most 1.5 V | 1.331 V | fast | `linearity` | six leaves extracted |
-| The same at ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.376 V | slow vdd=2.75 | `linearity` | six leaves extracted |
-| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.4 dB | typ | `chain` | six leaves extracted |
-| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 21.6 dB | fast | `chain` | six leaves extracted |
-| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 79.2 deg | typ | `stab` | six leaves extracted |
+| The same at ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.379 V | slow vdd=2.75 | `linearity` | six leaves extracted |
+| Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.3 dB | typ | `chain` | six leaves extracted |
+| Closed-loop conversion gain after wake-up and calibration, every corner | at least 15 dB | 21.5 dB | fast | `chain` | six leaves extracted |
+| Least phase margin (LNA loop, RFIN open and 50 ohm) | at least 45 deg | 69.6 deg | slow | `stab` | six leaves extracted |
 | Least bias after either supply order | at least 0.9 | 1.00 | fast | `startup` | six leaves extracted |
 | Model conversion gain against the transistors | at most 1 dB | 0.396 dB | slow | `model` | model against the extracted leaves |
 | LNA gain, 3 to 10 GHz, both mixers as load (own configuration) | at least 10 dB | 12.3 dB | fast | `lna_gain` | LNA alone, extracted |
 | Mixer conversion gain, IF of 100 to 900 MHz (own configuration) | at least 7.5 dB | 9.97 dB | slow | `mixer_gain` | mixer alone, extracted |
 | Trim DAC DNL over the 64 codes, 10 samples at each corner (own configuration) | at most 0.5 LSB | 0.229 LSB | slow sample 7 | `dac_dnl` | DAC alone, extracted |
 | Buffer gain, 100 to 900 MHz, into 1 kohm and 0.5 pF a side (own configuration) | at least -1 dB | -0.49 dB | slow | `buffer_gain` | buffer alone, extracted |
-| Comparator offset, 3 sigma about the mean, 20 samples at each corner (own configuration) | at most 4.5 mV | 2.84 mV (mean less 3 sigma -3.84 mV) | fast | `comparator_offset` | comparator alone, extracted |
+| Comparator offset, 3 sigma about the mean, 20 samples at each corner (own configuration) | at most 4.5 mV | 3.76 mV (mean less 3 sigma -2.25 mV) | fast | `comparator_offset` | comparator alone, extracted |
 | Offset search testbench failures, Icarus and Verilator | 0 | 0 |  | `logic` | RTL |
 | Unknown outputs after reset | 0 | 0 |  | `logic` | RTL |
-| Routed logic setup slack, slow and fast, 5% derate | at least 0 ns | 1.54 ns |  | `flow` | routed logic |
-| Routed logic hold slack, slow and fast, 5% derate | at least 0 ns | 0.0997 ns |  | `flow` | routed logic |
+| Routed logic setup slack, slow and fast, 5% derate, comparator path at its 3.2 ns budget | at least 0 ns | 0.432 ns |  | `flow` | routed logic |
+| Routed logic hold slack, slow and fast, 5% derate | at least 0 ns | 0.0975 ns |  | `flow` | routed logic |
 | Routed logic violations | 0 | 0 |  | `flow` | routed logic |
-| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 14.3 mV | typ sample 3 | `wake` | six leaves extracted |
-| Conversion gain ripple (stretch) | at most 2 dB | 0.616 dB | fast | `conv` | six leaves extracted |
-| Group delay variation (stretch) | at most 50 ps | 13.0 ps | fast | `conv` | six leaves extracted |
-| Input third-order intercept, lower LO (stretch) | at least -17 dBm | -14.5 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
+| Comparator path, CMP_EN to DEC, each corner (own row) | at most 3.2 ns | 2.95 ns | slow | `decision_path` | comparator extracted, shifters and kit gates as schematics |
+| Comparator path, CMP_EN to DEC, 10 mismatch samples at slow (own row) | at most 3.2 ns | 2.96 ns | slow sample 4 | `decision_path` | comparator extracted, shifters and kit gates as schematics |
+| Routed logic's latest output after the clock edge, slow and fast, 5% derate (own row) | at most 1 ns | 0.945 ns |  | `flow` | routed logic |
+| Routed logic's lead for DEC before the clock edge, slow and fast, 5% derate (own row) | at most 0.5 ns | 0.438 ns |  | `flow` | routed logic |
+| Offset before trim (printed only), 30 samples at typ | at most 100 mV | 14.6 mV | typ sample 3 | `wake` | six leaves extracted |
+| Conversion gain ripple (stretch) | at most 2 dB | 0.630 dB | fast | `conv` | six leaves extracted |
+| Group delay variation (stretch) | at most 50 ps | 15.9 ps | fast | `conv` | six leaves extracted |
+| Input third-order intercept, lower LO (stretch) | at least -17 dBm | -14.2 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
 | Chain noise figure with the image folded, estimate (stretch) | at most 9.5 dB | 11.3 dB, missed | fast | `model` | model from the extracted leaves' blocks |
 
 The rows marked "own row" are the project's own, in `signoff/mosprism.toml`, and the rows marked "own configuration" are the drawn blocks' rows, each in the configuration of that block. The others are the specification's, in the locked limits. The active power at fast (ff, 2.75 V, 85 C) is over the project's own 50 mW row and stands in `signoff/pending` with its attempts, so `signoff run signoff/mosprism.toml` ended SIGNOFF OPEN: every other row passed and the specification's own active-power row, at typ, is met. The five configurations of the drawn blocks ended SIGNOFF PASS in the same run, each with zero DRC errors and an LVS match. The model's own figures, the large-signal sweep, the power by block, the comparator's offset, the mismatch spread and the crossed corners are in the datasheet.
@@ -134,4 +138,4 @@ The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_r
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 34f7e63 took 46.5 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 286.7 CPU minutes. By its run folders `wake` took 155.6 minutes in 45 runs, `linearity` 38.6 in four, `chain` 20.6, `comparator_offset` 13.6 in 60 (in `signoff/comparator.toml`), `model` 8.7, `conv` 8.7 and `dac_dnl` 6.9 in 30. A second clean-clone run, of commit ec9c053 with the same netlists and benches, printed the same tables in 49.1 minutes and 322.6 CPU minutes, so the machine's own speed moved by about a tenth between the two. On a machine of 2 cores the same run would take over two hours.
+`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 9352ddf took 46.2 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 293.7 CPU minutes. By its run folders `wake` took 167.7 minutes in 45 runs, `linearity` 35.1 in four, `chain` 20.3, `comparator_offset` 10.7 in 60 (in `signoff/comparator.toml`), `settle` 9.4, `model` 8.5, `startup` 7.5, `conv` 7.2, `dac_dnl` 5.6 in 30 and `decision_path` 2.5 in 13. Two clean-clone runs before the faster comparator, of commits 34f7e63 and ec9c053, took 46.5 and 49.1 minutes, so the machine's own speed moves by about a tenth from run to run. On a machine of 2 cores the same run would take over two hours.
