@@ -104,11 +104,11 @@ The search's outputs reach their pins up to 1 ns after the clock edge at slow, s
      - Time
      - Budget
      - Source
-   * - CMP_EN at its pin
+   * - CMP_EN at its pin, at the latest (the search's latest output)
      - 0.94 ns
-     - 1 ns, the latest output
+     - 1 ns
      - ``flow``, routed search, 5% derate
-   * - DEC at its pin, through the kit buffer, ls_up, the comparator, ls_down and the inverter
+   * - DEC at its pin, at the latest, through the kit buffer, ls_up, the comparator, ls_down and the inverter
      - 3.89 ns
      - 3.2 ns after CMP_EN
      - ``decision_path``, comparator extracted
