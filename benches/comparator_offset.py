@@ -40,8 +40,7 @@ def sample_time(harness):
             - wake.harness_delay(harness, "t_dec_lead"))
 
 
-with open(os.path.join(ROOT, "benches", "rx_harness.inc")) as handle:
-    SAMPLE_AT = sample_time(handle.read())
+SAMPLE_AT = sample_time(wake.harness())
 
 INPUT = """\
 * input from 50 ohm into the macro's output load and wires
