@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typ
 DRAWN := lna_amp lna_feedback mixer trim_dac comparator buffer
 
-.PHONY: all setup rtl tables typ corners crossed mismatch curves layout pex model settle-wait test logic wake-compare linearity clean
+.PHONY: all setup rtl tables typ corners crossed mismatch curves layout latchup pex model settle-wait test logic wake-compare linearity clean
 
 all: rtl
 
@@ -71,6 +71,10 @@ build/gds/%.gds: layout/%.py layout/kit.py
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
+# every part of N+Activ within LU.b's 20 um of a substrate tie, in each drawn leaf
+latchup: layout
+	$(PYTHON_EXE) scripts/latchup.py $(DRAWN:%=build/gds/%.gds)
+
 # DRC, LVS and the extracted blocks' own rows
 pex: layout
 	$(SIGNOFF) run signoff/lna.toml
@@ -95,7 +99,7 @@ linearity: setup layout
 settle-wait: layout
 	$(SIGNOFF) sim scripts/settle_wait.toml offset_settle --corner slow --samples 10 -j 2 --out build/settle_wait
 
-test: setup rtl logic
+test: setup rtl logic layout
 	$(PYTHON) -m pytest -q tests
 
 logic:

@@ -165,7 +165,7 @@ Layout
 
 Six leaves are drawn by the KLayout scripts in ``layout/`` (``make layout``), from the kit's PCells, its fixed single-emitter npn13G2 cell and, in the DAC, its ``sg13g2_inv_1`` cell, with the wiring drawn as explicit shapes on the shared helpers of ``layout/kit.py``. In ``lna_amp`` the ten Q1 and ten Q2 devices stand in two rows, each Q1 under its Q2, so that the cascode node is a short vertical run, and the replica sits at the end of Q1's row. ``lna_feedback`` holds Rf and Cf and abuts the amplifier's input and output. In the mixer the quad and the RF pair share the cell's axis, the loads are interdigitated between two dummies, and the IF and LO lines are mirrored about the axis.
 
-The offset path is drawn for matching. In ``trim_dac`` every sink, the HALF unit and the reference diode are 1 um by 4 um fingers in two rows with a dummy at each end, each bit from 1 up is split into two halves placed point-symmetrically about the array's centre, bit 0 and HALF sit on the axis, and the steering pairs and cascodes above the array are mirrored so that IFP and IFN match. In ``comparator`` the pmos input pair is a common centroid of 16 single-finger devices a side with dummies at the row ends, the latch and reset devices are mirrored about the cell's axis, every matched net is wired on its own side of it, and the input filters are mirrored. In ``buffer`` the two followers are four single-emitter devices a side, mirrored about the axis, over sinks of ten 40 um fingers. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
+The offset path is drawn for matching. In ``trim_dac`` every sink, the HALF unit and the reference diode are 1 um by 4 um fingers in two rows with a dummy at each end, each bit from 1 up is split into two halves placed point-symmetrically about the array's centre, bit 0 and HALF sit on the axis, and the steering pairs and cascodes above the array are mirrored so that IFP and IFN match. In ``comparator`` the pmos input pair is a common centroid of 16 single-finger devices a side with dummies at the row ends, the latch and reset devices are mirrored about the cell's axis, every matched net is wired on its own side of it, and the input filters are mirrored. In ``buffer`` the two followers are four single-emitter devices a side, mirrored about the axis, over sinks of ten 40 um fingers. Substrate ties keep every part of N+Activ within 20 um of one (SG13G2 Layout Rules, 7.2 Latch-up, LU.b): in ``buffer`` a tie runs up each gap between the sinks and their reference, in ``lna_amp`` one runs up beside the follower sink, and in ``trim_dac`` one sits above each cascode, besides the ties under the rails and the npn rings. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
 
 Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit 9352ddf, with zero DRC errors and an LVS match for every cell. The device counts are of the extracted netlists, dummies included.
 
@@ -175,6 +175,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
    * - Cell
      - Area
      - Extracted wiring
+     - Farthest N+Activ from a tie
      - Devices
      - Block row
      - Worst
@@ -182,6 +183,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
    * - ``lna_amp``
      - 8621 um²
      - 157 fF
+     - 19.41 um
      - 8 MOS, 23 npn
      - LNA gain, 3 to 10 GHz, both mixers as load, at least 10 dB
      - 12.3 dB
@@ -189,6 +191,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
    * - ``lna_feedback``
      - 1585 um²
      - 26 fF
+     - no N+Activ
      - 1 rppd, 1 MIM
      - (with ``lna_amp``)
      -
@@ -196,6 +199,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
    * - ``mixer``
      - 9478 um²
      - 148 fF
+     - 11.10 um
      - 11 MOS, 6 npn
      - conversion gain, IF of 100 to 900 MHz, DAC and buffer as load, at least 7.5 dB
      - 9.97 dB
@@ -203,6 +207,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
    * - ``trim_dac``
      - 10657 um²
      - 572 fF
+     - 15.82 um
      - 130 MOS
      - DNL over the 64 codes, 10 mismatch samples, at most 0.5 LSB
      - 0.229 LSB
@@ -210,6 +215,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
    * - ``buffer``
      - 4763 um²
      - 261 fF
+     - 15.30 um
      - 22 MOS, 8 npn
      - gain, 100 to 900 MHz, into 1 kohm and 0.5 pF a side, at least -1 dB
      - -0.49 dB
@@ -217,6 +223,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
    * - ``comparator``
      - 9777 um²
      - 348 fF
+     - 6.66 um
      - 73 MOS
      - input-referred offset, 3 sigma about the mean over 20 mismatch samples, at most 4.5 mV
      - 3.76 mV (mean less 3 sigma -2.25 mV)

@@ -17,6 +17,8 @@ CAP_SIDE = 25.0
 VDD_RAIL = (9.43, 10.7)
 VSS_RAIL = (-50.6, -46.8)
 COLLECTOR_STRAP = (1.03, 3.0)
+TIE_GAP_X = 3.2  # substrate ties in the gaps between the reference and the sinks
+TIE_TOP = -8.0  # clear of the gate bars and taps at the sinks' tops
 
 
 def centre(side, index):
@@ -100,6 +102,15 @@ for x in (-22.0, -11.0, -0.5, 10.0, 21.0):
     tap = kit.pcell(layout, top, "ptap1", {"w": "1u", "l": "1u"}, x, VSS_RAIL[0] + 0.1)
     box = kit.shapes(layout, tap, "Metal1")[0]
     kit.via_stack(layout, top, box.left, box.bottom, box.right, box.top, "Metal1", "Metal3")
+
+# run a substrate tie up each gap beside the reference, from the VSS rail to below the gate bars
+# The sink fingers are 40 um long; the rail's taps and the follower ring reach only their ends
+# within LU.b's 20 um, and a tie in each gap reaches every part of the sinks within 16 um.
+for x in (-TIE_GAP_X, TIE_GAP_X):
+    tie = kit.pcell(layout, top, "ptap1", {"w": "1u", "l": f"{TIE_TOP - VSS_RAIL[0] - 0.1:.2f}u"},
+                    x - 0.5, VSS_RAIL[0] + 0.1)
+    box = kit.shapes(layout, tie, "Metal1")[0]
+    kit.via_stack(layout, top, box.left, box.bottom, box.right, VSS_RAIL[1] - 0.2, "Metal1", "Metal3")
 kit.pin(layout, top, "Metal3", LEFT, VSS_RAIL[0], LEFT + 1.5, VSS_RAIL[1], "VSS")
 
 # run VSS up the axis on Metal4 to the capacitor's bottom plate

@@ -104,6 +104,12 @@ for device in (sink, diode, mirror):
     kit.rect(layout, top, "Metal2", x, 11.0, x + 1.0, device["bottom"].top)
     kit.via_stack(layout, top, x, 11.0, x + 1.0, 12.0, "Metal2", "Metal3")
 
+# run a substrate tie up beside the follower sink from the VSS rail
+# Its 20 um fingers end 24 um above the array's ring, past LU.b's 20 um without it.
+tie = kit.pcell(layout, top, "ptap1", {"w": "1u", "l": "20u"}, -3.5, 11.0)
+box = kit.shapes(layout, tie, "Metal1")[0]
+kit.via_stack(layout, top, box.left, box.bottom, box.right, 12.0, "Metal1", "Metal3")
+
 # follower sink drain to the Q3 emitters on Metal4
 drain = sink["top"]
 kit.via_stack(layout, top, 0.0, drain.bottom, 1.0, drain.top, "Metal2", "Metal4")

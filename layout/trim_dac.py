@@ -56,6 +56,7 @@ CASCODE_X = SW_X0 + 6 * SW_PITCH + 5.0
 CASCODE_REF_X = CASCODE_X + 5.0
 CAP = 15.0
 CAP_X = CASCODE_REF_X + 5.5
+TIE_X, TIE_Y = CASCODE_X - 0.8, IB_Y + 1.6  # substrate ties above the cascodes, inside the IFP and IFN risers
 
 
 def box(name, x1, y1, x2, y2):
@@ -339,6 +340,16 @@ gate_right = max(tap_xs) + 0.2
 for index, net in enumerate(GATE_NETS):
     y = GATE_Y0 + TRACK_PITCH * index
     box("Metal3", gate_left, y - 0.2, gate_right, y + 0.2)
+
+# tie the substrate above each cascode and take it up on Metal4 to the VSS line
+# The cascodes' fingers end 22 um from the array's taps, past LU.b's 20 um without these.
+for side in (-1, 1):
+    x = side * TIE_X
+    tie = kit.pcell(layout, top, "ptap1", {"w": "1u", "l": "1u"}, x - 0.5, TIE_Y)
+    tie_metal = kit.shapes(layout, tie, "Metal1")[0]
+    kit.via_stack(layout, top, tie_metal.left, tie_metal.bottom, tie_metal.right, tie_metal.top,
+                  "Metal1", "Metal4")
+    box("Metal4", x - 0.2, tie_metal.bottom, x + 0.2, INV_Y)
 
 # tie VSS: the rows' rails, the inverters' rail and the capacitor's bottom plate
 vss_x = array_left - 2.2

@@ -75,12 +75,12 @@ On a fresh machine with the tools below, two commands build and check everything
 
 ```
 make typ     # builds the offset search, runs the wake-up and conversion transient at typ, writes doc/plots/chain_typ.png
-make test    # the offset-search testbench under Icarus and Verilator, and the pytest cases
+make test    # the offset-search testbench under Icarus and Verilator, the layout, and the pytest cases
 ```
 
 `make typ` took about 4.5 minutes on this machine for commit 548b8de, with `make curves` running beside it. It runs the typical corner and, for the high-rail row, the same corner at 2.75 V, and prints each LO as it starts and ends. `make model` takes under 2 minutes.
 
-`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the six leaves (the LNA's two, the mixer, the trim DAC, the buffer and the comparator) into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of their five configurations. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make mismatch` runs `wake` on 10 mismatch samples at fast, with `scripts/mismatch.toml`, beside `comparator_offset` with the mismatch that each of those samples draws, and prints its table, outside CI. It takes about half an hour on two cores. `make linearity` runs the finer compression sweep at typ, slow, fast and at ss, 2.75 V, 0 C (`scripts/linearity.toml`) and draws `doc/plots/linearity.png`. `make settle-wait` records how soon the output offset settles on wake-up with the search held at mid code, on the 10 slow samples of sign-off (`benches/offset_settle.sp`), which sets the search's settle wait. `make wake-compare` runs the `wake` bench and its reference setting (`python3 -m benches.wake --reference`) on the slow and fast samples of sign-off, so that you can check that the cheaper setting ends every sample on the same code and within 0.5 mV. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
+`make tables` sweeps the kit devices for the gm/ID and fT tables that the sizing comments cite (`doc/plots/tables_*.png`, written by `scripts/tables.py`). `make layout` draws the six leaves (the LNA's two, the mixer, the trim DAC, the buffer and the comparator) into `build/gds/` and redraws their pictures in `doc/plots/`, and `make pex` runs DRC, LVS and the extracted block rows of their five configurations. `make latchup` measures how far each part of N+Activ in the six leaves lies from a substrate tie, against the 20 um of rule LU.b (`scripts/latchup.py`); `make test` runs it too. `make corners` runs the whole sign-off of the chain. `make crossed` runs the shortest bench of each block at the crossed corners of process, rail, temperature and passives, outside CI. `make mismatch` runs `wake` on 10 mismatch samples at fast, with `scripts/mismatch.toml`, beside `comparator_offset` with the mismatch that each of those samples draws, and prints its table, outside CI. It takes about half an hour on two cores. `make linearity` runs the finer compression sweep at typ, slow, fast and at ss, 2.75 V, 0 C (`scripts/linearity.toml`) and draws `doc/plots/linearity.png`. `make settle-wait` records how soon the output offset settles on wake-up with the search held at mid code, on the 10 slow samples of sign-off (`benches/offset_settle.sp`), which sets the search's settle wait. `make wake-compare` runs the `wake` bench and its reference setting (`python3 -m benches.wake --reference`) on the slow and fast samples of sign-off, so that you can check that the cheaper setting ends every sample on the same code and within 0.5 mV. `make model` builds the receiver model from block simulations at typ, compares it with the transistors, prints its figures and draws `doc/plots/model_typ.png`.
 
 ## Including the macro
 
@@ -132,9 +132,13 @@ Each block has one netlist in `ip/`. The drawn leaves also have a layout script 
 | offset search | `rtl/offset_search.sv` | routed by `scripts/flow.sh` | `signoff/mosprism.toml` | `logic`, `flow` |
 | macro | `ip/mosprism_rx.spice` | | `signoff/mosprism.toml` | `conv`, `wake`, `chain`, `settle`, `power`, `linearity`, `model` |
 
-The benches are in `benches/`: plain ngspice decks, and Python command benches that write their decks and run them through `benches/spice.py`. The test fixtures are include files there with the macro's own net names (`rx_static.inc` for the enabled macro with static logic, `rx_harness.inc` for the macro with its offset search, `lna_fixture.inc` and `mixer_fixture.inc` for a block as the macro holds it, and the sources and loads they include). The other folders hold the receiver model (`model/`), the scripts that make tables, plots and the routed logic (`scripts/`), the pytest cases, logic testbenches and planted faults (`tests/`), and the documents and plots (`doc/`).
+The benches are in `benches/`: plain ngspice decks, and Python command benches that write their decks and run them through `benches/spice.py`. The test fixtures are include files there with the macro's own net names (`rx_static.inc` for the enabled macro with static logic, `rx_harness.inc` for the macro with its offset search, `lna_fixture.inc` and `mixer_fixture.inc` for a block as the macro holds it, and the sources and loads they include). The other folders hold the receiver model (`model/`), the scripts that make tables, plots and the routed logic, and the latch-up check (`scripts/`), the pytest cases, logic testbenches and planted faults (`tests/`), and the documents and plots (`doc/`).
 
 The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
+
+## Known issues
+
+- The sign-off command's DRC runs the kit's KLayout deck, whose rule LU.b (SG13G2 Layout Rules, 7.2 Latch-up: every part of N+Activ in PWell within 20 um of a substrate tie) flags an N+Activ shape only when no part of it is within reach, so a long finger with one end near a tie passes there whatever the rest. The project's own check, `scripts/latchup.py`, measures every part, and the pytest cases run it on the six drawn leaves; its figures are in the datasheet's Layout section. A cell that it fails would be listed here by its check's name, such as `buffer:drc:buffer/LU.b`, with its figure; none is.
 
 ## Continuous integration
 
