@@ -117,7 +117,7 @@ The search's outputs reach their pins up to 1 ns after the clock edge at slow, s
      - 0.5 ns ahead of the edge
      - ``flow``, routed search, 5% derate
 
-The flow times the search with the comparator path at its 3.2 ns budget, and the ``wake`` benches co-simulate it with every output 1 ns after the clock edge and with DEC taken 0.5 ns ahead of it. The times are from the ``flow`` and ``decision_path`` benches in the CI run of commit 9352ddf.
+The flow times the search with the comparator path at its 3.2 ns budget, and the ``wake`` benches co-simulate it with every output 1 ns after the clock edge and with DEC taken 0.5 ns ahead of it. The times are from the ``flow`` and ``decision_path`` benches in the CI run of commit e0b6ad5.
 
 The settle wait comes from ``make settle-wait``: with the search held at mid code, the output offset of eight of the ten slow mismatch samples of sign-off stays within 1 mV of its value 100 ns later from 52.5 ns after EN or sooner, and the other two reach it at 55 ns with the 2.9 GHz LO (design notes, Faster wake-up).
 
@@ -167,7 +167,7 @@ Six leaves are drawn by the KLayout scripts in ``layout/`` (``make layout``), fr
 
 The offset path is drawn for matching. In ``trim_dac`` every sink, the HALF unit and the reference diode are 1 um by 4 um fingers in two rows with a dummy at each end, each bit from 1 up is split into two halves placed point-symmetrically about the array's centre, bit 0 and HALF sit on the axis, and the steering pairs and cascodes above the array are mirrored so that IFP and IFN match. In ``comparator`` the pmos input pair is a common centroid of 16 single-finger devices a side with dummies at the row ends, the latch and reset devices are mirrored about the cell's axis, every matched net is wired on its own side of it, and the input filters are mirrored. In ``buffer`` the two followers are four single-emitter devices a side, mirrored about the axis, over sinks of ten 40 um fingers. Substrate ties keep every part of N+Activ within 20 um of one (SG13G2 Layout Rules, 7.2 Latch-up, LU.b): in ``buffer`` a tie runs up each gap between the sinks and their reference, in ``lna_amp`` one runs up beside the follower sink, and in ``trim_dac`` one sits above each cascode, besides the ties under the rails and the npn rings. The wires between cells keep estimated loads, sized from the floorplan in ``ip/lna.spice`` and ``ip/mosprism_rx.spice``.
 
-Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit 9352ddf, with zero DRC errors and an LVS match for every cell. The device counts are of the extracted netlists, dummies included.
+Each drawn block has a configuration of its own with one row on the block alone, and every bench of ``signoff/mosprism.toml`` simulates all six leaves extracted. The figures below are from ``signoff run`` of each configuration in the clean-clone CI run of commit e0b6ad5, with zero DRC errors and an LVS match for every cell, and the farthest part of N+Activ from a substrate tie from ``make latchup`` on the same commit (LU.b, at most 20 um). The device counts are of the extracted netlists, dummies included.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
 Results
 -------
 
-Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 9352ddf. "Six leaves extracted" means a figure of the whole chain, in ``signoff run signoff/mosprism.toml``, with the LNA's two leaves, the mixer, the trim DAC, the buffer and the comparator simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``, and rows marked "own configuration" are in the configuration of their block. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
+Every figure in this table was printed by the clean-clone ``.ci/run`` of commit e0b6ad5. "Six leaves extracted" means a figure of the whole chain, in ``signoff run signoff/mosprism.toml``, with the LNA's two leaves, the mixer, the trim DAC, the buffer and the comparator simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. The worst corner of typ, slow and fast is given, or the worst mismatch sample where the row has samples. Rows marked "own row" are the project's own, in ``signoff/mosprism.toml``, and rows marked "own configuration" are in the configuration of their block. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +377,7 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - six leaves extracted
    * - Input 1 dB compression point, lower LO (own row)
      - at least -27 dBm
-     - -22.53 dBm
+     - -22.54 dBm
      - slow, 9.1 GHz
      - ``linearity``
      - six leaves extracted
@@ -527,7 +527,7 @@ Every figure in this table was printed by the clean-clone ``.ci/run`` of commit 
      - six leaves extracted
    * - Input third-order intercept, lower LO (stretch)
      - at least -17 dBm
-     - -14.2 dBm
+     - -14.41 dBm
      - slow, 9.1 GHz
      - ``linearity``
      - six leaves extracted
@@ -543,7 +543,7 @@ The run ended SIGNOFF OPEN, because the project's own active-power row at every 
 Large signal
 ~~~~~~~~~~~~
 
-The ``linearity`` bench drives the static macro (header closed, trim at mid code, comparator stopped) with one tone at LO + 500 MHz stepped in input power and with two tones at LO + 400 and LO + 500 MHz, whose third-order products fall at LO + 300 and LO + 600 MHz. The compression point is interpolated in power where the gain has fallen 1 dB below its -40 dBm value, and the intercept is extrapolated from the smallest two-tone step at a slope of 3 dB a dB. The collector-emitter voltage of every npn is read over every step up to -22 dBm. The finer sweep below is from ``make linearity`` on the extracted LNA and mixer with the other blocks as schematics (``scripts/linearity.toml``), outside CI, run on commit df1736d, before the DAC, buffer and comparator were drawn. The CI setting, with fewer and shorter steps and all six leaves extracted, read the lower compression points -21.89, -22.53 and -21.22 dBm at typ, slow and fast in the CI run of commit 9352ddf, within 0.15 dB of these, and 1.379 V at ss, 2.75 V, 0 C (Results above).
+The ``linearity`` bench drives the static macro (header closed, trim at mid code, comparator stopped) with one tone at LO + 500 MHz stepped in input power and with two tones at LO + 400 and LO + 500 MHz, whose third-order products fall at LO + 300 and LO + 600 MHz. The compression point is interpolated in power where the gain has fallen 1 dB below its -40 dBm value, and the intercept is extrapolated from the smallest two-tone step at a slope of 3 dB a dB. The collector-emitter voltage of every npn is read over every step up to -22 dBm. The finer sweep below is from ``make linearity`` on the extracted LNA and mixer with the other blocks as schematics (``scripts/linearity.toml``), outside CI, run on commit df1736d, before the DAC, buffer and comparator were drawn. The CI setting, with fewer and shorter steps and all six leaves extracted, read the lower compression points -21.89, -22.54 and -21.21 dBm at typ, slow and fast in the CI run of commit e0b6ad5, within 0.15 dB of these, and 1.379 V at ss, 2.75 V, 0 C (Results above).
 
 .. list-table::
    :header-rows: 1
@@ -672,7 +672,7 @@ The VDDA current by block, from a copy of the ``power`` deck with a 0 V probe in
 Comparator offset
 ~~~~~~~~~~~~~~~~~
 
-The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision and read 3.5 ns after CMP_EN, where the search in the macro takes it, and the result is checked 1 mV either side against both held states. The row's figure is the mean plus 3 sigma over 20 fixed-seed samples, at most 4.5 mV. The table gives both sides, and the mean less 3 sigma also lies within 4.5 mV of zero. The table is from the CI run of commit 9352ddf, with the comparator extracted.
+The ``comparator_offset`` bench searches the trip point of the drawn comparator alone, through its own input filter, at the input common mode of the macro's outputs at each corner. In ``signoff/comparator.toml`` it clocks the comparator from a source with the edge that ``ls_up`` gives it in the macro and reads the decision at its output, loaded as ``ls_down`` loads it. Each of ten bisection steps is one decision started with the hold latch at the previous decision and read 3.5 ns after CMP_EN, where the search in the macro takes it, and the result is checked 1 mV either side against both held states. The row's figure is the mean plus 3 sigma over 20 fixed-seed samples, at most 4.5 mV. The table gives both sides, and the mean less 3 sigma also lies within 4.5 mV of zero. The table is from the CI run of commit e0b6ad5, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -771,7 +771,7 @@ The ``wake`` samples of the same run, with fixed seeds. Sigma is the sample stan
      - 28, -12.50, 0.07
      - 28, -10.66, 2.46
 
-The model's estimate of the residual, with the comparator's offset at 3 sigma from its own trip-point search, is 5.00 mV at typ, 3.92 mV at slow and 5.39 mV at fast (Model below). The worst ``wake`` samples of the same run, 2.94 mV at typ, 2.59 mV at slow and 2.51 mV at fast, lie under it. The estimate leaves out the mismatch of the DAC's steps, which the model's sweep on one sample has not got, and any offset that moves between the last comparison and the final reading.
+The model's estimate of the residual, with the comparator's offset at 3 sigma from its own trip-point search over five seeds, is 2.97 mV at typ, 3.27 mV at slow and 2.93 mV at fast (Model below). The worst ``wake`` samples of the same run, 3.45 mV at typ, 3.22 mV at slow and 3.16 mV at fast, are over it at typ and fast: the five seeds give the comparator 0.36 to 0.41 mV of sigma and no mean, where its own 20 samples give 0.81 to 1.00 mV about a mean of +0.56 to +0.76 mV (Comparator offset above). The estimate also leaves out the mismatch of the DAC's steps, which the model's sweep on one sample has not got, and any offset that moves between the last comparison and the final reading.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -824,7 +824,7 @@ Model
 
 The Python model in ``model/`` predicts the receiver from block simulations. Conversion gain is the product of the LNA gain at the RF tone, the mixer gain at the IF and the buffer gain at the IF, each interpolated in dB and in phase from its table. The single-sideband noise figure of LNA and mixer folds the image band in, F = F_LNA,s + F_LNA,i G_i/G_s + 2 (F_mix,DSB - 1)/G_s, with the mixer's DSB noise factor from ``.noise`` at 32 held LO states weighted over the LO cycle. ngspice has no periodic noise analysis, so that figure is an estimate. The offset search is modelled bit by bit on the swept DAC, and the comparator's offset sigma is the spread of a trip-point search on the comparator alone over five fixed mismatch seeds, the search of the ``comparator_offset`` bench.
 
-The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of commit 9352ddf, each from the model unless the name says otherwise.
+The ``model`` bench builds the model at each corner from runs of its own on the same cells as sign-off (the LNA into both mixers, the mixer, DAC and buffer at 2.9 and 9.1 GHz LOs, a sweep of every DAC code and the comparator's trip point over five seeds), then runs the macro's transistor conversion at the same two LOs and compares the two tone by tone. The figures below are from the model bench in the CI run of commit e0b6ad5, each from the model unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -882,7 +882,7 @@ The comparator's sigma is the spread of the trip points that the ``comparator_of
 
 The Debye case passes a flat multitone of nine tones at each LO through a 1 mm sample of water at 25 C, a single-pole Debye liquid with a static permittivity of 78.36, a high-frequency permittivity of 5.2 and a relaxation time of 8.27 ps (U. Kaatze, "Complex permittivity of water as a function of frequency and temperature", Journal of Chemical and Engineering Data, 1989, the table of Debye parameters at 25 C). The tones pass through the transistor conversion and are corrected by the model's gain in place of an air run, so the errors are what you would see if you took the model as the receiver's calibration. A linear receiver cancels from the sensor response, so the magnitude error equals the model's gain error, and the phase error adds the model's phase.
 
-``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``), here on the netlists of commit 9352ddf, which read the CI figures at typ.
+``make model`` runs the bench at typ, prints its figures and draws the plot below (``scripts/plot_model.py``), here on the netlists of commit 9352ddf, before the substrate ties, which read the same figures at typ as the CI run above.
 
 .. image:: plots/model_typ.png
 

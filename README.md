@@ -15,7 +15,7 @@ IBIAS ---> bias: block currents, VCAS, VRF, VLO from VDDA_SW
 
 ## Results
 
-Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the comparator. "Six leaves extracted" means a figure of the whole chain with all six simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. All figures were printed by the clean-clone `.ci/run` of commit 9352ddf. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
+Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the comparator. "Six leaves extracted" means a figure of the whole chain with all six simulated from their extracted layouts, and the bias block, power switch and level shifters as schematics, with estimated wire loads between cells. A block's own row judges that block alone, extracted, in its own configuration. All figures were printed by the clean-clone `.ci/run` of commit e0b6ad5. "Worst" is the worst corner of typ, slow and fast, or the worst mismatch sample where the row has samples. Conversion gain is the voltage gain from the incident wave at RFIN (half the open-circuit voltage of the 50 ohm source) to OUTP − OUTN, into 1 kohm differential and 0.5 pF a side.
 
 | Row | Limit | Worst | At | Bench | Source |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the
 | Highest npn collector-emitter voltage on wake-up, 30 samples at typ (own row) | at most 1.5 V | 1.249 V | typ sample 26 | `wake` | six leaves extracted |
 | Highest npn collector-emitter voltage on wake-up, 10 samples at slow (own row) | at most 1.5 V | 1.304 V | slow sample 3 | `wake` | six leaves extracted |
 | Highest npn collector-emitter voltage on wake-up, 2 samples at fast (own row) | at most 1.5 V | 1.317 V | fast sample 1 | `wake` | six leaves extracted |
-| Input 1 dB compression point, lower LO (own row) | at least -27 dBm | -22.53 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
+| Input 1 dB compression point, lower LO (own row) | at least -27 dBm | -22.54 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
 | Highest npn collector-emitter voltage, one tone up to -22 dBm (own row) | at most 1.5 V | 1.331 V | fast | `linearity` | six leaves extracted |
 | The same at ss, 0 C and 2.75 V (own row) | at most 1.5 V | 1.379 V | slow vdd=2.75 | `linearity` | six leaves extracted |
 | Closed-loop conversion gain after wake-up and calibration, typ | at least 15 dB | 22.3 dB | typ | `chain` | six leaves extracted |
@@ -64,7 +64,7 @@ Six leaves are drawn: the LNA's two, the mixer, the trim DAC, the buffer and the
 | Offset before trim (printed only), 30 samples at typ | at most 100 mV | 14.6 mV | typ sample 3 | `wake` | six leaves extracted |
 | Conversion gain ripple (stretch) | at most 2 dB | 0.630 dB | fast | `conv` | six leaves extracted |
 | Group delay variation (stretch) | at most 50 ps | 15.9 ps | fast | `conv` | six leaves extracted |
-| Input third-order intercept, lower LO (stretch) | at least -17 dBm | -14.2 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
+| Input third-order intercept, lower LO (stretch) | at least -17 dBm | -14.41 dBm | slow, 9.1 GHz | `linearity` | six leaves extracted |
 | Chain noise figure with the image folded, estimate (stretch) | at most 9.5 dB | 11.3 dB, missed | fast | `model` | model from the extracted leaves' blocks |
 
 The rows marked "own row" are the project's own, in `signoff/mosprism.toml`, and the rows marked "own configuration" are the drawn blocks' rows, each in the configuration of that block. The others are the specification's, in the locked limits. The active power at fast (ff, 2.75 V, 85 C) is over the project's own 50 mW row and stands in `signoff/pending` with its attempts, so `signoff run signoff/mosprism.toml` ended SIGNOFF OPEN: every other row passed and the specification's own active-power row, at typ, is met. The five configurations of the drawn blocks ended SIGNOFF PASS in the same run, each with zero DRC errors and an LVS match. The model's own figures, the large-signal sweep, the power by block, the comparator's offset, the mismatch spread and the crossed corners are in the datasheet.
@@ -142,4 +142,4 @@ The datasheet is `doc/datasheet.rst`. The review of the plan is in `doc/design_r
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit 9352ddf took 46.2 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 293.7 CPU minutes. By its run folders `wake` took 167.7 minutes in 45 runs, `linearity` 35.1 in four, `chain` 20.3, `comparator_offset` 10.7 in 60 (in `signoff/comparator.toml`), `settle` 9.4, `model` 8.5, `startup` 7.5, `conv` 7.2, `dac_dnl` 5.6 in 30 and `decision_path` 2.5 in 13. Two clean-clone runs before the faster comparator, of commits 34f7e63 and ec9c053, took 46.5 and 49.1 minutes, so the machine's own speed moves by about a tenth from run to run. On a machine of 2 cores the same run would take over two hours.
+`.ci/run` installs the Python packages, builds the offset search, draws the layout, runs `make test`, then `signoff run` on every configuration in `signoff/` with one simulation a core, prints `signoff/pending`, and prints its wall time and CPU time at its end. The clean-clone run of commit e0b6ad5 took 38.9 minutes of wall time on this 8-core machine, eight simulations at a time with nothing else running, and printed 243.8 CPU minutes. By its run folders `wake` took 133.2 minutes in 45 runs, `linearity` 31.2 in four, `chain` 17.6, `comparator_offset` 8.8 in 60 (in `signoff/comparator.toml`), `settle` 8.5, `model` 8.3, `power` 6.1, `conv` 5.4, `dac_dnl` 5.0 in 30, `startup` 4.9 and `decision_path` 2.1 in 13. The clean-clone run of commit 9352ddf, the same benches on the same circuits but for the substrate ties, took 46.2 minutes and 293.7 CPU minutes, and two before the faster comparator, of commits 34f7e63 and ec9c053, took 46.5 and 49.1 minutes, so the machine's own speed moves by up to a fifth from run to run. On a machine of 2 cores the same run would take about two hours.
