@@ -74,7 +74,7 @@ def reach(ties, distance):
                   round(distance * math.sin(2 * math.pi * k / SIDES)))
         for k in range(SIDES)
     ])
-    grown = ties.minkowski_sum(circle) + ties
+    grown = ties.minkowski_sum(circle)
     grown.merge()
     return grown
 
@@ -110,8 +110,7 @@ def check(path, limit):
     worst = farthest(nact, ties, dbu)
     places = []
     if worst is not None and worst > limit:
-        left = nact if ties.is_empty() else outside(nact, ties, limit / dbu)
-        for polygon in left.each():
+        for polygon in outside(nact, ties, limit / dbu).each():
             centre = polygon.bbox().center()
             places.append((round(centre.x * dbu, 3), round(centre.y * dbu, 3)))
     return name, worst, sorted(places)
