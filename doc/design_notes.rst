@@ -415,6 +415,8 @@ The DAC keeps its reference diode in the units' 1 um by 4 um fingers. In two 10 
 
 **Mixed switch fingers in the DAC.** Bits 4 and 5 first switched in 4 and 8 um fingers beside the 2 um fingers of bit 3, which gave 0.13 LSB of nominal DNL at code 32 at slow against 0.010 before, because the switches' gate-source drops differ with their width and so do the sinks' drain voltages. Bits 3 to 5 now switch in 4 um fingers alike, and the nominal DNL reads 0.027 LSB at slow and 0.010 at typ (``signoff sim signoff/trim_dac.toml dac_dnl --corner slow --schematic --samples 0``).
 
+**Substrate ties out of reach of long fingers.** Rule LU.b puts every part of N+Activ in PWell within 20 um of a substrate tie, but the kit's KLayout deck that sign-off runs flags an N+Activ shape only when no part of it is in reach. The buffer's 40 um sink fingers, the LNA's 20 um follower sink and the DAC's cascodes had ties only at one end or beside the array, and their far parts lay 23.5, 24.2 and 22.2 um from one (``make latchup``, ``scripts/latchup.py``, which measures each part). A ptap1 strip now runs up each gap beside the buffer's reference and beside the LNA's follower sink from the VSS rail, and a tie sits above each DAC cascode on the VSS line; the farthest parts are 15.30, 19.41 and 15.82 um, and ``make test`` runs the check on every drawn leaf.
+
 **Layout checks of the DAC.** The dummies' gate contacts first sat 0.08 um past their poly landing and broke Cnt.g. The kit inverter is copied from the standard-cell GDS with its text labels removed, because its A, Y, VDD and VSS texts would otherwise name nets of the flattened layout.
 
 **Static operating point with the extracted comparator.** With the drawn comparator, ``conv`` and ``sparam`` at typ stopped at the operating point with every node at NaN. With the clock stopped the comparator's tail floats at about 1.37 V, set only by the leakage of the off tail pmos against that of the pair, and the extracted devices' smaller overlap changes that leakage. A pmos of 0.5 um by 5 um with its gate on VSS now trickles about 2 uA into the tail and holds it at the pair's conduction point, for about 5 uW. It also lowered the schematic's offset sigma at typ from 1.02 to 0.74 mV. The failed operating point of the resized comparator in the last release (Offset loop) may have had the same cause.
